@@ -1,0 +1,1 @@
+"""Python support code for the lic-nagata-iref current reference."""

@@ -1,0 +1,303 @@
+"""Trim code calculation from the six tester measurements."""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+import sys
+from dataclasses import dataclass
+from typing import Iterable, Mapping, NamedTuple, Sequence
+
+HEADER = ("temp_c", "tc_code", "mag_code", "iout_ua")
+
+# (temp_c, tc_code, mag_code) of every row the tester measures
+TRIM_ROWS = (
+    (27, 4, 32),
+    (27, 12, 32),
+    (125, 4, 32),
+    (125, 12, 32),
+    (27, 8, 0),
+    (27, 8, 63),
+)
+
+ROOM_C = 27
+HOT_C = 125
+TC_LOW, TC_HIGH = 4, 12
+TC_UNTRIMMED, MAG_UNTRIMMED = 8, 32
+TC_MAX = 15
+MAG_MAX = 63
+
+TARGET_UA = 10.0
+CURRENT_MIN_UA = 4.0
+CURRENT_MAX_UA = 25.0
+
+
+@dataclass(frozen=True)
+class TauFit:
+    """Chord ratio tau(I) = tau0 + tau1 * (I - i_ref_ua), I in uA."""
+
+    tau0: float
+    tau1: float
+    i_ref_ua: float
+
+    def __call__(self, room_ua: float) -> float:
+        return self.tau0 + self.tau1 * (room_ua - self.i_ref_ua)
+
+
+# Design-time tau fit over the process corners
+TAU_FIT = TauFit(tau0=0.0, tau1=0.0, i_ref_ua=10.3)
+
+
+class TrimError(ValueError):
+    """Measurements that cannot be trimmed."""
+
+
+class Measurement(NamedTuple):
+    temp_c: float
+    tc_code: int
+    mag_code: int
+    iout_ua: float
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    tc_code: int
+    mag_code: int
+    tc_unrounded: float
+    mag_unrounded: float
+    tc_window_lsb: float
+    mag_window_lsb: float
+    room_untrimmed_ua: float
+    tau: float
+    n0: float
+
+
+def parse_tau(text: str) -> TauFit:
+    """Parse 'TAU0,TAU1,IREF' into a TauFit."""
+    fields = text.split(",")
+    if len(fields) != 3:
+        raise TrimError(f"tau needs three values TAU0,TAU1,IREF, got {text!r}")
+    values = [_number(field, f"tau value {field!r}") for field in fields]
+    return TauFit(*values)
+
+
+def _tau_fit(tau: TauFit | Sequence[float] | None) -> TauFit:
+    if tau is None:
+        return TAU_FIT
+    names = ("tau0", "tau1", "i_ref_ua")
+    values = [getattr(tau, name) for name in names] if isinstance(tau, TauFit) else list(tau)
+    if len(values) != len(names):
+        raise TrimError(f"tau needs three values tau0, tau1, i_ref_ua, got {values!r}")
+    return TauFit(*(_number(value, f"tau {name}") for name, value in zip(names, values)))
+
+
+def _number(value, what: str) -> float:
+    try:
+        number = float(value.strip() if isinstance(value, str) else value)
+    except (TypeError, ValueError):
+        raise TrimError(f"{what} is not a number") from None
+    if not math.isfinite(number):
+        raise TrimError(f"{what} is not a finite number")
+    return number
+
+
+def _round(value: float) -> int:
+    # Round half up rather than half to even, so an exact tie always takes
+    # the higher code whatever its parity.
+    return math.floor(value + 0.5)
+
+
+def _as_measurement(row, where: str) -> Measurement:
+    if isinstance(row, Mapping):
+        try:
+            fields = [row[name] for name in HEADER]
+        except KeyError as missing:
+            raise TrimError(f"{where}: no {missing.args[0]} field") from None
+    else:
+        fields = list(row)
+        if len(fields) != len(HEADER):
+            raise TrimError(f"{where}: expected {len(HEADER)} fields, got {len(fields)}")
+    temp_c, tc_code, mag_code, iout_ua = (
+        _number(value, f"{where}: {name}") for name, value in zip(HEADER, fields))
+    return Measurement(temp_c, _integral(tc_code), _integral(mag_code), iout_ua)
+
+
+def _integral(value: float):
+    return int(value) if value.is_integer() else value
+
+
+def _index(rows: Iterable, labels: Sequence[str] | None = None) -> dict[tuple, float]:
+    """Map every trim row to its current, refusing missing, repeated and unknown rows."""
+    rows = list(rows)
+    if labels is None:
+        labels = [f"row {number}" for number in range(1, len(rows) + 1)]
+
+    currents: dict[tuple, float] = {}
+    seen: dict[tuple, str] = {}
+    for row, where in zip(rows, labels):
+        measurement = _as_measurement(row, where)
+        key = (measurement.temp_c, measurement.tc_code, measurement.mag_code)
+        if key not in TRIM_ROWS:
+            raise TrimError(f"{where}: unknown row temp_c={key[0]:g} tc_code={key[1]:g} mag_code={key[2]:g}")
+        if key in seen:
+            raise TrimError(f"{where}: repeats {seen[key]} (temp_c={key[0]:g} tc_code={key[1]:g} mag_code={key[2]:g})")
+        seen[key] = where
+        currents[key] = measurement.iout_ua
+
+    missing = [key for key in TRIM_ROWS if key not in currents]
+    if missing:
+        names = ", ".join(f"({t} C, tc {tc}, mag {mag})" for t, tc, mag in missing)
+        raise TrimError(f"missing row(s): {names}")
+    return currents
+
+
+def read_csv(path) -> list[Measurement]:
+    """Read and check a six-row trim measurement file."""
+    try:
+        with open(path, newline="", encoding="utf-8-sig") as stream:
+            lines = [(number, fields) for number, fields in enumerate(csv.reader(stream), 1)
+                     if any(field.strip() for field in fields)]
+    except OSError as error:
+        raise TrimError(f"cannot read {path}: {error.strerror or error}") from None
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise TrimError(f"{path} is not a text CSV file: {error}") from None
+
+    if not lines:
+        raise TrimError(f"{path}: empty file, no header")
+    header = tuple(field.strip() for field in lines[0][1])
+    if header != HEADER:
+        if _all_numbers(header):
+            raise TrimError(f"{path}: missing header, expected {','.join(HEADER)}")
+        raise TrimError(f"{path}: wrong header {','.join(header)!r}, expected {','.join(HEADER)}")
+
+    labels = [f"{path} line {number}" for number, _ in lines[1:]]
+    rows = [fields for _, fields in lines[1:]]
+    _index(rows, labels)
+    return [_as_measurement(fields, where) for fields, where in zip(rows, labels)]
+
+
+def _all_numbers(fields: Sequence[str]) -> bool:
+    try:
+        [float(field) for field in fields]
+    except ValueError:
+        return False
+    return bool(fields)
+
+
+def write_csv(path, measurements: Iterable) -> None:
+    """Write the six trim rows (Measurement, 4-sequence or header-keyed mapping)."""
+    currents = _index(measurements)
+    with open(path, "w", newline="", encoding="utf-8") as stream:
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(HEADER)
+        for temp_c, tc_code, mag_code in TRIM_ROWS:
+            writer.writerow([temp_c, tc_code, mag_code, repr(currents[(temp_c, tc_code, mag_code)])])
+
+
+def solve(rows: Iterable, tau: TauFit | Sequence[float] | None = None) -> TrimResult:
+    """TC and magnitude codes for one part from its six measurements."""
+    tau = _tau_fit(tau)
+    current = _index(rows)
+
+    for (temp_c, tc_code, mag_code), value in current.items():
+        if not CURRENT_MIN_UA <= value <= CURRENT_MAX_UA:
+            raise TrimError(
+                f"current {value:g} uA at temp_c={temp_c:g} tc_code={tc_code:g} mag_code={mag_code:g} "
+                f"is outside {CURRENT_MIN_UA:g} to {CURRENT_MAX_UA:g} uA")
+
+    # room and hot lines in t at m = 32
+    room_low = current[(ROOM_C, TC_LOW, MAG_UNTRIMMED)]
+    room_high = current[(ROOM_C, TC_HIGH, MAG_UNTRIMMED)]
+    hot_low = current[(HOT_C, TC_LOW, MAG_UNTRIMMED)]
+    hot_high = current[(HOT_C, TC_HIGH, MAG_UNTRIMMED)]
+
+    def room(t: float) -> float:
+        return room_low + (room_high - room_low) * (t - TC_LOW) / (TC_HIGH - TC_LOW)
+
+    room_untrimmed = room(TC_UNTRIMMED)
+    ratio = 1.0 + tau(room_untrimmed)
+
+    # TC code
+    gap_low = hot_low - ratio * room_low
+    gap_high = hot_high - ratio * room_high
+    scale = max(abs(hot_low), abs(hot_high), abs(ratio * room_low), abs(ratio * room_high))
+    # Lines this close to parallel have no usable crossing, and the
+    # tolerance only keeps float noise from passing as a root far away.
+    if abs(gap_high - gap_low) <= 1e-9 * scale:
+        raise TrimError(
+            f"no TC root: hot and (1 + tau) * room lines are parallel "
+            f"(gap {gap_low:g} uA at tc_code {TC_LOW}, {gap_high:g} uA at tc_code {TC_HIGH})")
+    tc_unrounded = TC_LOW - gap_low * (TC_HIGH - TC_LOW) / (gap_high - gap_low)
+    tc_code = _round(tc_unrounded)
+    if not 0 <= tc_code <= TC_MAX:
+        raise TrimError(f"TC code {tc_code} (unrounded {tc_unrounded:.3f}) is outside 0 to {TC_MAX}")
+
+    # magnitude code
+    mag_zero = current[(ROOM_C, TC_UNTRIMMED, 0)]
+    mag_full = current[(ROOM_C, TC_UNTRIMMED, MAG_MAX)]
+    if mag_full <= mag_zero:
+        raise TrimError(
+            f"magnitude rows do not rise: {mag_full:g} uA at mag_code {MAG_MAX}, "
+            f"{mag_zero:g} uA at mag_code 0")
+    n0 = MAG_MAX * mag_zero / (mag_full - mag_zero)
+    room_at_code = room(tc_code)
+    if room_at_code <= 0.0:
+        raise TrimError(f"room current extrapolates to {room_at_code:g} uA at tc_code {tc_code}")
+    mag_unrounded = (n0 + MAG_UNTRIMMED) * TARGET_UA / room_at_code - n0
+    mag_code = _round(mag_unrounded)
+    if not 0 <= mag_code <= MAG_MAX:
+        raise TrimError(f"magnitude code {mag_code} (unrounded {mag_unrounded:.3f}) is outside 0 to {MAG_MAX}")
+
+    return TrimResult(
+        tc_code=tc_code,
+        mag_code=mag_code,
+        tc_unrounded=tc_unrounded,
+        mag_unrounded=mag_unrounded,
+        tc_window_lsb=min(tc_unrounded, TC_MAX - tc_unrounded),
+        mag_window_lsb=min(mag_unrounded, MAG_MAX - mag_unrounded),
+        room_untrimmed_ua=room_untrimmed,
+        tau=ratio - 1.0,
+        n0=n0,
+    )
+
+
+def trim_file(path, tau: TauFit | Sequence[float] | None = None) -> TrimResult:
+    return solve(read_csv(path), tau=tau)
+
+
+def format_result(result: TrimResult) -> str:
+    return "\n".join([
+        f"tc_code = {result.tc_code}",
+        f"mag_code = {result.mag_code}",
+        f"tc_unrounded = {result.tc_unrounded:.6f}",
+        f"mag_unrounded = {result.mag_unrounded:.6f}",
+        f"tc_window_lsb = {result.tc_window_lsb:.6f}",
+        f"mag_window_lsb = {result.mag_window_lsb:.6f}",
+    ])
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python3 -m iref.trim",
+        description="Compute the TC and magnitude trim codes from a tester CSV.")
+    parser.add_argument("file", help="CSV with header " + ",".join(HEADER))
+    parser.add_argument(
+        "--tau", metavar="TAU0,TAU1,IREF",
+        help=f"tau fit constants, tau1 per uA and IREF in uA "
+             f"(default {TAU_FIT.tau0:g},{TAU_FIT.tau1:g},{TAU_FIT.i_ref_ua:g})")
+    args = parser.parse_args(argv)
+
+    try:
+        tau = parse_tau(args.tau) if args.tau is not None else TAU_FIT
+        result = trim_file(args.file, tau=tau)
+    except TrimError as error:
+        print(f"iref.trim: error: {error}", file=sys.stderr)
+        return 1
+
+    print(format_result(result))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,18 @@
+* iref_startup: diode-and-resistor start-up with a shut-off device on NIN
+.subckt iref_startup VDD VSS PG NIN
+
+* bias resistor, about 2 Mohm: 1.2 uA at 3.3 V and 2.4 uA at 5.5 V after shut-off
+xrs1 VDD s1 VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xrs2 s1 s2 VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xrs3 s2 s3 VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xrs4 s3 SU VSS sky130_fd_pr__res_high_po w=0.35 l=540
+
+* diode sets the injector gate
+xms1 SU SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+
+* injector, pulls PG down until the loop conducts
+xms2 PG SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+
+* shut-off, at M1's length and 1.25 times its width, so at NIN it sinks several times the resistor current
+xms3 SU NIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=50 as=50 pd=201 ps=201
+.ends iref_startup
