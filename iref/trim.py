@@ -45,12 +45,22 @@ class TauFit:
         return self.tau0 + self.tau1 * (room_ua - self.i_ref_ua)
 
 
-# Design-time tau fit over the process corners
-TAU_FIT = TauFit(tau0=0.0, tau1=0.0, i_ref_ua=10.3)
+# Design-time fit over the five process corners, made by iref/tau_fit.py from
+# the trim bench's schematic runs before trim (worst residual 0.0037)
+TAU_FIT = TauFit(tau0=-0.06706, tau1=0.00110, i_ref_ua=10.3)
 
 
 class TrimError(ValueError):
     """Measurements that cannot be trimmed."""
+
+
+class CodeRangeError(TrimError):
+    """A part whose codes fall outside the pins' range; the unrounded codes are kept."""
+
+    def __init__(self, message: str, tc_unrounded: float, mag_unrounded: float | None = None):
+        super().__init__(message)
+        self.tc_unrounded = tc_unrounded
+        self.mag_unrounded = mag_unrounded
 
 
 class Measurement(NamedTuple):
@@ -231,7 +241,8 @@ def solve(rows: Iterable, tau: TauFit | Sequence[float] | None = None) -> TrimRe
     tc_unrounded = TC_LOW - gap_low * (TC_HIGH - TC_LOW) / (gap_high - gap_low)
     tc_code = _round(tc_unrounded)
     if not 0 <= tc_code <= TC_MAX:
-        raise TrimError(f"TC code {tc_code} (unrounded {tc_unrounded:.3f}) is outside 0 to {TC_MAX}")
+        raise CodeRangeError(f"TC code {tc_code} (unrounded {tc_unrounded:.3f}) is outside 0 to {TC_MAX}",
+                             tc_unrounded)
 
     # magnitude code
     mag_zero = current[(ROOM_C, TC_UNTRIMMED, 0)]
@@ -247,7 +258,9 @@ def solve(rows: Iterable, tau: TauFit | Sequence[float] | None = None) -> TrimRe
     mag_unrounded = (n0 + MAG_UNTRIMMED) * TARGET_UA / room_at_code - n0
     mag_code = _round(mag_unrounded)
     if not 0 <= mag_code <= MAG_MAX:
-        raise TrimError(f"magnitude code {mag_code} (unrounded {mag_unrounded:.3f}) is outside 0 to {MAG_MAX}")
+        raise CodeRangeError(
+            f"magnitude code {mag_code} (unrounded {mag_unrounded:.3f}) is outside 0 to {MAG_MAX}",
+            tc_unrounded, mag_unrounded)
 
     return TrimResult(
         tc_code=tc_code,

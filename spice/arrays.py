@@ -2,6 +2,7 @@
 """Types out the blocks of lic-nagata-iref that are made of repeated unit devices."""
 
 import pathlib
+import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -60,7 +61,7 @@ def loop():
     out.append(".subckt iref_loop VDD VSS PG PC NGF NGT NIN")
 
     out += ["", "* peaking resistor, equal res_high_po segments, NGT one segment below NIN",
-            "* 3 um x 1 um segments keep the drop near 0.15 V at 7 uA, well under M1's threshold (DR-12)"]
+            "* 4.5 um x 1 um segments: 0.17 V at 10 uA, well under M1's threshold even at ff and 125 C"]
     nodes = ["NIN"] + [f"r{index}" for index in range(1, R_SEGMENTS)] + ["NGF"]
     nodes[R_TAP_AFTER] = "NGT"
     for index in range(R_SEGMENTS):
@@ -95,7 +96,9 @@ def loop():
     out += ["", "* PC bias, fed from PG so that the start-up injector also turns the cascodes on",
             pmos("mpb1", "b1", "PG", "VDD", P_W, P_L),
             nmos("mnb1", "b1", "b1", "VSS", 4, 4),
-            nmos("mnb2", "PC", "b1", "VSS", 4, 4),
+            nmos("mnb2", "b2", "b1", "VSS", 4, 4),
+            "* cascode on VB2 keeps the pull-down under 2.2 V at 5.5 V",
+            nmos("mnb2c", "PC", "VB2", "b2", 4, 1),
             "* narrow diode puts PC about 0.4 V below a mirror gate",
             pmos("mpb2", "PC", "PC", "VDD", 1.5, 8)]
 
@@ -106,11 +109,12 @@ def loop():
             pmos("mpb3c", "VB1", "PC", "pb3", P_W, PC_L),
             nmos("mnb3", "VB1", "VB1", "NGF", 40, 1)]
 
-    out += ["", "* VB2, upper M2 cascode gate at 5/8 of VDD, 1.9 V to 3.4 V",
-            "* eight 250 kohm segments, 2.2 uA at 5.5 V"]
+    out += ["", "* VB2, upper M2 cascode gate at 0.654 of VDD, 1.96 V to 3.6 V",
+            "* lower share set by M2's lower cascode at 3.0 V, -40 C, upper by 2.2 V across each cascode at 5.5 V",
+            "* 2.1 Mohm in eight segments, 2.6 uA at 5.5 V"]
     chain = ["VDD", "v1", "v2", "VB2", "v4", "v5", "v6", "v7", "VSS"]
     for index in range(8):
-        out.append(res(f"rv{index + 1}", chain[index], chain[index + 1], 0.35, 270))
+        out.append(res(f"rv{index + 1}", chain[index], chain[index + 1], 0.35, 238 if index < 3 else 270))
     out.append(".ends iref_loop")
     return out
 
@@ -162,7 +166,8 @@ def tcdac():
         out += ["", f"* TC{bit}, {units} subtrahend unit{'s' if units > 1 else ''}, cascoded, series switch into ND"]
         for index in unit_ids(units):
             out += subtrahend_unit(f"mt{bit}_{index}", f"dt{bit}")
-        out.append(nmos(f"mtc{bit}", f"st{bit}", "NCAS", f"dt{bit}", 4, 1))
+        # leg cascode at the fixed group's current density, so every leg drain sits where the fixed one does
+        out.append(nmos(f"mtc{bit}", f"st{bit}", "NCAS", f"dt{bit}", max(0.42, round(40 * units / SUB_FIXED_UNITS, 2)), 1))
         out.append(nmos(f"mtsw{bit}", "ND", f"TC{bit}", f"st{bit}", 4, 0.5))
     out.append(".ends iref_tcdac")
     return out
@@ -185,11 +190,15 @@ def magdac():
     return out
 
 
-def main():
-    for name, lines in [("iref_loop", loop()), ("iref_subtract", subtract()),
-                        ("iref_tcdac", tcdac()), ("iref_magdac", magdac())]:
-        (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
+def netlists():
+    return {"iref_loop": loop(), "iref_subtract": subtract(), "iref_tcdac": tcdac(), "iref_magdac": magdac()}
+
+
+def main(folder=HERE):
+    folder = pathlib.Path(folder)
+    for name, lines in netlists().items():
+        (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:])

@@ -14,5 +14,5 @@ xms1 SU SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xms2 PG SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 
 * shut-off, at M1's length and 1.25 times its width, so at NIN it sinks several times the resistor current
-xms3 SU NIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=50 as=50 pd=201 ps=201
+xms3 SU NIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 ad=200 as=200 pd=801 ps=801
 .ends iref_startup

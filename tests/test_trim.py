@@ -29,6 +29,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "trim"
 EXACT = 1e-9
 
+# The known-answer parts are built for a given tau; zero unless a test says otherwise.
+ZERO_TAU = TauFit(tau0=0.0, tau1=0.0, i_ref_ua=10.3)
+
 
 # Product model of the macro output
 
@@ -53,7 +56,7 @@ class Part:
         return [Measurement(temp_c, tc_code, mag_code, self.iout(tc_code, mag_code, temp_c))
                 for temp_c, tc_code, mag_code in TRIM_ROWS]
 
-    def tc_root(self, tau=TAU_FIT):
+    def tc_root(self, tau=ZERO_TAU):
         ratio = 1 + tau(self.iout(8, 32, 27))
         min_gap = self.i_min[125] - ratio * self.i_min[27]
         sub_gap = self.i_sub[125] - ratio * self.i_sub[27]
@@ -63,7 +66,7 @@ class Part:
         return 10.0 * self.n7 / self.core(tc_code, 27) - self.n0
 
 
-def make_part(tc_root, mag_root=None, untrimmed_ua=None, tau=TAU_FIT, n0=64.0, a=2.0, b0=1.0, b=0.05,
+def make_part(tc_root, mag_root=None, untrimmed_ua=None, tau=ZERO_TAU, n0=64.0, a=2.0, b0=1.0, b=0.05,
               i_min_room=10.0, i_sub_room=5.0, i_sub_hot=8.0):
     """Part whose exact TC root is tc_root, with the magnitude root or the untrimmed current given."""
     part = Part(n0, 1.0, a, b0, b, {27: i_min_room, 125: math.nan}, {27: i_sub_room, 125: i_sub_hot})
@@ -99,6 +102,9 @@ def write_text(path, text):
 
 
 def run_cli(*args):
+    # parts here are built for a zero tau, so say so unless the test passes its own
+    if not any(str(arg).startswith("--tau") for arg in args):
+        args = (*args, "--tau=0,0,10.3")
     return subprocess.run([sys.executable, "-m", "iref.trim", *map(str, args)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
@@ -125,7 +131,7 @@ def check_result(result, tc_root, mag_root):
 @pytest.mark.parametrize("tc_root, mag_root", [(3.2, 20.3), (11.3, 40.4)], ids=["tc3", "tc11"])
 def test_known_answer(tc_root, mag_root, i_sub_hot):
     part = make_part(tc_root, mag_root, i_sub_hot=i_sub_hot)
-    result = solve(part.rows())
+    result = solve(part.rows(), tau=ZERO_TAU)
 
     check_result(result, tc_root, mag_root)
     assert result.tc_code in (3, 11)
@@ -145,21 +151,21 @@ def test_known_answer(tc_root, mag_root, i_sub_hot):
 
 @pytest.mark.parametrize("tc_root, mag_root", [(3.4, 20.4), (3.6, 20.6), (6.45, 44.55), (9.55, 17.45)])
 def test_rounds_to_nearest(tc_root, mag_root):
-    check_result(solve(make_part(tc_root, mag_root).rows()), tc_root, mag_root)
+    check_result(solve(make_part(tc_root, mag_root).rows(), tau=ZERO_TAU), tc_root, mag_root)
 
 
 def test_ties_round_up():
     # Currents are exact in binary, so both unrounded codes land on a half.
     rows = [(27, 4, 32, 16.0), (27, 12, 32, 16.0), (125, 4, 32, 18.5), (125, 12, 32, 10.5),
             (27, 8, 0, 5.0), (27, 8, 63, 20.75)]
-    result = solve(rows)
+    result = solve(rows, tau=ZERO_TAU)
     assert (result.tc_unrounded, result.mag_unrounded) == (6.5, 12.5)
     assert (result.tc_code, result.mag_code) == (7, 13)
 
 
 def test_magnitude_uses_rounded_tc_code():
     part = make_part(3.4, 20.4)
-    result = solve(part.rows())
+    result = solve(part.rows(), tau=ZERO_TAU)
     assert result.mag_unrounded == pytest.approx(part.mag_root(3), abs=EXACT)
     assert abs(part.mag_root(3.4) - part.mag_root(3)) > 0.2
 
@@ -167,7 +173,7 @@ def test_magnitude_uses_rounded_tc_code():
 def test_product_form_beats_plane_fit():
     part = make_part(3.2, untrimmed_ua=13.0, n0=20.0, b=0.1)
     rows = part.rows()
-    result = solve(rows)
+    result = solve(rows, tau=ZERO_TAU)
 
     assert part.iout(8, 32, 27) == pytest.approx(13.0, abs=1e-12)
     assert result.tc_code == 3
@@ -185,16 +191,16 @@ def test_product_form_beats_plane_fit():
 
 def test_row_order_is_free():
     rows = NOMINAL.rows()
-    expected = solve(rows)
+    expected = solve(rows, tau=ZERO_TAU)
     shuffled = rows[:]
     random.Random(7).shuffle(shuffled)
-    assert solve(shuffled) == expected
-    assert solve(rows[::-1]) == expected
+    assert solve(shuffled, tau=ZERO_TAU) == expected
+    assert solve(rows[::-1], tau=ZERO_TAU) == expected
 
 
 def test_mapping_rows():
     rows = [row._asdict() for row in NOMINAL.rows()]
-    check_result(solve(rows), 3.2, 20.3)
+    check_result(solve(rows, tau=ZERO_TAU), 3.2, 20.3)
 
 
 # Trim windows
@@ -213,7 +219,7 @@ def test_mapping_rows():
     ids=["tc-low-mag-high", "tc-high-mag-low", "tc-below", "tc-above", "mag-below", "mag-above"],
 )
 def test_windows(tc_root, mag_root, tc_window, mag_window):
-    result = solve(make_part(tc_root, mag_root).rows())
+    result = solve(make_part(tc_root, mag_root).rows(), tau=ZERO_TAU)
     check_result(result, tc_root, mag_root)
     assert result.tc_window_lsb == pytest.approx(tc_window, abs=EXACT)
     assert result.mag_window_lsb == pytest.approx(mag_window, abs=EXACT)
@@ -222,9 +228,12 @@ def test_windows(tc_root, mag_root, tc_window, mag_window):
 # Tau fit
 
 
-def test_tau_first_values():
-    assert TAU_FIT == TauFit(tau0=0.0, tau1=0.0, i_ref_ua=10.3)
-    assert TAU_FIT(13.0) == 0.0
+def test_default_tau_is_the_design_fit():
+    assert TAU_FIT.i_ref_ua == 10.3
+    assert -0.1 < TAU_FIT.tau0 < 0.0
+    part = make_part(7.4, 31.0, tau=TAU_FIT)
+    assert solve(part.rows()) == solve(part.rows(), tau=TAU_FIT)
+    check_result(solve(part.rows()), 7.4, 31.0)
 
 
 @pytest.mark.parametrize("untrimmed_ua", [12.5, 8.5], ids=["above-iref", "below-iref"])
@@ -237,9 +246,9 @@ def test_tau_known_answer(untrimmed_ua):
     check_result(result, 5.3, part.mag_root(5))
     assert solve(part.rows(), tau=(0.05, 0.02, 10.3)) == result
 
-    untuned = solve(part.rows())
+    untuned = solve(part.rows(), tau=ZERO_TAU)
     assert abs(untuned.tc_unrounded - 5.3) > 0.5
-    assert untuned.tc_unrounded == pytest.approx(part.tc_root(TAU_FIT), abs=EXACT)
+    assert untuned.tc_unrounded == pytest.approx(part.tc_root(ZERO_TAU), abs=EXACT)
 
 
 def test_tau_uses_room_current_at_mag_32():
@@ -274,7 +283,7 @@ def test_write_read_round_trip(tmp_path):
     assert lines[0] == "temp_c,tc_code,mag_code,iout_ua"
     assert [tuple(int(field) for field in line.split(",")[:3]) for line in lines[1:]] == list(TRIM_ROWS)
     assert sorted(read_csv(path)) == sorted(rows)
-    assert trim_file(path) == solve(rows)
+    assert trim_file(path, tau=ZERO_TAU) == solve(rows, tau=ZERO_TAU)
 
 
 @pytest.mark.parametrize("change", ["missing", "repeated", "unknown", "nan"])
@@ -303,14 +312,14 @@ def test_checked_in_part_matches_model():
 def test_read_accepts_spaces_and_integral_floats(tmp_path):
     rows = [(f" {row.temp_c}.0", f"{row.tc_code}.0 ", row.mag_code, f" {row.iout_ua!r} ") for row in NOMINAL.rows()]
     path = write_text(tmp_path / "part.csv", csv_text(rows, header="temp_c, tc_code, mag_code, iout_ua") + "\n\n")
-    check_result(trim_file(path), 3.2, 20.3)
+    check_result(trim_file(path, tau=ZERO_TAU), 3.2, 20.3)
 
 
 def test_current_limits_are_inclusive():
     rows = NOMINAL.rows()
     rows[4] = rows[4]._replace(iout_ua=4.0)
     rows[5] = rows[5]._replace(iout_ua=25.0)
-    solve(rows)
+    solve(rows, tau=ZERO_TAU)
 
 
 # Command line
@@ -331,7 +340,7 @@ def test_cli_output():
     assert float(values["mag_unrounded"]) == pytest.approx(20.3, abs=1e-6)
     assert float(values["tc_window_lsb"]) == pytest.approx(3.2, abs=1e-6)
     assert float(values["mag_window_lsb"]) == pytest.approx(20.3, abs=1e-6)
-    assert completed.stdout == format_result(trim_file(CASES / "part_tc3.csv")) + "\n"
+    assert completed.stdout == format_result(trim_file(CASES / "part_tc3.csv", tau=ZERO_TAU)) + "\n"
 
 
 @pytest.mark.parametrize(
@@ -452,14 +461,14 @@ def case_directory(tmp_path):
 def test_solve_refuses(name):
     rows, reason = ROW_CASES[name]
     with pytest.raises(TrimError, match=reason):
-        solve(rows)
+        solve(rows, tau=ZERO_TAU)
 
 
 @pytest.mark.parametrize("name", FILE_CASES)
 def test_trim_file_refuses(name, case_directory):
     build, reason = FILE_CASES[name]
     with pytest.raises(TrimError, match=reason):
-        trim_file(build(case_directory))
+        trim_file(build(case_directory), tau=ZERO_TAU)
 
 
 @pytest.mark.parametrize("name", FILE_CASES)

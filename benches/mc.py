@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Fixed-seed mismatch run of the untrimmed output at tt, 27 C, 3.3 V."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import trim as bench  # noqa: E402
+from benches.trimbench_measure import MeasureError, spread  # noqa: E402
+
+CONFIG = ROOT / "signoff" / "iref.toml"
+SEEDS = range(1, 31)
+MAX_JOBS = 2
+TEMP_C = 27
+VDD = 3.3
+
+# tt kit files, in the order signoff writes them into a header
+KIT_FILES = (
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+)
+
+
+def kit_header(pdk_root: Path, seed: int) -> str:
+    """The header that signoff writes for sample seed of a tt row, mismatch switched on."""
+    combined = pdk_root / "sky130A" / "libs.tech" / "combined"
+    lines = [f"* tt temp={TEMP_C} vdd={VDD:g} sample {seed}",
+             ".param MC_MM_SWITCH=1",
+             ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1",
+             ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    lines += [f".include {combined / name}" for name in KIT_FILES]
+    lines += [f".option seed={seed}", f".temp {TEMP_C}", f".param vdd={VDD:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def read_config(config: Path = CONFIG) -> dict:
+    with open(config, "rb") as stream:
+        return tomllib.load(stream)
+
+
+def spice_init(config: dict) -> str:
+    """The .spiceinit that signoff gives every ngspice run, its [spice] init lines last.
+
+    ngbehavior=hsa changes how the kit's mismatch expressions are drawn, so
+    without it seed N would not be signoff's sample N.
+    """
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa", f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    lines += config.get("spice", {}).get("init", [])
+    return "\n".join(lines) + "\n"
+
+
+def leaf_netlist(config: dict) -> str:
+    """The leaf blocks of the configuration's [library], in its order."""
+    library = config["library"]
+    parts = ["* leaf blocks of the mismatch run"]
+    for cell in library["cells"]:
+        path = ROOT / library["schematic"].format(cell=cell)
+        parts.append(f"* {cell}\n" + path.read_text())
+    return "\n".join(parts)
+
+
+def run_seed(folder: Path, pdk_root: Path, netlist: str, seed: int) -> float:
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    cells = folder / "cells.spice"
+    header.write_text(kit_header(pdk_root, seed))
+    cells.write_text(netlist)
+
+    # same deck text and seeding as the trim bench, so seed N is its sample N
+    text = bench.circuit_text(header, cells)
+    seeded, settled_ua = bench.settle(folder, text, VDD)
+    untrimmed = bench.point("untrimmed", TEMP_C, *bench.UNTRIMMED)
+    results = bench.run_analyses(folder, "untrimmed", seeded, [untrimmed], VDD, ())
+    value = float(results["untrimmed"]["iout_ua"][0])
+    bench.check_seed(settled_ua, value)
+    return value
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Untrimmed output over fixed mismatch seeds at tt, 27 C, 3.3 V.")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "mc", help="folder for decks and logs")
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1),
+                        help=f"ngspice runs at a time, at most {MAX_JOBS}")
+    args = parser.parse_args(argv)
+
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        print("mc: PDK_ROOT is not set", file=sys.stderr)
+        return 2
+    config = read_config()
+    netlist = leaf_netlist(config)
+    init = args.out / "spice"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text(spice_init(config))
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+
+    def one(seed):
+        try:
+            return seed, run_seed(args.out / f"seed_{seed:02d}", Path(pdk), netlist, seed), None
+        except bench.BenchError as error:
+            return seed, None, str(error)
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        outcomes = list(pool.map(one, SEEDS))
+
+    failed = [(seed, error) for seed, _, error in outcomes if error]
+    for seed, error in failed:
+        print(f"mc: seed {seed}: {error}", file=sys.stderr)
+    values = [value for _, value, error in outcomes if not error]
+    try:
+        mean, sigma_pct, extreme_pct, index = spread(values)
+    except MeasureError as error:
+        print(f"mc: {error}", file=sys.stderr)
+        return 1
+
+    print("seed  iout_ua    offset_pct")
+    for seed, value, error in outcomes:
+        if not error:
+            print(f"{seed:4d}  {value:9.5f}  {100 * (value - mean) / mean:+7.3f}")
+    passed = [seed for seed, _, error in outcomes if not error]
+    print(f"samples = {len(values)}")
+    print(f"mean_ua = {mean:.6g}")
+    print(f"sigma_pct = {sigma_pct:.4g}")
+    print(f"extreme_pct = {extreme_pct:.4g}")
+    print(f"extreme_seed = {passed[index]}")
+    if failed:
+        print(f"mc: {len(failed)} of {len(SEEDS)} seeds failed", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,271 @@
+Design review
+=============
+
+The plan was reviewed twice before the first cut was built and once more on
+the first cut itself. Each finding is kept here with the case that fails, its
+severity, what was done about it and what covers it now. "Not covered" means
+exactly that: no bench or test shows the fault yet.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - DR-1
+     - tt, 3.3 V: with every output device a copy of M1 the two slopes agree
+       within a few percent, because every ratio depends on one quantity that
+       barely moves with temperature. Forcing 2 : 1 swings the ratio threefold
+       at the resistor corners.
+     - blocking
+     - The subtrahend device has a threshold 31 mV above M1's (W = 0.6 um,
+       L = 0.8 um against W = 10 um, L = 0.5 um). Measured ratio 2.15 at tt.
+       A plain channel-length offset was tried first and failed at the MOS
+       corners (design note 1).
+     - The trim bench prints minuend and subtrahend slopes and their ratio at
+       every corner.
+   * - DR-2
+     - tt: slopes in a 1 : 2 ratio leave a bow of several percent, which the
+       slope trim cannot remove.
+     - major
+     - Not fixed. The first cut bows by 7.1 % at tt (best straight line), so
+       the drift row cannot be met. See R-2 below.
+     - The trim bench prints the untrimmed bow; drift and drift_mismatch rows.
+   * - DR-3
+     - Untrimmed 13.0 uA and TC code 3: a plane fit over the four 27 C rows
+       misses the product term and picks a magnitude code one step off.
+     - major
+     - The trim procedure uses the product form.
+     - Known-answer tests at t = 3 and t = 11 and a plane-fit case in the trim
+       procedure's tests.
+   * - DR-4
+     - A fixed chord target is wrong by 70 to 110 ppm/C at the resistor
+       corners.
+     - major
+     - The TC code solves I_hot - (1 + tau) I_room = 0 with tau a function of
+       the untrimmed room current. The function is not fitted yet, see R-3.
+     - Trim procedure tests with tau not zero; drift rows (failing, R-3).
+   * - DR-5
+     - ff_highres needs more DAC range than the 60 to 119 units give.
+     - blocking as budgeted
+     - Loop in weak inversion. Untrimmed output at code (8,32) is 10.24 uA at
+       tt; 8.0 to 13.2 uA over the five corners at their own temperature and
+       supply (op bench), a spread of 1.65 : 1.
+     - mag_window rows; op bench function row.
+   * - DR-6
+     - Loop mismatch alone moves the TC by 2 to 5 codes with 50 um2 devices.
+     - major
+     - M1 and M2 are 160 um2 each. Mismatch still takes most of the TC window
+       (R-7).
+     - tc_window_mismatch row; `make mc`.
+   * - DR-7
+     - ff, 5.5 V: an NMOS cascode with 3.9 V across it loses about 1 % of its
+       current to the substrate, and the mirror copies it into the loop.
+     - major
+     - M2 has two NMOS cascodes, the upper one on a VDD divider. NMOS devices
+       in the current path see at most 2.16 V. One bias device saw 4 V (R-10).
+     - line rows at every corner and three temperatures.
+   * - DR-8
+     - A loop probe in PG's diode connection measures the diode's own loop.
+     - major
+     - The stability bench breaks the loop in M2's gate leads with a Tian
+       probe. Loop gain -1.47 to -1.65, phase margin 112 to 123 degrees.
+     - falling_side and stability rows.
+   * - DR-9
+     - Good parts give tester currents outside a 5 to 20 uA check, and
+       rounding can give code 16 or 64.
+     - minor
+     - The procedure accepts 4 to 25 uA and refuses codes outside 0 to 15 and
+       0 to 63.
+     - Refusal tests of the trim procedure.
+   * - DR-10
+     - The loop current's own error reaches the output multiplied by 5 to 13.
+     - major
+     - Both M2 cascodes, and a replica bias for the lower one so M2's drain
+       follows M1's. Line is 0.09 to 0.27 % over the five corners and three
+       temperatures.
+     - line and line_stretch rows.
+   * - DR-11
+     - Tester rows at TC code 15 sit near 1 to 3 uA hot.
+     - medium
+     - The tester measures at codes 4 and 12.
+     - Trim procedure tests.
+   * - DR-12
+     - M1 leaves saturation first at ff and 125 C.
+     - medium
+     - Resistor drop 0.21 V against a threshold of 0.68 V at ff, 125 C.
+     - Not covered by a printed figure yet.
+   * - DR-13
+     - A plain diode M7 sits far above the DAC drains and the ratio drifts.
+     - medium
+     - M7 is a cascoded diode whose bottom drain sits within 23 mV of NSUM.
+       Design note 3 records the case where NCAS was too low.
+     - drift rows; magnitude rows.
+   * - DR-14
+     - At the extreme codes the output is small against the branch currents,
+       so the model must be very accurate there.
+     - low
+     - The agreement figure will be the error against the transistors' own
+       output. No model yet.
+     - agreement row (pending).
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - C-1
+     - The mismatch budgets ignore the gain from loop current to output, so
+       an M2 offset that moves the loop by 2 % moves the TC by about
+       450 ppm/C.
+     - major
+     - Mismatch samples are run in the first cut. At tt the untrimmed slope
+       has a sigma of 62 ppm/C and 30 samples span 3.75 to 10.9 in TC code
+       (R-7), so the case holds in a milder form.
+     - tc_window_mismatch, mag_window_mismatch and drift_mismatch rows.
+   * - C-2
+     - A supply ramp can start the loop by displacement current even where
+       the start-up would not, so ramp-only benches can pass a loop with a
+       zero-current state.
+     - major
+     - PC's bias comes from a PG copy. The start-up bench also runs a copy of
+       the macro at constant supply from a forced off state; it settles in
+       2.2 to 3.8 us at every corner and both temperature ends.
+     - startup_forced and startup_forced_current rows.
+   * - C-3
+     - A PMOS cascode cannot take the swing off M2's NMOS cascode, which then
+       sees 3.5 to 4 V at 5.5 V.
+     - major
+     - Second NMOS cascode with its gate at a fixed share of VDD. The window
+       this leaves at 3.0 V is narrow (R-5).
+     - line rows.
+
+Findings on the first cut
+-------------------------
+
+This review worked concrete cases through the netlists as built, by
+simulation, before the corner work starts. The first two findings are
+architectural and stay open for the next revision of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R-1
+     - 27 C, 3.3 V, code 8: the untrimmed slope is -8 ppm/C at tt but +545
+       at ss, -700 at ff, +691 at ss_lowres and -1036 at ff_highres. The MOS
+       corner alone gives +613 and -878 ppm/C. The subtrahend-to-M1 current
+       ratio moves by +6 % and -6 % although the two thresholds move together:
+       the narrow device also widens with the active-area corner, and M1 at
+       L = 0.5 um has three times the output conductance of the subtrahend
+       device while NGF moves with the corner.
+     - blocking
+     - Open. The threshold offset must come from a mechanism whose current
+       ratio, not only whose threshold, holds over the corners to about 1 %.
+     - tc_window rows; the trim bench's printed slopes at every corner.
+   * - R-2
+     - tt: even with an ideal continuous subtrahend weight the best box is
+       428 ppm/C, because the untrimmed output bows by 7.1 % with its vertex
+       near 40 C. Moving the tap or offsetting the subtrahend gate does not
+       null the curvature in this topology.
+     - blocking
+     - Open. Needs a flatter minuend or an added convex term, and a new
+       review of the plan.
+     - drift and drift_mismatch rows; the trim bench's printed bow.
+   * - R-3
+     - The chord function tau is not fitted (tau = 0), so the procedure asks
+       for TC code -8 at tt and refuses the part.
+     - major
+     - See the trim procedure's fit of tau over the five corners.
+     - magnitude and drift rows.
+   * - R-4
+     - 5.5 V with IOUT above 4 V: the single output cascode loses current to
+       impact ionisation, +12 to +17 % at IOUT = 5.5 V.
+     - major
+     - Open. The output range is stated as 1.0 V to 3.0 V (under 0.1 %
+       change) until a second output cascode is added.
+     - Not covered; listed in signoff/pending.
+   * - R-5
+     - ss_lowres, -40 C, 3.0 V: M2's lower cascode has only 0.10 V across it
+       with VB2 at 5/8 of VDD; the output falls 0.25 % at 2.9 V.
+     - medium
+     - VB2 raised to 0.654 of VDD.
+     - line rows at -40 C.
+   * - R-6
+     - ff_highres, 30 samples: the DAC needs 106.5 to 117.4 units against the
+       117 that leave two codes spare.
+     - medium
+     - Open, follows from R-1.
+     - mag_window_mismatch row.
+   * - R-7
+     - tt, 30 samples: the untrimmed slope has a sigma of 62 ppm/C and the best
+       TC code spans 3.75 to 10.9. M1, the fixed subtrahend and M7 contribute
+       about equally. M7 and the DAC run in weak inversion.
+     - medium
+     - Open. M7 and the DAC move to strong inversion, and M1 and the
+       subtrahend grow, in the next revision.
+     - tc_window_mismatch and drift_mismatch rows; `make mc`.
+   * - R-8
+     - tt, 30 samples: the mean output is 1.3 % under the nominal one, because
+       each of the tiny subtrahend devices has an 11.8 mV threshold sigma in
+       weak inversion.
+     - minor
+     - Open, follows from R-1.
+     - `make mc` prints the mean against the nominal output.
+   * - R-9
+     - -40 C, 5.5 V: the shut-off device sinks only about the resistor
+       current, so the injector leaks up to 0.6 nA into PG (+0.06 % output).
+     - minor
+     - Shut-off device widened to 400 um.
+     - line rows at -40 C.
+   * - R-10
+     - 5.5 V: the PC pull-down sees 4.0 V, and the PMOS cascodes leak 0.4 to
+       0.6 % by impact ionisation at ff, 125 C.
+     - low
+     - The PC pull-down gets a cascode on VB2. The PMOS leakage cancels
+       between loop and minuend and is left.
+     - line rows.
+   * - R-11
+     - Transient with the default trapezoidal method: the current of an ideal
+       source holding IOUT rings by 30 % from step to step.
+     - low
+     - The start-up bench integrates with Gear; the op bench averages over
+       20 us.
+     - startup rows.
+   * - R-12
+     - tt, code 15: every TC leg cascode had the same width, so the unit
+       currents of the legs differ by up to 3.4 % and the 7 to 8 step is
+       0.905 LSB.
+     - low
+     - Leg cascodes scaled with their current.
+     - Not covered by a figure yet (the long code sweep is not built).
+   * - R-13
+     - Two comments disagreed with the sizes beside them.
+     - low
+     - Corrected.
+     - Reading.
+
+Sound cases on the first cut: every stack has headroom at 3.0 V, ss and
+-40 C; M1 saturates at ff and 125 C with 0.47 V to spare; no gate sees more
+than 5.26 V at 5.5 V; line is 0.09 to 0.27 %; start-up from ramps and from a
+forced off state settles within 3.8 us everywhere; the loop has one DC
+crossing, on the falling side, and a phase margin above 110 degrees; the
+magnitude spread at code 8 is 1.58 : 1 at 27 C; supply current is 22.9 uA.
