@@ -6,6 +6,11 @@ the first cut itself. Each finding is kept here with the case that fails, its
 severity, what was done about it and what covers it now. "Not covered" means
 exactly that: no bench or test shows the fault yet.
 
+Figures in the "fix" columns of the first two tables come from the CI run of
+2026-12-25 on the schematic, before trim unless a row says otherwise. Figures
+in the third table are those of the review's own simulations of the netlists
+as they stood before the fixes it led to (R-5, R-9, R-10, R-12).
+
 Findings on the plan
 --------------------
 
@@ -54,9 +59,9 @@ Findings on the plan
    * - DR-5
      - ff_highres needs more DAC range than the 60 to 119 units give.
      - blocking as budgeted
-     - Loop in weak inversion. Untrimmed output at code (8,32) is 10.24 uA at
-       tt; 8.0 to 13.2 uA over the five corners at their own temperature and
-       supply (op bench), a spread of 1.65 : 1.
+     - Loop in weak inversion. Untrimmed output at code (8,32) is 10.25 uA at
+       tt and 8.18 to 12.96 uA over the five corners at 27 C and 3.3 V, a
+       spread of 1.58 : 1.
      - mag_window rows; op bench function row.
    * - DR-6
      - Loop mismatch alone moves the TC by 2 to 5 codes with 50 um2 devices.
@@ -75,7 +80,7 @@ Findings on the plan
      - A loop probe in PG's diode connection measures the diode's own loop.
      - major
      - The stability bench breaks the loop in M2's gate leads with a Tian
-       probe. Loop gain -1.47 to -1.65, phase margin 112 to 123 degrees.
+       probe. Loop gain -1.47 to -1.65, phase margin 111.6 to 122.4 degrees.
      - falling_side and stability rows.
    * - DR-9
      - Good parts give tester currents outside a 5 to 20 uA check, and
@@ -88,7 +93,7 @@ Findings on the plan
      - The loop current's own error reaches the output multiplied by 5 to 13.
      - major
      - Both M2 cascodes, and a replica bias for the lower one so M2's drain
-       follows M1's. Line is 0.09 to 0.27 % over the five corners and three
+       follows M1's. Line is 0.09 to 0.21 % over the five corners and three
        temperatures.
      - line and line_stretch rows.
    * - DR-11
@@ -99,12 +104,14 @@ Findings on the plan
    * - DR-12
      - M1 leaves saturation first at ff and 125 C.
      - medium
-     - Resistor drop 0.21 V against a threshold of 0.68 V at ff, 125 C.
+     - Resistor drop 0.21 V against a threshold of 0.68 V at ff, 125 C
+       (review run).
      - Not covered by a printed figure yet.
    * - DR-13
      - A plain diode M7 sits far above the DAC drains and the ratio drifts.
      - medium
-     - M7 is a cascoded diode whose bottom drain sits within 23 mV of NSUM.
+     - M7 is a cascoded diode whose bottom drain sits within 23 mV of NSUM
+       (review run).
        Design note 3 records the case where NCAS was too low.
      - drift rows; magnitude rows.
    * - DR-14
@@ -132,9 +139,10 @@ Cases from the second review of the plan
        an M2 offset that moves the loop by 2 % moves the TC by about
        450 ppm/C.
      - major
-     - Mismatch samples are run in the first cut. At tt the untrimmed slope
-       has a sigma of 62 ppm/C and 30 samples span 3.75 to 10.9 in TC code
-       (R-7), so the case holds in a milder form.
+     - Mismatch samples are run in the first cut. Over 30 samples at tt the
+       untrimmed TC code spans 4.8 to 10.5 and the untrimmed output has a
+       sigma of 2.1 %, so the case holds in a milder form. Both windows keep
+       more than 2 codes spare at tt (4.5 and 27.6); the corners are R-1.
      - tc_window_mismatch, mag_window_mismatch and drift_mismatch rows.
    * - C-2
      - A supply ramp can start the loop by displacement current even where
@@ -143,7 +151,7 @@ Cases from the second review of the plan
      - major
      - PC's bias comes from a PG copy. The start-up bench also runs a copy of
        the macro at constant supply from a forced off state; it settles in
-       2.2 to 3.8 us at every corner and both temperature ends.
+       2.2 to 4.0 us at every corner and both temperature ends.
      - startup_forced and startup_forced_current rows.
    * - C-3
      - A PMOS cascode cannot take the swing off M2's NMOS cascode, which then

@@ -21,6 +21,23 @@ spec.loader.exec_module(stability)
 
 FREQUENCY = np.logspace(0, 10, 401)
 
+# ngspice ASCII raw files, written out by the raw_cases fixture
+RAW_TEXTS = {
+    'ac.raw': 'Title: * raw samples\nDate: Fri Dec 25 04:49:47  2026\nCommand: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 3\nNo. Points: 3\nVariables:\n\t0\tfrequency\tfrequency grid=3\n\t1\tv(b)\tvoltage\n\t2\ti(v1)\tcurrent\nValues:\n 0\t1.000000000000000e+01,0.000000000000000e+00\n\t9.960676824071726e-01,-6.258477827057168e-02\n\t-3.932317592827365e-06,-6.258477827057168e-05\n\n 1\t1.000000000000000e+02,0.000000000000000e+00\n\t7.169568003248977e-01,-4.504772433683887e-01\n\t-2.830431996751023e-04,-4.504772433683887e-04\n\n 2\t1.000000000000000e+03,0.000000000000000e+00\n\t2.470452303185763e-02,-1.552230961346476e-01\n\t-9.752954769681424e-04,-1.552230961346476e-04\n\n',
+    'ac_garbled.raw': 'Title: * raw samples\nDate: Fri Dec 25 04:49:47  2026\nCommand: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 3\nNo. Points: 3\nVariables:\n\t0\tfrequency\tfrequency grid=3\n\t1\tv(b)\tvoltage\n\t2\ti(v1)\tcurrent\nValues:\n 0\t1.000000000000000e+01,0.000000000000000e+00\n\t9.960676824071726e-01;-6.258477827057168e-02\n\t-3.932317592827365e-06,-6.258477827057168e-05\n\n 1\t1.000000000000000e+02,0.000000000000000e+00\n\t7.169568003248977e-01,-4.504772433683887e-01\n\t-2.830431996751023e-04,-4.504772433683887e-04\n\n 2\t1.000000000000000e+03,0.000000000000000e+00\n\t2.470452303185763e-02,-1.552230961346476e-01\n\t-9.752954769681424e-04,-1.552230961346476e-04\n\n',
+    'ac_truncated.raw': 'Title: * raw samples\nDate: Fri Dec 25 04:49:47  2026\nCommand: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 3\nNo. Points: 3\nVariables:\n\t0\tfrequency\tfrequency grid=3\n\t1\tv(b)\tvoltage\n\t2\ti(v1)\tcurrent\nValues:\n 0\t1.000000000000000e+01,0.000000000000000e+00\n\t9.960676824071726e-01,-6.258477827057168e-02\n\t-3.932317592827365e-06,-6.258477827057168e-05\n\n 1\t1.000000000000000e+02,0.000000000000000e+00\n\t7.169568003248977e-01,-4.504772433683887e-01\n\t-2.830431996751023e-04,-4.504772433683887e-04\n\n',
+    'op.raw': 'Title: * raw samples\nDate: Fri Dec 25 04:49:47  2026\nCommand: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970\nPlotname: Operating Point\nFlags: real\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\n\t2\ti(v1)\tcurrent\nValues:\n 0\t1.000000000000000e+00\n\t1.000000000000000e+00\n\t0.000000000000000e+00\n\n',
+}
+
+
+@pytest.fixture
+def raw_cases(tmp_path):
+    folder = tmp_path / "raw"
+    folder.mkdir()
+    for name, text in RAW_TEXTS.items():
+        (folder / name).write_text(text)
+    return folder
+
 
 def subckt(text, name):
     lines = text.split("\n")
@@ -75,15 +92,15 @@ def test_probe_insertion_refuses_unexpected_netlist(change, says):
 # Raw files
 
 
-def test_read_operating_point():
-    names, values = stability.read_raw(CASES / "op.raw")
+def test_read_operating_point(raw_cases):
+    names, values = stability.read_raw(raw_cases / "op.raw")
     assert names == ["v(a)", "v(b)", "i(v1)"]
     assert values.shape == (1, 3)
     assert stability.node_voltages(names, values[0]) == {"a": 1.0, "b": 1.0}
 
 
-def test_read_ac_sweep_of_rc():
-    names, values = stability.read_raw(CASES / "ac.raw")
+def test_read_ac_sweep_of_rc(raw_cases):
+    names, values = stability.read_raw(raw_cases / "ac.raw")
     frequency = stability.column(names, values, "frequency").real
     response = stability.column(names, values, "v(b)")
     assert frequency == pytest.approx([10, 100, 1000])
@@ -96,13 +113,13 @@ def test_read_ac_sweep_of_rc():
     ("ac_truncated.raw", "numbers for 3 points"),
     ("absent.raw", "can't read"),
 ])
-def test_bad_raw_file_is_refused(case, says):
+def test_bad_raw_file_is_refused(raw_cases, case, says):
     with pytest.raises(stability.StabilityError, match=says):
-        stability.read_raw(CASES / case)
+        stability.read_raw(raw_cases / case)
 
 
-def test_missing_vector_is_refused():
-    names, values = stability.read_raw(CASES / "ac.raw")
+def test_missing_vector_is_refused(raw_cases):
+    names, values = stability.read_raw(raw_cases / "ac.raw")
     with pytest.raises(stability.StabilityError, match="missing"):
         stability.column(names, values, "v(c)")
 
@@ -318,14 +335,14 @@ def test_command_fails_without_environment():
     assert "SIGNOFF_HEADER" in done.stderr
 
 
-def test_command_fails_on_missing_netlist(tmp_path):
-    done = run(SIGNOFF_HEADER=str(CASES / "op.raw"), SIGNOFF_NETLIST=str(tmp_path / "absent.spice"), SIGNOFF_DIR=str(tmp_path))
+def test_command_fails_on_missing_netlist(tmp_path, raw_cases):
+    done = run(SIGNOFF_HEADER=str(raw_cases / "op.raw"), SIGNOFF_NETLIST=str(tmp_path / "absent.spice"), SIGNOFF_DIR=str(tmp_path))
     assert done.returncode != 0
     assert "can't read" in done.stderr
     assert "phase_margin_deg" not in done.stdout
 
 
-def test_command_fails_on_netlist_without_loop(tmp_path):
-    done = run(SIGNOFF_HEADER=str(CASES / "op.raw"), SIGNOFF_NETLIST=str(CASES / "ac.raw"), SIGNOFF_DIR=str(tmp_path))
+def test_command_fails_on_netlist_without_loop(tmp_path, raw_cases):
+    done = run(SIGNOFF_HEADER=str(raw_cases / "op.raw"), SIGNOFF_NETLIST=str(raw_cases / "ac.raw"), SIGNOFF_DIR=str(tmp_path))
     assert done.returncode != 0
     assert "0 definitions of iref_loop" in done.stderr
