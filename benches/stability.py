@@ -12,6 +12,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import common  # noqa: E402
+
 LEVELS = [ROOT / "spice" / "iref_core.spice", ROOT / "spice" / "iref_macro.spice"]
 
 PROBE_NET = "ngf_m2"
@@ -29,9 +34,6 @@ SWEEP = "dec 40 1 10g"
 SETTLE_FROM_S, SETTLE_TO_S = 190e-6, 200e-6
 SETTLE_SPAN_MIN_S = 5e-6
 NGSPICE_TIMEOUT_S = 600
-
-FAILED = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|singular matrix|simulation\(s\) aborted|"
-                    r"no such vector|undefined parameter|unable to open|transient op", re.I)
 
 
 class StabilityError(Exception):
@@ -144,13 +146,7 @@ def node_voltages(names, row):
 
 
 def window_mean(time, values, start, stop):
-    if len(time) < 2 or not time[0] <= start < stop <= time[-1]:
-        raise StabilityError(f"the transient does not cover {start:g} to {stop:g} s")
-    inside = (time > start) & (time < stop)
-    edges = np.interp([start, stop], time, values)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([edges[0]], values[inside], [edges[1]]))
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+    return common.window_mean(time, values, start, stop, StabilityError)
 
 
 def settle_drift(time, current):
@@ -308,9 +304,9 @@ def ngspice(folder, name, text):
 
 def failure(log, returncode):
     """The first line of an ngspice log that voids the run, or None."""
-    for line in log.split("\n"):
-        if FAILED.search(line):
-            return line.strip()
+    line = common.log_failure(log)
+    if line:
+        return line
     return f"exit code {returncode}" if returncode != 0 else None
 
 

@@ -9,6 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import common  # noqa: E402
+
 BAND = 0.01
 WINDOW_S = 20e-6
 DRIFT_LIMIT = 0.002
@@ -21,13 +27,7 @@ class StartupError(Exception):
 
 def window_mean(time, values, start, stop):
     """Time-weighted mean of a sampled signal over [start, stop]."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise StartupError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
-    inside = (time > start) & (time < stop)
-    edges = np.interp([start, stop], time, values)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([edges[0]], values[inside], [edges[1]]))
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+    return common.window_mean(time, values, start, stop, StartupError)
 
 
 def settle_time(time, values, final, start, band=BAND):

@@ -26,6 +26,7 @@ from benches.trimbench_measure import (  # noqa: E402
     settling_change,
     slope_ppm,
 )
+from benches import common  # noqa: E402
 from iref import trim  # noqa: E402
 
 ROOM_C = 27
@@ -57,8 +58,6 @@ NIN = "v(xdut.xcore.nin)"
 SUPPLY = "v(vsup)"
 SCALE = "temp-sweep"
 
-FAILURE = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|cannot recover",
-                     re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(RuntimeError):
@@ -270,13 +269,7 @@ def trimmed_analyses(tc_code: int, mag_code: int) -> list[Analysis]:
 # Running ngspice
 
 
-def log_failure(text: str) -> str | None:
-    """The first line of an ngspice log that reports an error or an aborted analysis."""
-    failure = FAILURE.search(text)
-    if not failure:
-        return None
-    start = text.rfind("\n", 0, failure.start()) + 1
-    return text[start:].splitlines()[0].strip()
+log_failure = common.log_failure
 
 
 def run_ngspice(folder: Path, name: str, deck: str) -> None:

@@ -8,6 +8,8 @@ from typing import Sequence
 
 import numpy as np
 
+from benches import common
+
 NIN_MIN_V = 0.4
 IOUT_MIN_UA = 1.0
 
@@ -131,12 +133,7 @@ def centre_chord(temps_c, low_ua, high_ua, low_code: float, high_code: float,
 def window_mean(time_s, values, start_s: float, stop_s: float) -> float:
     """Time-weighted mean of a sampled waveform over start_s to stop_s."""
     time, values = _curve(time_s, values, 2)
-    if not time[0] <= start_s < stop_s <= time[-1]:
-        raise MeasureError(f"window {start_s:g} to {stop_s:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
-    inside = (time > start_s) & (time < stop_s)
-    grid = np.concatenate(([start_s], time[inside], [stop_s]))
-    level = np.interp(grid, time, values)
-    return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop_s - start_s))
+    return common.window_mean(time, values, start_s, stop_s, MeasureError)
 
 
 def settling_change(time_s, values, window_s: float) -> float:

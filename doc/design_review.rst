@@ -53,9 +53,11 @@ Findings on the plan
      - A fixed chord target is wrong by 70 to 110 ppm/C at the resistor
        corners.
      - major
-     - The TC code solves I_hot - (1 + tau) I_room = 0 with tau a function of
-       the untrimmed room current. The function is not fitted yet, see R-3.
-     - Trim procedure tests with tau not zero; drift rows (failing, R-3).
+     - The TC code solves I_hot - (1 + tau) I_room = 0 with tau a straight
+       line in the untrimmed room current, fitted over the five corners
+       (worst residual 0.0037, see R-3). Only tt trims so far (R-1).
+     - Trim procedure tests with tau not zero; tau fit tests; drift rows
+       (failing, R-1 and R-2).
    * - DR-5
      - ff_highres needs more DAC range than the 60 to 119 units give.
      - blocking as budgeted
@@ -202,8 +204,10 @@ architectural and stay open for the next revision of the plan.
      - The chord function tau is not fitted (tau = 0), so the procedure asks
        for TC code -8 at tt and refuses the part.
      - major
-     - See the trim procedure's fit of tau over the five corners.
-     - magnitude and drift rows.
+     - Fixed: tau is fitted by the project's tau fit from the trim bench's
+       five corner runs of 2026-12-25 (schematic, before trim), worst residual
+       0.0037. The tt part now trims to TC code 8.
+     - tau fit tests; magnitude and drift rows at tt.
    * - R-4
      - 5.5 V with IOUT above 4 V: the single output cascode loses current to
        impact ionisation, +12 to +17 % at IOUT = 5.5 V.
@@ -269,9 +273,28 @@ architectural and stay open for the next revision of the plan.
      - Two comments disagreed with the sizes beside them.
      - low
      - Corrected.
-     - Reading.
+     - No test covers comments.
+   * - R-14
+     - A change review of the first cut against its starting commit: the op
+       bench printed its output and supply current whatever the state of the
+       loop, so a still-settling output could meet the function rows, and a
+       dead macro could meet supply_current on its own.
+     - low
+     - The op bench prints its figures only when the output averages more
+       than 1 uA over 180 to 200 us and moves by at most 0.01 % against
+       140 to 160 us; otherwise the rows get no value and fail.
+     - function_typical, function and supply_current rows.
+   * - R-15
+     - The same change review: the output cascode's comment claimed twice
+       M7's current (it is 3.5 times at code 32), and the DAC units, switches,
+       leg cascodes and start-up devices had no reason beside their sizes.
+     - low
+     - Comments corrected and reasons added with the operating figures of a
+       tt, 27 C, 3.3 V transient of the schematic, run outside CI.
+     - No test covers comments.
 
-Sound cases on the first cut: every stack has headroom at 3.0 V, ss and
+Sound cases on the first cut, from the same review simulations (schematic,
+before trim, before the R-5, R-9 and R-10 fixes): every stack has headroom at 3.0 V, ss and
 -40 C; M1 saturates at ff and 125 C with 0.47 V to spare; no gate sees more
 than 5.26 V at 5.5 V; line is 0.09 to 0.27 %; start-up from ramps and from a
 forced off state settles within 3.8 us everywhere; the loop has one DC

@@ -81,6 +81,8 @@ def loop():
 
     out += ["", "* M2 cascodes, two in series to split the supply swing (DR-7, DR-10)",
             "* lower one holds M2's drain at M1's, upper one follows VDD through VB2",
+            "* 40 um x 1 um: weak inversion at the loop current for a small gate drive; the lower one is the",
+            "* size of its replica mnb3, so the two gate-source drops match",
             nmos("mc2a", "c2", "VB1", "d2", 40, 1),
             nmos("mc2b", "PG", "VB2", "c2", 40, 1)]
 
@@ -94,10 +96,11 @@ def loop():
         out.append(pmos(f"mpc2_{index}", "NIN", "PC", "p2", P_W, PC_L))
 
     out += ["", "* PC bias, fed from PG so that the start-up injector also turns the cascodes on",
+            "* one PMOS mirror unit, copied 1:1 by a 4 um x 4 um NMOS pair; L = 4 um for output resistance",
             pmos("mpb1", "b1", "PG", "VDD", P_W, P_L),
             nmos("mnb1", "b1", "b1", "VSS", 4, 4),
             nmos("mnb2", "b2", "b1", "VSS", 4, 4),
-            "* cascode on VB2 keeps the pull-down under 2.2 V at 5.5 V",
+            "* cascode on VB2 keeps the pull-down under 2.2 V at 5.5 V; the pair's width, L = 1 um for headroom",
             nmos("mnb2c", "PC", "VB2", "b2", 4, 1),
             "* narrow diode puts PC about 0.4 V below a mirror gate",
             pmos("mpb2", "PC", "PC", "VDD", 1.5, 8)]
@@ -105,6 +108,7 @@ def loop():
     out += ["", "* VB1, lower M2 cascode gate: replica of that cascode at its current, standing on NGF",
             "* so M2's drain follows M1's drain over temperature and corner; L = 0.5 um has a strong DIBL",
             "* the replica's current returns through M1, a fixed 1/16 of the loop",
+            "* fed by one PMOS mirror unit and its cascode",
             pmos("mpb3", "pb3", "PG", "VDD", P_W, P_L),
             pmos("mpb3c", "VB1", "PC", "pb3", P_W, PC_L),
             nmos("mnb3", "VB1", "VB1", "NGF", 40, 1)]
@@ -138,9 +142,14 @@ def subtract():
             f"* {SUB_W} um x {SUB_L} um devices sit 31 mV above M1's threshold, which makes this current the steeper one"]
     for index in unit_ids(SUB_FIXED_UNITS):
         out += subtrahend_unit(f"ms_{index}", "ds")
+    out += ["* common cascode, 40 um x 1 um, deep in weak inversion at the subtrahend current: its 0.87 V",
+            "* gate-source drop leaves the subtrahend drains at 0.35 V at tt, 27 C, 12 mV from M7's bottom drain"]
     out.append(nmos("msc", "ND", "NCAS", "ds", 40, 1))
 
-    out += ["", f"* M7, cascoded diode of {M7_UNITS} DAC units; its bottom drain sits where the DAC legs' drains sit (DR-13)"]
+    out += ["", f"* M7, cascoded diode of {M7_UNITS} DAC units; its bottom drain sits where the DAC legs' drains sit (DR-13)",
+            f"* unit {DAC_W} um x {DAC_L} um, the one device of M7 and the DAC, so the DAC ratio is a unit count;",
+            f"* {DAC_W * DAC_L:g} um2 a unit: 2.9 mV threshold sigma at 8.2 mV um, 0.57 mV over M7's {M7_UNITS} units",
+            "* its cascode is the fixed subtrahend's size, at about the same current, for about the same drain voltage"]
     for index in unit_ids(M7_UNITS):
         out.append(nmos(f"m7_{index}", "n7", "NGD", "VSS", DAC_W, DAC_L))
     out.append(nmos("m7c", "ND", "NCAS", "n7", 40, 1))
@@ -148,7 +157,8 @@ def subtract():
     out.append(res("rgd", "ND", "NGD", 1, 1))
 
     out += ["", "* NCAS, cascode gate: a diode over a resistor, about 0.3 V of drain for every protected device",
-            "* two mirror units through 280 kohm, 0.3 V",
+            "* two mirror units through 280 kohm, 0.37 V at tt, 27 C; the 40 um x 1 um diode in weak inversion",
+            "* adds 0.85 V, which puts NCAS at 1.22 V",
             pmos("mpn_a", "pn", "PG", "VDD", P_W, P_L),
             pmos("mpn_b", "pn", "PG", "VDD", P_W, P_L),
             pmos("mpnc", "NCAS", "PC", "pn", 2 * P_W, PC_L),
@@ -166,8 +176,11 @@ def tcdac():
         out += ["", f"* TC{bit}, {units} subtrahend unit{'s' if units > 1 else ''}, cascoded, series switch into ND"]
         for index in unit_ids(units):
             out += subtrahend_unit(f"mt{bit}_{index}", f"dt{bit}")
-        # leg cascode at the fixed group's current density, so every leg drain sits where the fixed one does
+        out.append(f"* leg cascode at the fixed group's density, 40 um per {SUB_FIXED_UNITS} units and 0.42 um at least,")
+        out.append("* so the leg drain sits where the fixed drain does (3 mV apart for TC3 at tt, 27 C)")
         out.append(nmos(f"mtc{bit}", f"st{bit}", "NCAS", f"dt{bit}", max(0.42, round(40 * units / SUB_FIXED_UNITS, 2)), 1))
+        out.append("* switch after the cascode, 4 um x 0.5 um with its gate at VDD: 0.1 mV for TC3 at tt, 27 C,")
+        out.append("* taken off the cascode's headroom and not off the subtrahend drain")
         out.append(nmos(f"mtsw{bit}", "ND", f"TC{bit}", f"st{bit}", 4, 0.5))
     out.append(".ends iref_tcdac")
     return out
@@ -176,7 +189,8 @@ def tcdac():
 def magdac():
     out = header("iref_magdac: 6-bit binary mirror DAC on M7")
     out.append(".subckt iref_magdac VSS NGD NSUM MAG5 MAG4 MAG3 MAG2 MAG1 MAG0")
-    out += ["", f"* base leg, {DAC_BASE_UNITS} units, always on; its drain sees NSUM directly"]
+    out += ["", f"* base leg, {DAC_BASE_UNITS} units, always on; its drain sees NSUM directly",
+            f"* every leg is built of M7's {DAC_W} um x {DAC_L} um unit (iref_subtract), so a code is a unit count"]
     for index in unit_ids(DAC_BASE_UNITS):
         out.append(nmos(f"md_{index}", "NSUM", "NGD", "VSS", DAC_W, DAC_L))
     for bit in range(6):
@@ -185,6 +199,8 @@ def magdac():
         for index in unit_ids(units):
             out.append(nmos(f"mg{bit}_{index}", f"dg{bit}", "NGD", "VSS", DAC_W, DAC_L))
         width = max(4, 2 * units)
+        out.append("* switch width 2 um per unit and 4 um at least, L = 0.5 um, so each switch drops about")
+        out.append("* the same 0.1 mV (MAG5 at tt, 27 C) and every leg drain sits at NSUM")
         out.append(nmos(f"mgsw{bit}", "NSUM", f"MAG{bit}", f"dg{bit}", width, 0.5))
     out.append(".ends iref_magdac")
     return out

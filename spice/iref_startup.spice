@@ -7,10 +7,11 @@ xrs2 s1 s2 VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xrs3 s2 s3 VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xrs4 s3 SU VSS sky130_fd_pr__res_high_po w=0.35 l=540
 
-* diode sets the injector gate
+* diode sets the injector gate; 2 um x 4 um, a low W/L: SU at 1.0 V with the loop off (tt, 27 C, 3.3 V)
 xms1 SU SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
-* injector, pulls PG down until the loop conducts
+* injector, pulls PG down until the loop conducts; 2 um x 1 um, four times the diode's W/L,
+* so with the loop off it sinks 5.3 uA from PG, five times the resistor's 1.1 uA (tt, 27 C, 3.3 V)
 xms2 PG SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 
 * shut-off, at M1's length and 1.25 times its width, so at NIN it sinks several times the resistor current

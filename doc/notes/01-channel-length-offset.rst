@@ -1,6 +1,9 @@
 Channel-length threshold offset moves with the process corner
 ==============================================================
 
+*Figures from the first cut's development simulations of the netlist as it then stood
+(schematic, before trim); those runs were not kept.*
+
 **Seen.** The first subtrahend device differed from M1 only in channel length
 (L = 4 um against M1's 0.5 um, both W = 20 um units). At tt and 27 C the slope
 ratio was 2.0, but it fell to 1.4 at ss and rose to 2.6 at ff (ideal loop

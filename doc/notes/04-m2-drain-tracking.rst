@@ -1,6 +1,9 @@
 M2's drain did not follow M1's
 ==============================
 
+*Figures from the first cut's development simulations of the netlist as it then stood
+(schematic, before trim); those runs were not kept.*
+
 **Seen.** The loop current rose by 4400 to 4500 ppm/C at 27 C, against about
 3200 ppm/C with M2's drain held at a fixed voltage in an ideal-closure study.
 The slope ratio was stuck near 1.7 and the best straight-line box of the

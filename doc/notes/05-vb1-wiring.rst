@@ -1,6 +1,9 @@
 VB1 generator wired to a dead node
 ==================================
 
+*Figures from the first cut's development simulations of the netlist as it then stood
+(schematic, before trim); those runs were not kept.*
+
 **Seen.** The first closed-loop run settled with VB1 at 0.16 V and M2 carrying
 a tenth of its share, while M1 was held up by the start-up injector alone.
 

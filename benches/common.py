@@ -1,0 +1,42 @@
+"""Pieces shared by the benches' post-processing: the ngspice log check and a window mean."""
+
+from __future__ import annotations
+
+import re
+
+import numpy as np
+
+# A line of an ngspice log that voids the run it belongs to. "transient op"
+# marks an operating point that ngspice found only by its pseudo-transient
+# fallback, after gmin and source stepping failed.
+NGSPICE_FAILURE = re.compile(
+    r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix|simulation\(s\) aborted|"
+    r"cannot recover|no such vector|undefined parameter|unable to open|transient op",
+    re.IGNORECASE)
+
+
+def log_failure(text: str) -> str | None:
+    """The first line of an ngspice log that reports an error or an aborted analysis, or None."""
+    for line in text.split("\n"):
+        if NGSPICE_FAILURE.search(line):
+            return line.strip()
+    return None
+
+
+def window_mean(time, values, start: float, stop: float, error=ValueError) -> float:
+    """Time-weighted (trapezoidal) mean of a sampled signal over start to stop.
+
+    The window must lie inside the run and the time must rise, or error is raised.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape or len(time) < 2:
+        raise error(f"{time.size} times against {values.size} values, at least 2 of each needed")
+    if np.any(np.diff(time) <= 0):
+        raise error("time does not rise from sample to sample")
+    if not time[0] <= start < stop <= time[-1]:
+        raise error(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, values)
+    return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop - start))

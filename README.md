@@ -102,6 +102,14 @@ make sim CORNER=ss TEMP=-40 VDD=3.0   # the untrimmed macro at one corner
 make test                             # unit tests, then signoff run signoff/iref.toml
 ```
 
+`make test` is the project's test command. It runs these two lines, which .ci/run also runs, in
+this order:
+
+```
+python3 -m pytest -q tests
+signoff run signoff/iref.toml
+```
+
 `make mc` runs the untrimmed output over 30 fixed mismatch seeds at tt, and
 `make trim MEAS=file.csv` prints the TC and magnitude codes for the six tester rows in a file. The
 layout, model and long-sweep targets are not built yet and fail with a message.
