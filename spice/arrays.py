@@ -31,20 +31,21 @@ def unit_ids(count):
 
 
 # Loop
-M1_UNITS = 32
-M2_UNITS = 32
-M1_W, M1_L = 10, 0.5
+M1_UNITS = 16
+M1_W, M1_L = 10, 8
+M2_UNITS = 4
+M2_W, M2_L = 10, 2
 P_W, P_L, PC_L = 10, 8, 4
-MIRROR_OUT_UNITS = 16
+MIRROR_OUT_UNITS = 2
 R_SEGMENTS = 8
-R_SEGMENT_L = 4.5
-R_TAP_AFTER = 1
+R_SEGMENT_W, R_SEGMENT_L = 2, 7.2
+R_TAP_AFTER = 7
 
 # Subtraction
-MINUEND_UNITS = 8
-SUB_W, SUB_L = 0.6, 0.8
-SUB_DEVICES_PER_UNIT = 2
-SUB_FIXED_UNITS = 122
+MINUEND_UNITS = 5
+SUB_W, SUB_L = 3, 8
+SUB_FIXED_UNITS = 94
+TC_LSB_UNITS = 2
 M7_UNITS = 26
 DAC_W, DAC_L = 2, 4
 
@@ -60,24 +61,24 @@ def loop():
     out = header("iref_loop: NMOS Nagata peaking mirror closed by a cascoded PMOS mirror")
     out.append(".subckt iref_loop VDD VSS PG PC NGF NGT NIN")
 
-    out += ["", "* peaking resistor, equal res_high_po segments, NGT one segment below NIN",
-            "* 4.5 um x 1 um segments: 0.17 V at 10 uA, well under M1's threshold even at ff and 125 C"]
+    out += ["", "* peaking resistor, equal res_high_po segments, NGT one segment above NGF",
+            f"* {R_SEGMENT_L:g} um x {R_SEGMENT_W:g} um segments, about 11 kohm in all: I1 R near 57 mV at 27 C"]
     nodes = ["NIN"] + [f"r{index}" for index in range(1, R_SEGMENTS)] + ["NGF"]
     nodes[R_TAP_AFTER] = "NGT"
     for index in range(R_SEGMENTS):
-        out.append(res(f"r{index + 1}", nodes[index], nodes[index + 1], 1, R_SEGMENT_L))
+        out.append(res(f"r{index + 1}", nodes[index], nodes[index + 1], R_SEGMENT_W, R_SEGMENT_L))
 
-    out += ["", f"* M1, input device, {M1_UNITS} units of {M1_W} um x {M1_L} um",
-            f"* L = 0.5 um puts the threshold 31 mV under the narrow subtrahend device, and the kit's",
-            f"* corner shift of the two geometries agrees within 2 mV (0.8/L and 0.3/W scaling of delvto)",
-            f"* {M1_UNITS * M1_W * M1_L:g} um2 in all: 0.65 mV threshold sigma at 8.2 mV um"]
+    out += ["", f"* M1, input device, {M1_UNITS} units of {M1_W} um x {M1_L} um, the tap units' bin",
+            f"* {M1_UNITS * M1_W * M1_L:g} um2 in all: 0.2 mV threshold sigma at 8.2 mV um"]
     for index in unit_ids(M1_UNITS):
         out.append(nmos(f"m1_{index}", "NGF", "NIN", "VSS", M1_W, M1_L))
 
-    out += ["", f"* M2, full-resistor output, {M2_UNITS} units of M1",
-            f"* with the 1:{MIRROR_OUT_UNITS} PMOS mirror the peaking gain is N = {M2_UNITS // M1_UNITS * MIRROR_OUT_UNITS}, loop gain about 1 - ln N"]
+    density = MIRROR_OUT_UNITS * (M2_UNITS * M2_W / M2_L) / (M1_UNITS * M1_W / M1_L)
+    out += ["", f"* M2, full-resistor output, {M2_UNITS} units of {M2_W} um x {M2_L} um",
+            f"* L = 2 um: V_GS rises 0.1 mV/K faster than M1's and the gap holds over the corners;",
+            f"* with the 1:{MIRROR_OUT_UNITS} mirror M1 runs at {density:g} times M2's current per square"]
     for index in unit_ids(M2_UNITS):
-        out.append(nmos(f"m2_{index}", "d2", "NGF", "VSS", M1_W, M1_L))
+        out.append(nmos(f"m2_{index}", "d2", "NGF", "VSS", M2_W, M2_L))
 
     out += ["", "* M2 cascodes, two in series to split the supply swing (DR-7, DR-10)",
             "* lower one holds M2's drain at M1's, upper one follows VDD through VB2",
@@ -124,8 +125,7 @@ def loop():
 
 
 def subtrahend_unit(prefix, drain):
-    # one unit is two narrow devices in parallel, kept apart because the kit's corner shift scales with 1/W
-    return [nmos(f"{prefix}_{part}", drain, "NGT", "VSS", SUB_W, SUB_L) for part in "ab"[:SUB_DEVICES_PER_UNIT]]
+    return [nmos(prefix, drain, "NGT", "VSS", SUB_W, SUB_L)]
 
 
 def subtract():
@@ -139,7 +139,7 @@ def subtract():
         out.append(pmos(f"mmc_{index}", "ND", "PC", f"pm{index}", P_W, PC_L))
 
     out += ["", f"* fixed subtrahend, {SUB_FIXED_UNITS} units on NGT, one common cascode",
-            f"* {SUB_W} um x {SUB_L} um devices sit 31 mV above M1's threshold, which makes this current the steeper one"]
+            f"* {SUB_W} um x {SUB_L} um units in M1's length bin, about 5 mV above it; the tap makes this current the steeper one"]
     for index in unit_ids(SUB_FIXED_UNITS):
         out += subtrahend_unit(f"ms_{index}", "ds")
     out += ["* common cascode, 40 um x 1 um, deep in weak inversion at the subtrahend current: its 0.87 V",
@@ -172,8 +172,8 @@ def tcdac():
     out = header("iref_tcdac: binary subtrahend legs, TC trim")
     out.append(".subckt iref_tcdac VDD VSS PG PC NGF NGT NCAS ND TC3 TC2 TC1 TC0")
     for bit in range(4):
-        units = 1 << bit
-        out += ["", f"* TC{bit}, {units} subtrahend unit{'s' if units > 1 else ''}, cascoded, series switch into ND"]
+        units = TC_LSB_UNITS << bit
+        out += ["", f"* TC{bit}, {units} subtrahend units, cascoded, series switch into ND"]
         for index in unit_ids(units):
             out += subtrahend_unit(f"mt{bit}_{index}", f"dt{bit}")
         out.append(f"* leg cascode at the fixed group's density, 40 um per {SUB_FIXED_UNITS} units and 0.42 um at least,")
