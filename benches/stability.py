@@ -1,4 +1,4 @@
-"""Loop gain of the peaking loop, broken between NGF and M2's gates, by Tian's two injections."""
+"""Loop gain of the peaking loop, broken between NGT and M2's gates, by Tian's two injections."""
 
 from __future__ import annotations
 
@@ -19,10 +19,10 @@ from benches import common  # noqa: E402
 
 LEVELS = [ROOT / "spice" / "iref_core.spice", ROOT / "spice" / "iref_macro.spice"]
 
-PROBE_NET = "ngf_m2"
+PROBE_NET = "ngt_m2"
 LOOP = "xdut.xcore.xloop"
 FORWARD = f"v({LOOP}.{PROBE_NET})"
-RETURN = "v(xdut.ngf)"
+RETURN = "v(xdut.ngt)"
 PROBE_CURRENT = f"i(v.{LOOP}.vprobe)"
 NIN_NODE = "xdut.xcore.nin"
 OUTPUT_CURRENT = "i(vout)"
@@ -44,7 +44,7 @@ class StabilityError(Exception):
 
 
 def insert_probe(netlist):
-    """(netlist, gates moved): the M2 gates moved onto a net of their own, fed from NGF through a Tian probe."""
+    """(netlist, gates moved): the M2 gates moved onto a net of their own, fed from NGT through a Tian probe."""
     lines = netlist.split("\n")
     starts = [n for n, line in enumerate(lines) if re.match(r"(?i)\s*\.subckt\s+iref_loop\s", line)]
     if len(starts) != 1:
@@ -58,24 +58,24 @@ def insert_probe(netlist):
     if any(re.search(rf"(?i)(?<![\w.]){PROBE_NET}(?![\w.])", line) for line in body):
         raise StabilityError(f"iref_loop already has a net named {PROBE_NET}")
     ports = lines[start].split()[2:]
-    if "ngf" not in (port.lower() for port in ports):
-        raise StabilityError("iref_loop has no port NGF")
+    if "ngt" not in (port.lower() for port in ports):
+        raise StabilityError("iref_loop has no port NGT")
 
     moved = 0
     for n, line in enumerate(body):
         words = line.split()
         if not words or not words[0].lower().startswith("xm2_"):
             continue
-        if len(words) < 6 or words[2].lower() != "ngf":
-            raise StabilityError(f"the gate of {words[0]} is not NGF: {line.strip()}")
+        if len(words) < 6 or words[2].lower() != "ngt":
+            raise StabilityError(f"the gate of {words[0]} is not NGT: {line.strip()}")
         words[2] = PROBE_NET
         body[n] = " ".join(words)
         moved += 1
     if moved == 0:
         raise StabilityError("iref_loop has no xm2_ instances")
 
-    probe = ["* loop-gain probe between NGF and the M2 gates",
-             f"vprobe {PROBE_NET} NGF dc 0 ac 1",
+    probe = ["* loop-gain probe between NGT and the M2 gates",
+             f"vprobe {PROBE_NET} NGT dc 0 ac 1",
              f"iprobe 0 {PROBE_NET} dc 0 ac 0"]
     return "\n".join(lines[:start + 1] + body + probe + lines[end:]), moved
 

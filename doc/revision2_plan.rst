@@ -2,18 +2,51 @@ Revision 2 as planned
 =====================
 
 Revision 2 takes the slope difference from channel length in the loop pair.
-M1 and every tap unit sit in the L = 8 um bin and M2 in the L = 2 um bin, so
-the loop settles at I1 R = n UT ln N + dV12(T), where dV12 = V_GS(M1) -
-V_GS(M2) falls by about 0.1 mV/K and moves by under 2 mV between the MOS
-corners. The full-resistor current (the minuend) is then flatter than UT/R,
-and the tap current, which carries exp(-k I1 R / (n UT)) with k = 7/8, is the
-steeper one. The design follows *Self-biasing Reference Current Source with
-Two Nagata Current Mirrors Insensitive to Temperature and Supply Voltage*
-(sections 2 and 3) for the peaking loop itself.
+M1 sits in the L = 8 um bin and M2 in the L = 2 um bin, so the loop settles
+where the drop across part of the resistor equals n UT ln N + dV12(T), with
+dV12 = V_GS(M1) - V_GS(M2) falling by about 0.1 mV/K. The design follows
+*Self-biasing Reference Current Source with Two Nagata Current Mirrors
+Insensitive to Temperature and Supply Voltage* (sections 2 and 3) for the
+peaking loop itself.
 
-The starting sizes below come from one transient of the untrimmed macro at
-tt, 27 C, 3.3 V on the schematic (outside CI, not kept). They are the
-starting point for the block work and are expected to move.
+The first form of this revision (M1 and tap units W 10 um and W 3 um at
+L = 8 um, M2 W 10 um at L = 2 um, the tap one segment above M1's drain) was
+reviewed on the kit's models as signoff simulates them, and failed (findings
+RV-1 to RV-8 in the design review). Those models move the NMOS threshold at a
+corner by 20 mV times (0.8/L + 0.9)(0.315/W + 0.955), and the drawn width by
+45 nm. So an L = 2 um device moves 30 % more than an L = 8 um one, and a
+narrow one loses more width. The loop current moved by 11 % and the untrimmed
+slope by about 600 ppm/C over the corners, and the peaking loop sat on the
+rising side (loop gain +0.09 at tt) because the density ratio of 3 was too low
+for M1 in moderate inversion.
+
+Revision 2b
+-----------
+
+Three changes follow from a sweep of the real loop (PMOS mirror, cascodes,
+res_high_po, start-up) at the five corners over -40 to 125 C, with the same
+model files as the benches. The sweep script and its table are kept in a
+design note.
+
+* M1 is narrow (W 1.2 um, L 8 um) so that its threshold corner shift comes
+  close to M2's (W 10 um, L 2 um). The subtrahend units are wider (W 5 um,
+  L 8 um), which moves them with the width corner the same way as the
+  minuend. With these widths the MOS corners move the untrimmed slope by
+  under 60 ppm/C.
+* M1 runs near 0.16 uA a square. Below that the resistor corner moves the
+  untrimmed slope one way and above it the other way (-50 and +110 ppm/C
+  at a tenth and four times that density).
+* The density ratio is 5 (four mirror outputs and the VB1 replica in M1), for
+  a loop gain of -0.54 to -0.84 at every corner and temperature. To keep the
+  slope ratio above 2 at that ratio, M2's gate sits two segments of eight
+  above M1's drain (NGT), and the subtrahend units see the whole resistor
+  (NGF). The full-resistor current is now the steeper one and M2's current,
+  taken at the tap, is the minuend.
+
+The loop sweep on these sizes gave a slope ratio of 2.01 (ss) to 2.43 (ff),
+a bow of at most 0.45 % with the best weight, an untrimmed slope at tt's
+weight of -10 to +50 ppm/C, a 27 C output from 0.81 to 1.26 of tt (the
+resistor corner), and a loop gain estimate of -0.55 to -0.84.
 
 Loop
 ----
@@ -25,85 +58,42 @@ Loop
      - Size
      - Operating point (tt, 27 C, 3.3 V)
    * - M1
-     - 16 units of W 10 um, L 8 um (1280 um2)
-     - 8.4 uA in all, 0.42 uA a square, V(NIN) 0.848 V
+     - 160 units of W 1.2 um, L 8 um
+     - 3.8 uA in all, 0.16 uA a square
    * - M2
-     - 4 units of W 10 um, L 2 um (80 um2), two NMOS cascodes
-     - 2.8 uA, 0.14 uA a square (density ratio 3)
+     - 5 units of W 10 um, L 2 um, two NMOS cascodes, gate on NGT
+     - 0.76 uA
    * - PMOS mirror
-     - W 10 um, L 8 um units, cascodes L 4 um; input 1 unit, output 2 units
-     - 2.8 uA a unit; the VB1 replica's unit returns through M1, so M1
-       carries three units
+     - W 10 um, L 8 um units, cascodes L 4 um; input 1 unit, output 4 units
+     - 0.76 uA a unit; the VB1 replica's unit returns through M1, so M1
+       carries five units
    * - Resistor
-     - 8 segments of W 2 um, L 7.2 um, res_high_po; tap one segment above NGF
-     - I1 R = 61 mV; NGF 0.787 V, NGT 0.794 V
-
-The loop's DC gain at the density ratio of 3 is expected near -0.5 to -0.9,
-against -1.5 in the first cut. Line, the single operating point, start-up
-time and the phase margin are to be rechecked with the larger gate area:
-M1 puts about 1300 um2 of thick-oxide gate on NIN and the tap units about
-2600 um2 on NGT, roughly 4 pF and 8 pF.
+     - 8 segments of W 1 um, L 15 um, res_high_po; NGT two segments above
+       NGF
+     - I1 R = 96 mV across the whole resistor
 
 Subtraction
 -----------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Size
-     - Current (tt, 27 C, 3.3 V)
-   * - Minuend
-     - 5 PMOS mirror units, cascoded into ND
-     - 14.0 uA
-   * - Tap unit
-     - W 3 um, L 8 um on NGT, one device a unit
-     - 59 nA
-   * - Fixed subtrahend
-     - 94 tap units, one common cascode
-     - 5.5 uA
-   * - TC legs
-     - 2, 4, 8 and 16 tap units (LSB of 2 units, about 1.8 % of the
-       subtrahend at code 8), each cascoded, each with a series switch
-     - 0.12 uA a code
-   * - Difference into M7
-     - cascoded diode
-     - about 7.5 uA at code 8
-
-The TC LSB is planned near 45 ppm/C (1.8 % of the subtrahend at a slope
-ratio of 2.2). It is fixed once the five corners and 30 samples have been
-measured, so that the untrimmed spread fits in codes 2 to 13, at 60 ppm/C or
-less. The fixed group is set so that tt lands near code 8.
-
-M7 and the magnitude DAC move to strong inversion, with an overdrive of at
-least 0.2 V at ss and -40 C, and stay one unit geometry so that a code is a
-unit count. The base leg is near 60 units, so that the LSB at code 32 is
-about 1.1 % of the output and the range at two codes spare is above 1.9 : 1.
-M7's count is set so that the untrimmed output at code 32 is near 10.3 uA.
+The minuend is four PMOS mirror units (3.0 uA). The subtrahend units are
+W 5 um, L 8 um on NGF at about 12 nA each: 114 fixed units and TC legs of 1,
+2, 4 and 8 units, so one code is about 0.8 % of the subtrahend, about
+30 ppm/C. M7 and the magnitude DAC move to strong inversion (overdrive of at
+least 0.2 V at ss and -40 C) and stay one unit geometry. The difference
+(about 1.6 uA) is multiplied by about 6 in the DAC, and M7's count sets the
+untrimmed output at code 32 near 10.3 uA. NCAS is re-biased for the new unit
+current.
 
 Output
 ------
 
-Two stacked NMOS cascodes carry NSUM to IOUT. The lower one is on NCAS, the
-upper one on a gate bias of its own derived from VDD, so that at 5.5 V
-neither device sees much more than 2.5 V and the impact-ionisation current
-stays near 0.1 % of the output. At IOUT = 1.0 V the upper device may leave
-saturation, and the lower one then sets the output resistance.
+Two stacked NMOS cascodes carry NSUM to IOUT, the lower on NCAS and the upper
+on 0.83 VDD from a divider of its own.
 
 Trim procedure
 --------------
 
 The tester measures the output at 27 C and 125 C with TC codes 4 and 12
 (magnitude code 32), and at 27 C at TC code 8 with magnitude code 0 and each
-magnitude bit on its own (codes 1, 2, 4, 8, 16 and 32), so the procedure uses
-measured bit weights. The TC code is the root of I_hot(t) - (1 + tau)
-I_room(t) = 0. The predicted output at (t, m) is I(t, 32) W(m) / W(32), where
-W(m) is I(8, 0) plus the measured increments of the bits set in m. tau is
-refitted over the five corners for revision 2.
-
-Supply current
---------------
-
-About 40 uA at tt is expected: loop 11 uA, the VB1 replica and PC bias
-5.6 uA, minuend 14 uA, the NCAS bias two units, the VB2 divider and the
-start-up bias about 3 uA, and the output cascode bias about 1 uA.
+magnitude bit on its own, so the procedure uses measured bit weights. tau is
+refitted over the five corners.

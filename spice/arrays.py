@@ -31,21 +31,21 @@ def unit_ids(count):
 
 
 # Loop
-M1_UNITS = 16
-M1_W, M1_L = 10, 8
-M2_UNITS = 4
+M1_UNITS = 160
+M1_W, M1_L = 1.2, 8
+M2_UNITS = 5
 M2_W, M2_L = 10, 2
 P_W, P_L, PC_L = 10, 8, 4
-MIRROR_OUT_UNITS = 2
+MIRROR_OUT_UNITS = 4
 R_SEGMENTS = 8
-R_SEGMENT_W, R_SEGMENT_L = 2, 7.2
-R_TAP_AFTER = 7
+R_SEGMENT_W, R_SEGMENT_L = 1, 15
+R_TAP_BELOW = 2
 
 # Subtraction
-MINUEND_UNITS = 5
-SUB_W, SUB_L = 3, 8
-SUB_FIXED_UNITS = 94
-TC_LSB_UNITS = 2
+MINUEND_UNITS = 4
+SUB_W, SUB_L = 5, 8
+SUB_FIXED_UNITS = 114
+TC_LSB_UNITS = 1
 M7_UNITS = 26
 DAC_W, DAC_L = 2, 4
 
@@ -61,24 +61,25 @@ def loop():
     out = header("iref_loop: NMOS Nagata peaking mirror closed by a cascoded PMOS mirror")
     out.append(".subckt iref_loop VDD VSS PG PC NGF NGT NIN")
 
-    out += ["", "* peaking resistor, equal res_high_po segments, NGT one segment above NGF",
-            f"* {R_SEGMENT_L:g} um x {R_SEGMENT_W:g} um segments, about 11 kohm in all: I1 R near 57 mV at 27 C"]
+    out += ["", f"* peaking resistor, equal res_high_po segments, M2's gate NGT {R_TAP_BELOW} segments above NGF",
+            f"* {R_SEGMENT_L:g} um x {R_SEGMENT_W:g} um segments: I1 R near 96 mV at 27 C"]
     nodes = ["NIN"] + [f"r{index}" for index in range(1, R_SEGMENTS)] + ["NGF"]
-    nodes[R_TAP_AFTER] = "NGT"
+    nodes[R_SEGMENTS - R_TAP_BELOW] = "NGT"
     for index in range(R_SEGMENTS):
         out.append(res(f"r{index + 1}", nodes[index], nodes[index + 1], R_SEGMENT_W, R_SEGMENT_L))
 
-    out += ["", f"* M1, input device, {M1_UNITS} units of {M1_W} um x {M1_L} um, the tap units' bin",
-            f"* {M1_UNITS * M1_W * M1_L:g} um2 in all: 0.2 mV threshold sigma at 8.2 mV um"]
+    out += ["", f"* M1, input device, {M1_UNITS} units of {M1_W} um x {M1_L} um",
+            "* narrow so that the kit's corner shift of its threshold, which grows as 1/L and 1/W, equals M2's;",
+            "* about 0.16 uA a square, where the resistor corner leaves the untrimmed slope alone"]
     for index in unit_ids(M1_UNITS):
         out.append(nmos(f"m1_{index}", "NGF", "NIN", "VSS", M1_W, M1_L))
 
-    density = MIRROR_OUT_UNITS * (M2_UNITS * M2_W / M2_L) / (M1_UNITS * M1_W / M1_L)
-    out += ["", f"* M2, full-resistor output, {M2_UNITS} units of {M2_W} um x {M2_L} um",
-            f"* L = 2 um: V_GS rises 0.1 mV/K faster than M1's and the gap holds over the corners;",
-            f"* with the 1:{MIRROR_OUT_UNITS} mirror M1 runs at {density:g} times M2's current per square"]
+    density = (MIRROR_OUT_UNITS + 1) * (M2_UNITS * M2_W / M2_L) / (M1_UNITS * M1_W / M1_L)
+    out += ["", f"* M2, tap output and minuend, {M2_UNITS} units of {M2_W} um x {M2_L} um",
+            "* L = 2 um: V_GS rises about 0.1 mV/K faster than M1's, which flattens the loop current;",
+            f"* M1 carries the {MIRROR_OUT_UNITS} mirror outputs and the VB1 replica, {density:.2f} times M2's current per square"]
     for index in unit_ids(M2_UNITS):
-        out.append(nmos(f"m2_{index}", "d2", "NGF", "VSS", M2_W, M2_L))
+        out.append(nmos(f"m2_{index}", "d2", "NGT", "VSS", M2_W, M2_L))
 
     out += ["", "* M2 cascodes, two in series to split the supply swing (DR-7, DR-10)",
             "* lower one holds M2's drain at M1's, upper one follows VDD through VB2",
@@ -125,7 +126,7 @@ def loop():
 
 
 def subtrahend_unit(prefix, drain):
-    return [nmos(prefix, drain, "NGT", "VSS", SUB_W, SUB_L)]
+    return [nmos(prefix, drain, "NGF", "VSS", SUB_W, SUB_L)]
 
 
 def subtract():
@@ -138,8 +139,9 @@ def subtract():
         out.append(pmos(f"mm_{index}", f"pm{index}", "PG", "VDD", P_W, P_L))
         out.append(pmos(f"mmc_{index}", "ND", "PC", f"pm{index}", P_W, PC_L))
 
-    out += ["", f"* fixed subtrahend, {SUB_FIXED_UNITS} units on NGT, one common cascode",
-            f"* {SUB_W} um x {SUB_L} um units in M1's length bin, about 5 mV above it; the tap makes this current the steeper one"]
+    out += ["", f"* fixed subtrahend, {SUB_FIXED_UNITS} units on NGF, one common cascode",
+            f"* {SUB_W} um x {SUB_L} um units across the whole resistor, which makes this current the steeper one;",
+            "* wider than M1, so the kit's width and threshold corners move it with the minuend"]
     for index in unit_ids(SUB_FIXED_UNITS):
         out += subtrahend_unit(f"ms_{index}", "ds")
     out += ["* common cascode, 40 um x 1 um, deep in weak inversion at the subtrahend current: its 0.87 V",
