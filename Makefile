@@ -8,9 +8,16 @@ VDD ?= 3.3
 
 .PHONY: sim mc trim test netlists layout drc lvs pex model tc-sweep
 
+SIM_OUT = build/sim
+
 # the untrimmed macro at one corner, temperature and supply
+# signoff's own status is not used: away from tt it also reports the typical-only
+# rows as missed. The op bench prints iout_ua only for a settled, running loop,
+# and the folder is cleared first so that no earlier run is read.
 sim:
-	$(SIGNOFF) sim $(CONFIG) op --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
+	@rm -rf $(SIM_OUT)
+	@$(SIGNOFF) sim $(CONFIG) op --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --out $(SIM_OUT) || true
+	@$(PYTHON) benches/sim_status.py $(SIM_OUT) "$(CORNER), $(TEMP) C, $(VDD) V"
 
 # untrimmed output over 30 fixed mismatch seeds at tt
 mc:

@@ -253,6 +253,7 @@ def rows_analyses(probes: tuple[str, ...]) -> list[Analysis]:
     analyses = [point("rows_reference", ROOM_C, *UNTRIMMED)]
     for index, (temp_c, tc_code, mag_code) in enumerate(trim.TRIM_ROWS, 1):
         analyses.append(point(f"row_{index}", temp_c, tc_code, mag_code))
+    analyses.append(point("record_mag63", ROOM_C, trim.TC_UNTRIMMED, trim.MAG_MAX))
     analyses.append(Analysis("untrimmed_sweep", *UNTRIMMED, *SWEEP_C))
     analyses.append(Analysis("tc_low_sweep", trim.TC_LOW, trim.MAG_UNTRIMMED, *SWEEP_C))
     analyses.append(Analysis("tc_high_sweep", trim.TC_HIGH, trim.MAG_UNTRIMMED, *SWEEP_C))
@@ -384,6 +385,11 @@ def bench() -> list[str]:
 
     measurements = [trim.Measurement(temp_c, tc_code, mag_code, float(rows[f"row_{index}"]["iout_ua"][0]))
                     for index, (temp_c, tc_code, mag_code) in enumerate(trim.TRIM_ROWS, 1)]
+    measured = {(row.temp_c, row.tc_code, row.mag_code): row.iout_ua for row in measurements}
+    mag0_ua = measured[(ROOM_C, trim.TC_UNTRIMMED, 0)]
+    mag63_ua = float(rows["record_mag63"]["iout_ua"][0])
+    bit_sum_ua = mag0_ua + sum(measured[(ROOM_C, trim.TC_UNTRIMMED, code)] - mag0_ua for code in trim.BIT_CODES)
+    lsb_ua = measured[(ROOM_C, trim.TC_UNTRIMMED, 1)] - mag0_ua
     untrimmed = rows["untrimmed_sweep"]
     slopes = rows["untrimmed_slopes"]
     minuend = abs(sum(slopes[vector] for vector in probes.minuend))
@@ -403,8 +409,10 @@ def bench() -> list[str]:
 
     record = [
         figure("untrimmed_ua", reference_ua),
-        figure("untrimmed_mag0_ua", measurements[4].iout_ua),
-        figure("untrimmed_mag63_ua", measurements[5].iout_ua),
+        figure("untrimmed_mag0_ua", mag0_ua),
+        figure("untrimmed_mag63_ua", mag63_ua),
+        figure("mag_lsb_pct", 100.0 * lsb_ua / reference_ua),
+        figure("mag_bit_sum_pct", 100.0 * (bit_sum_ua - mag63_ua) / mag63_ua),
         figure("minuend_slope_ppm", minuend_slope),
         figure("subtrahend_slope_ppm", subtrahend_slope),
         figure("slope_ratio", subtrahend_slope / minuend_slope),

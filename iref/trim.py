@@ -1,4 +1,4 @@
-"""Trim code calculation from the six tester measurements."""
+"""Trim code calculation from the tester measurements."""
 
 from __future__ import annotations
 
@@ -11,22 +11,24 @@ from typing import Iterable, Mapping, NamedTuple, Sequence
 
 HEADER = ("temp_c", "tc_code", "mag_code", "iout_ua")
 
-# (temp_c, tc_code, mag_code) of every row the tester measures
-TRIM_ROWS = (
-    (27, 4, 32),
-    (27, 12, 32),
-    (125, 4, 32),
-    (125, 12, 32),
-    (27, 8, 0),
-    (27, 8, 63),
-)
-
 ROOM_C = 27
 HOT_C = 125
 TC_LOW, TC_HIGH = 4, 12
 TC_UNTRIMMED, MAG_UNTRIMMED = 8, 32
 TC_MAX = 15
-MAG_MAX = 63
+MAG_BITS = 6
+MAG_MAX = (1 << MAG_BITS) - 1
+
+# (temp_c, tc_code, mag_code) of every row the tester measures: the TC lines
+# at code 32, then code 0 and each magnitude bit on its own at TC code 8
+BIT_CODES = tuple(1 << bit for bit in range(MAG_BITS))
+TRIM_ROWS = (
+    (ROOM_C, TC_LOW, MAG_UNTRIMMED),
+    (ROOM_C, TC_HIGH, MAG_UNTRIMMED),
+    (HOT_C, TC_LOW, MAG_UNTRIMMED),
+    (HOT_C, TC_HIGH, MAG_UNTRIMMED),
+    (ROOM_C, TC_UNTRIMMED, 0),
+) + tuple((ROOM_C, TC_UNTRIMMED, code) for code in BIT_CODES)
 
 TARGET_UA = 10.0
 CURRENT_MIN_UA = 4.0
@@ -80,7 +82,7 @@ class TrimResult:
     mag_window_lsb: float
     room_untrimmed_ua: float
     tau: float
-    n0: float
+    bit_weights_ua: tuple[float, ...]
 
 
 def parse_tau(text: str) -> TauFit:
@@ -163,7 +165,7 @@ def _index(rows: Iterable, labels: Sequence[str] | None = None) -> dict[tuple, f
 
 
 def read_csv(path) -> list[Measurement]:
-    """Read and check a six-row trim measurement file."""
+    """Read and check a trim measurement file."""
     try:
         with open(path, newline="", encoding="utf-8-sig") as stream:
             lines = [(number, fields) for number, fields in enumerate(csv.reader(stream), 1)
@@ -196,7 +198,7 @@ def _all_numbers(fields: Sequence[str]) -> bool:
 
 
 def write_csv(path, measurements: Iterable) -> None:
-    """Write the six trim rows (Measurement, 4-sequence or header-keyed mapping)."""
+    """Write the trim rows (Measurement, 4-sequence or header-keyed mapping)."""
     currents = _index(measurements)
     with open(path, "w", newline="", encoding="utf-8") as stream:
         writer = csv.writer(stream, lineterminator="\n")
@@ -206,7 +208,7 @@ def write_csv(path, measurements: Iterable) -> None:
 
 
 def solve(rows: Iterable, tau: TauFit | Sequence[float] | None = None) -> TrimResult:
-    """TC and magnitude codes for one part from its six measurements."""
+    """TC and magnitude codes for one part from its tester measurements."""
     tau = _tau_fit(tau)
     current = _index(rows)
 
@@ -244,22 +246,30 @@ def solve(rows: Iterable, tau: TauFit | Sequence[float] | None = None) -> TrimRe
         raise CodeRangeError(f"TC code {tc_code} (unrounded {tc_unrounded:.3f}) is outside 0 to {TC_MAX}",
                              tc_unrounded)
 
-    # magnitude code
-    mag_zero = current[(ROOM_C, TC_UNTRIMMED, 0)]
-    mag_full = current[(ROOM_C, TC_UNTRIMMED, MAG_MAX)]
-    if mag_full <= mag_zero:
-        raise TrimError(
-            f"magnitude rows do not rise: {mag_full:g} uA at mag_code {MAG_MAX}, "
-            f"{mag_zero:g} uA at mag_code 0")
-    n0 = MAG_MAX * mag_zero / (mag_full - mag_zero)
+    # measured bit weights at TC code 8
+    base = current[(ROOM_C, TC_UNTRIMMED, 0)]
+    weights = tuple(current[(ROOM_C, TC_UNTRIMMED, code)] - base for code in BIT_CODES)
+    for bit, weight in enumerate(weights):
+        if not weight > 0.0:
+            raise TrimError(
+                f"MAG{bit} weighs {weight:g} uA (mag_code {BIT_CODES[bit]} against 0 at tc_code {TC_UNTRIMMED}), "
+                f"not positive")
+
+    def code_weight(code: int) -> float:
+        return base + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+
+    # magnitude code, product form
     room_at_code = room(tc_code)
     if room_at_code <= 0.0:
         raise TrimError(f"room current extrapolates to {room_at_code:g} uA at tc_code {tc_code}")
-    mag_unrounded = (n0 + MAG_UNTRIMMED) * TARGET_UA / room_at_code - n0
-    mag_code = _round(mag_unrounded)
-    if not 0 <= mag_code <= MAG_MAX:
+    per_weight = room_at_code / code_weight(MAG_UNTRIMMED)
+    predicted = [per_weight * code_weight(code) for code in range(MAG_MAX + 1)]
+    # An exact tie takes the higher code, as _round does.
+    mag_code = min(range(MAG_MAX + 1), key=lambda code: (abs(predicted[code] - TARGET_UA), -code))
+    mag_unrounded = _crossing(predicted, mag_code)
+    if not 0 <= _round(mag_unrounded) <= MAG_MAX:
         raise CodeRangeError(
-            f"magnitude code {mag_code} (unrounded {mag_unrounded:.3f}) is outside 0 to {MAG_MAX}",
+            f"magnitude code {_round(mag_unrounded)} (unrounded {mag_unrounded:.3f}) is outside 0 to {MAG_MAX}",
             tc_unrounded, mag_unrounded)
 
     return TrimResult(
@@ -271,8 +281,30 @@ def solve(rows: Iterable, tau: TauFit | Sequence[float] | None = None) -> TrimRe
         mag_window_lsb=min(mag_unrounded, MAG_MAX - mag_unrounded),
         room_untrimmed_ua=room_untrimmed,
         tau=ratio - 1.0,
-        n0=n0,
+        bit_weights_ua=weights,
     )
+
+
+def _crossing(predicted: Sequence[float], code: int) -> float:
+    """Unrounded code where the predicted output crosses the target, nearest to code.
+
+    Between two neighbouring codes the output is taken as a straight line. A
+    target beyond the DAC's reach is extrapolated from the two end codes.
+    """
+    crossings = []
+    for low in range(len(predicted) - 1):
+        first, second = predicted[low] - TARGET_UA, predicted[low + 1] - TARGET_UA
+        if first * second <= 0.0 and first != second:
+            crossings.append(low + first / (first - second))
+    if crossings:
+        return min(crossings, key=lambda crossing: abs(crossing - code))
+    if code == 0:
+        low = 0
+    elif code == len(predicted) - 1:
+        low = code - 1
+    else:
+        raise TrimError(f"predicted output never reaches {TARGET_UA:g} uA, yet code {code} is not an end code")
+    return low + (TARGET_UA - predicted[low]) / (predicted[low + 1] - predicted[low])
 
 
 def trim_file(path, tau: TauFit | Sequence[float] | None = None) -> TrimResult:

@@ -3,7 +3,7 @@
 xcore VDD VSS PG PC NGF NGT ND NGD NCAS iref_core
 xtcdac VDD VSS PG PC NGF NGT NCAS ND TC3 TC2 TC1 TC0 iref_tcdac
 xmagdac VSS NGD NSUM MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 iref_magdac
-xout VSS NSUM NCAS IOUT iref_out
+xout VDD VSS NSUM NCAS IOUT iref_out
 
 * estimated wire loads on the nets between the trim arrays and the core
 cwngt NGT VSS 40f

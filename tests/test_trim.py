@@ -45,12 +45,16 @@ class Part:
     b: float
     i_min: dict
     i_sub: dict
+    bits: tuple = (1, 2, 4, 8, 16, 32)
 
     def core(self, tc_code, temp_c):
         return self.a * self.i_min[temp_c] - (self.b0 + tc_code * self.b) * self.i_sub[temp_c]
 
+    def units(self, mag_code):
+        return sum(units for bit, units in enumerate(self.bits) if mag_code >> bit & 1)
+
     def iout(self, tc_code, mag_code, temp_c):
-        return (self.n0 + mag_code) / self.n7 * self.core(tc_code, temp_c)
+        return (self.n0 + self.units(mag_code)) / self.n7 * self.core(tc_code, temp_c)
 
     def rows(self):
         return [Measurement(temp_c, tc_code, mag_code, self.iout(tc_code, mag_code, temp_c))
@@ -63,13 +67,34 @@ class Part:
         return (self.a * min_gap / sub_gap - self.b0) / self.b
 
     def mag_root(self, tc_code):
+        # unrounded code of an ideal binary DAC
         return 10.0 * self.n7 / self.core(tc_code, 27) - self.n0
+
+    def best_code(self, tc_code):
+        # an exact tie takes the higher code
+        return min(range(64), key=lambda code: (abs(self.iout(tc_code, code, 27) - 10.0), -code))
+
+    def crossing(self, tc_code):
+        outputs = [self.iout(tc_code, code, 27) for code in range(64)]
+        for low in range(63):
+            if outputs[low] <= 10.0 <= outputs[low + 1]:
+                return low + (10.0 - outputs[low]) / (outputs[low + 1] - outputs[low])
+        raise AssertionError("the part never crosses 10 uA")
+
+    def straight_line_code(self, tc_code):
+        """Magnitude code from a straight line through codes 0 and 63 at TC code 8."""
+        low, high = self.iout(8, 0, 27), self.iout(8, 63, 27)
+        n0 = 63 * low / (high - low)
+        return (n0 + 32) * 10.0 / self.iout(tc_code, 32, 27) - n0
 
 
 def make_part(tc_root, mag_root=None, untrimmed_ua=None, tau=ZERO_TAU, n0=64.0, a=2.0, b0=1.0, b=0.05,
-              i_min_room=10.0, i_sub_room=5.0, i_sub_hot=8.0):
-    """Part whose exact TC root is tc_root, with the magnitude root or the untrimmed current given."""
-    part = Part(n0, 1.0, a, b0, b, {27: i_min_room, 125: math.nan}, {27: i_sub_room, 125: i_sub_hot})
+              i_min_room=10.0, i_sub_room=5.0, i_sub_hot=8.0, bits=Part.bits):
+    """Part whose exact TC root is tc_root, with the magnitude root or the untrimmed current given.
+
+    mag_root is the unrounded code that an ideal binary DAC would need.
+    """
+    part = Part(n0, 1.0, a, b0, b, {27: i_min_room, 125: math.nan}, {27: i_sub_room, 125: i_sub_hot}, bits)
     tc_code = math.floor(tc_root + 0.5)
     if mag_root is not None:
         n7 = (n0 + mag_root) * part.core(tc_code, 27) / 10.0
@@ -136,7 +161,8 @@ def test_known_answer(tc_root, mag_root, i_sub_hot):
     check_result(result, tc_root, mag_root)
     assert result.tc_code in (3, 11)
     assert result.room_untrimmed_ua == pytest.approx(part.iout(8, 32, 27), abs=EXACT)
-    assert result.n0 == pytest.approx(part.n0, abs=EXACT)
+    unit = part.core(8, 27) / part.n7
+    assert result.bit_weights_ua == pytest.approx([unit * (1 << bit) for bit in range(6)], abs=EXACT)
 
     # chosen codes are the best neighbours on the model itself
     def drift(tc_code):
@@ -149,18 +175,68 @@ def test_known_answer(tc_root, mag_root, i_sub_hot):
     assert error(result.mag_code) < min(error(result.mag_code - 1), error(result.mag_code + 1))
 
 
+# DAC bits off by unequal amounts: MSB 2.5 % heavy and LSB 15 % light, then the reverse
+MSB_HEAVY = (0.85, 2, 4, 8, 16, 32.8)
+MSB_LIGHT = (1.15, 2, 4, 8, 16, 31.2)
+
+
+@pytest.mark.parametrize("bits, tc_root, mag_root, tc_code, mag_code, line_code", [
+    (MSB_HEAVY, 5.2, 20.6, 5, 21, 20),
+    (MSB_HEAVY, 10.7, 41.4, 11, 41, 40),
+    (MSB_LIGHT, 5.2, 19.4, 5, 19, 20),
+    (MSB_LIGHT, 10.7, 40.6, 11, 41, 42),
+], ids=["msb-heavy-low", "msb-heavy-high", "msb-light-low", "msb-light-high"])
+def test_bit_weights_beat_a_straight_line(bits, tc_root, mag_root, tc_code, mag_code, line_code):
+    part = make_part(tc_root, mag_root, bits=bits)
+    result = solve(part.rows(), tau=ZERO_TAU)
+
+    assert (result.tc_code, result.mag_code) == (tc_code, mag_code)
+    assert result.mag_code == part.best_code(tc_code)
+    assert result.mag_unrounded == pytest.approx(part.crossing(tc_code), abs=EXACT)
+    unit = part.core(8, 27) / part.n7
+    assert result.bit_weights_ua == pytest.approx([unit * units for units in bits], abs=EXACT)
+
+    # a line through codes 0 and 63 lands on the neighbour, which misses by more
+    assert math.floor(part.straight_line_code(tc_code) + 0.5) == line_code
+    assert abs(part.iout(tc_code, mag_code, 27) - 10.0) < abs(part.iout(tc_code, line_code, 27) - 10.0)
+
+
+def test_crossing_of_a_dac_that_steps_back():
+    # MSB 11 % light: code 32 gives less than code 31. The nearest output is
+    # code 32's, while the only crossing lies between codes 28 and 29.
+    bits = (1, 2, 4, 8, 16, 28.5)
+    part = make_part(6.0, untrimmed_ua=10.0, bits=bits)
+    result = solve(part.rows(), tau=ZERO_TAU)
+    outputs = [part.iout(result.tc_code, code, 27) for code in range(64)]
+    assert outputs[31] > outputs[32]
+    assert result.mag_code == part.best_code(result.tc_code)
+    crossings = [low + (10.0 - outputs[low]) / (outputs[low + 1] - outputs[low]) for low in range(63)
+                 if min(outputs[low], outputs[low + 1]) <= 10.0 <= max(outputs[low], outputs[low + 1])]
+    nearest = min(crossings, key=lambda crossing: abs(crossing - result.mag_code))
+    assert result.mag_code == 32
+    assert 28 < nearest < 29
+    assert result.mag_unrounded == pytest.approx(nearest, abs=EXACT)
+
+
 @pytest.mark.parametrize("tc_root, mag_root", [(3.4, 20.4), (3.6, 20.6), (6.45, 44.55), (9.55, 17.45)])
 def test_rounds_to_nearest(tc_root, mag_root):
     check_result(solve(make_part(tc_root, mag_root).rows(), tau=ZERO_TAU), tc_root, mag_root)
 
 
+def bit_rows(room_low, room_high, hot_low, hot_high, base, weights):
+    """The tester rows of a part given by its four TC-line currents, code 0 and its bit weights."""
+    rows = [(27, 4, 32, room_low), (27, 12, 32, room_high), (125, 4, 32, hot_low), (125, 12, 32, hot_high),
+            (27, 8, 0, base)]
+    return rows + [(27, 8, 1 << bit, base + weight) for bit, weight in enumerate(weights)]
+
+
 def test_ties_round_up():
-    # Currents are exact in binary, so both unrounded codes land on a half.
-    rows = [(27, 4, 32, 16.0), (27, 12, 32, 16.0), (125, 4, 32, 18.5), (125, 12, 32, 10.5),
-            (27, 8, 0, 5.0), (27, 8, 63, 20.75)]
+    # Currents are exact in binary and the room current at code 32 equals the
+    # code-32 row, so both unrounded codes land exactly on a half.
+    rows = bit_rows(13.125, 13.125, 15.625, 7.625, 5.125, [0.25 * (1 << bit) for bit in range(6)])
     result = solve(rows, tau=ZERO_TAU)
-    assert (result.tc_unrounded, result.mag_unrounded) == (6.5, 12.5)
-    assert (result.tc_code, result.mag_code) == (7, 13)
+    assert (result.tc_unrounded, result.mag_unrounded) == (6.5, 19.5)
+    assert (result.tc_code, result.mag_code) == (7, 20)
 
 
 def test_magnitude_uses_rounded_tc_code():
@@ -180,7 +256,7 @@ def test_product_form_beats_plane_fit():
     assert result.mag_unrounded == pytest.approx(part.mag_root(3), abs=EXACT)
     assert result.mag_code == 13
 
-    # plane fit over the four room rows
+    # plane fit over the 27 C rows
     room = [row for row in rows if row.temp_c == 27]
     basis = np.array([[1.0, row.tc_code - 8, row.mag_code - 32] for row in room])
     fit = np.linalg.lstsq(basis, np.array([row.iout_ua for row in room]), rcond=None)[0]
@@ -390,33 +466,32 @@ def row_cases():
         cases[f"missing-{key[0]}-{key[1]}-{key[2]}"] = (rows[:index] + rows[index + 1:], "missing row")
     cases["repeated-same"] = (rows + [rows[2]], "repeats")
     cases["repeated-other"] = (rows + [(27, 4, 32, 11.0)], "repeats")
-    cases["unknown-extra"] = (rows + [(27, 8, 32, 10.0)], "unknown row")
+    cases["unknown-extra"] = (rows + [(27, 8, 63, 14.0)], "unknown row")
     cases["unknown-temp"] = ([(85, 4, 32, row[3]) if row[:3] == (125, 4, 32) else row for row in rows], "unknown row")
     cases["text-current"] = (with_row(rows, (27, 4, 32), "abc"), "not a number")
     cases["empty-current"] = (with_row(rows, (27, 4, 32), ""), "not a number")
     cases["text-code"] = ([("27", "four", "32", row[3]) if row[:3] == (27, 4, 32) else row for row in rows],
                           "not a number")
     cases["nan-current"] = (with_row(rows, (125, 12, 32), "nan"), "not a finite number")
-    cases["inf-current"] = (with_row(rows, (27, 8, 63), "inf"), "not a finite number")
+    cases["inf-current"] = (with_row(rows, (27, 8, 32), "inf"), "not a finite number")
     cases["minus-inf-current"] = (with_row(rows, (27, 8, 0), "-inf"), "not a finite number")
     cases["nan-temp"] = ([("nan", *row[1:]) if row[:3] == (27, 12, 32) else row for row in rows],
                          "not a finite number")
     cases["current-low"] = (with_row(rows, (125, 12, 32), 3.99), "outside 4 to 25 uA")
-    cases["current-high"] = (with_row(rows, (27, 8, 63), 25.01), "outside 4 to 25 uA")
-    cases["parallel"] = (
-        [(27, 4, 32, 11.0), (27, 12, 32, 10.0), (125, 4, 32, 12.0), (125, 12, 32, 11.0),
-         (27, 8, 0, 7.0), (27, 8, 63, 14.0)],
-        "parallel")
+    cases["current-high"] = (with_row(rows, (27, 8, 16), 25.01), "outside 4 to 25 uA")
+    cases["parallel"] = (bit_rows(11.0, 10.0, 12.0, 11.0, 7.0, [0.1 * (1 << bit) for bit in range(6)]), "parallel")
     cases["tc-low"] = ([tuple(row) for row in make_part(-0.7, 30.0).rows()], "TC code -1 ")
     cases["tc-high"] = ([tuple(row) for row in make_part(15.7, 30.0).rows()], "TC code 16 ")
     cases["mag-low"] = ([tuple(row) for row in make_part(7.0, -0.7).rows()], "magnitude code -1 ")
     cases["mag-high"] = ([tuple(row) for row in make_part(7.0, 63.7).rows()], "magnitude code 64 ")
-    cases["room-negative"] = (
-        [(27, 4, 32, 4.0), (27, 12, 32, 24.0), (125, 4, 32, 4.3), (125, 12, 32, 24.9),
-         (27, 8, 0, 8.0), (27, 8, 63, 16.0)],
-        "room current extrapolates")
-    cases["mag-falling"] = (
-        with_row(with_row(rows, (27, 8, 0), rows[5][3]), (27, 8, 63), rows[4][3]), "magnitude rows do not rise")
+    cases["room-negative"] = (bit_rows(4.0, 24.0, 4.3, 24.9, 8.0, [0.125 * (1 << bit) for bit in range(6)]),
+                              "room current extrapolates")
+
+    # a bit row at or under code 0 has no weight, whichever bit it is
+    base = NOMINAL.iout(8, 0, 27)
+    cases["bit0-zero"] = (with_row(rows, (27, 8, 1), base), "MAG0 weighs 0 uA")
+    cases["bit5-negative"] = (with_row(rows, (27, 8, 32), base - 0.5), "MAG5 weighs -0.5 uA")
+    cases["base-above-bits"] = (with_row(rows, (27, 8, 0), NOMINAL.iout(8, 4, 27) + 0.01), "MAG0 weighs -")
     return cases
 
 

@@ -349,6 +349,12 @@ def test_rows_cover_the_tester_table():
     analyses = bench.rows_analyses(())
     rows = [(a.start_c, a.tc_code, a.mag_code) for a in analyses if a.name.startswith("row_")]
     assert rows == list(bench.trim.TRIM_ROWS)
+    assert len(rows) == 11
+    assert [mag for temp, tc, mag in rows if (temp, tc) == (27, 8)] == [0, 1, 2, 4, 8, 16, 32]
+    # code 63 is simulated for the record only, to check the bits' sum against it
+    record = next(a for a in analyses if a.name == "record_mag63")
+    assert (record.temps, record.tc_code, record.mag_code) == ([27], 8, 63)
+    assert (27, 8, 63) not in rows
     sweep = next(a for a in analyses if a.name == "untrimmed_sweep")
     assert len(sweep.temps) == 34 and sweep.temps[0] == -40 and sweep.temps[-1] == 125
     slopes = next(a for a in analyses if a.name == "untrimmed_slopes")
@@ -379,8 +385,12 @@ def leaf_text():
 
 
 def test_probes_of_the_leaf_netlist():
-    probes = bench.find_probes(leaf_text())
-    assert len(probes.minuend) == 8
+    # the minuend's unit count follows the subtraction block, one probe a unit
+    text = leaf_text()
+    units = [line for line in text.splitlines() if line.startswith("xmm_")]
+    probes = bench.find_probes(text)
+    assert len(units) >= 2
+    assert len(probes.minuend) == len(units)
     assert probes.minuend[0] == "@m.xdut.xcore.xsubtract.xmm_000.msky130_fd_pr__pfet_g5v0d10v5[id]"
     assert probes.subtrahend == ("@m.xdut.xcore.xsubtract.xmsc.msky130_fd_pr__nfet_g5v0d10v5[id]",
                                  "@m.xdut.xtcdac.xmtsw3.msky130_fd_pr__nfet_g5v0d10v5[id]")
