@@ -53,19 +53,19 @@ def test_probe_moves_only_the_m2_gates():
     text, moved = stability.insert_probe((CASES / "cells.spice").read_text())
     loop = subckt(text, "iref_loop")
     assert moved == 3
-    assert [line.split()[2] for line in loop if line.startswith("xm2_")] == ["ngf_m2"] * 3
+    assert [line.split()[2] for line in loop if line.startswith("xm2_")] == ["ngt_m2"] * 3
     assert all(line.split()[1] == "NGF" for line in loop if line.startswith("xm1_"))
     assert "xmnb3 VB1 VB1 NGF VSS" in "\n".join(loop)
     assert "xr2 NGT NGF VSS" in "\n".join(loop)
     assert subckt(text, "iref_subtract")[1].split()[2] == "NGF"
 
 
-def test_probe_sits_inside_the_loop_from_ngf_to_the_gates():
+def test_probe_sits_inside_the_loop_from_ngt_to_the_gates():
     text, _ = stability.insert_probe((CASES / "cells.spice").read_text())
     loop = subckt(text, "iref_loop")
     assert loop[-1].lower().startswith(".ends")
-    assert "vprobe ngf_m2 NGF dc 0 ac 1" in loop
-    assert "iprobe 0 ngf_m2 dc 0 ac 0" in loop
+    assert "vprobe ngt_m2 NGT dc 0 ac 1" in loop
+    assert "iprobe 0 ngt_m2 dc 0 ac 0" in loop
     assert text.count("vprobe") == 1
 
 
@@ -78,11 +78,11 @@ def test_probe_insertion_ignores_case():
 @pytest.mark.parametrize("change, says", [
     (lambda text: text.replace("iref_loop", "iref_ring"), "0 definitions"),
     (lambda text: text + "\n.subckt iref_loop VDD VSS PG PC NGF NGT NIN\n.ends\n", "2 definitions"),
-    (lambda text: text.replace("xm2_001 d2 NGF", "xm2_001 d2 NIN"), "gate of xm2_001"),
+    (lambda text: text.replace("xm2_001 d2 NGT", "xm2_001 d2 NIN"), "gate of xm2_001"),
     (lambda text: text.replace("xm2_0", "xm3_0", 3).replace("xm3_000 ND", "xm2_000 ND"), "no xm2_"),
     (lambda text: text.replace(".ends iref_loop", "").replace(".ends iref_subtract", "").replace(".ends iref_out", ""), "no .ends"),
-    (lambda text: text.replace("xmc2a PG VB1 d2", "xmc2a PG ngf_m2 d2"), "already has"),
-    (lambda text: text.replace("PC NGF NGT NIN", "PC NGT NIN"), "no port NGF"),
+    (lambda text: text.replace("xmc2a PG VB1 d2", "xmc2a PG ngt_m2 d2"), "already has"),
+    (lambda text: text.replace("PC NGF NGT NIN", "PC NGF NIN"), "no port NGT"),
 ])
 def test_probe_insertion_refuses_unexpected_netlist(change, says):
     with pytest.raises(stability.StabilityError, match=says):
@@ -182,7 +182,7 @@ def test_settle_drift_needs_a_long_enough_record():
 
 
 def probe_runs(a, b, c, d):
-    """Both injections on a two-port with admittances [[a, b], [c, d]] seen from the M2 gate (x) and NGF (y)."""
+    """Both injections on a two-port with admittances [[a, b], [c, d]] seen from the M2 gate (x) and NGT (y)."""
     # voltage run: v_x - v_y = 1 and no net current into the two sides
     matrix = np.array([[np.ones_like(a), -np.ones_like(a)], [a + c, b + d]]).transpose(2, 0, 1)
     forward_v, return_v = np.linalg.solve(matrix, np.array([np.ones_like(a), np.zeros_like(a)]).T[..., None])[..., 0].T
