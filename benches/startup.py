@@ -112,8 +112,9 @@ def report(folder):
     lines = []
     for prefix, column, start in (("", "iout_ramped", ramp_end), ("forced_", "iout_forced", 0.0)):
         final, settle, drift = startup_figures(time, data[column], start)
+        peak = float(np.max(data[column]))
         lines += [f"{prefix}final_ua = {final:.6g}", f"{prefix}settle_us = {settle * 1e6:.6g}",
-                  f"{prefix}drift_pct = {drift * 100:.6g}"]
+                  f"{prefix}drift_pct = {drift * 100:.6g}", f"{prefix}peak_ua = {peak:.6g}"]
     return lines
 
 

@@ -31,14 +31,16 @@ def unit_ids(count):
 
 
 # Loop
-M1_UNITS = 16
-M1_W, M1_L = 10, 8
-M2_UNITS = 4
+# The kit's corner threshold shift grows as 0.8/L + 0.9 and as 0.315/W + 0.955, so a
+# W 1.5 L 8 unit shifts with the corner as far as a W 10 L 2 unit does (2 mV apart at ss).
+M1_UNITS = 107
+M1_W, M1_L = 1.5, 8
+M2_UNITS = 3
 M2_W, M2_L = 10, 2
 P_W, P_L, PC_L = 10, 8, 4
 MIRROR_OUT_UNITS = 2
 R_SEGMENTS = 8
-R_SEGMENT_W, R_SEGMENT_L = 2, 7.2
+R_SEGMENT_W, R_SEGMENT_L = 2, 14.4
 R_TAP_AFTER = 7
 
 # Subtraction
@@ -62,21 +64,23 @@ def loop():
     out.append(".subckt iref_loop VDD VSS PG PC NGF NGT NIN")
 
     out += ["", "* peaking resistor, equal res_high_po segments, NGT one segment above NGF",
-            f"* {R_SEGMENT_L:g} um x {R_SEGMENT_W:g} um segments, about 11 kohm in all: I1 R near 57 mV at 27 C"]
+            f"* {R_SEGMENT_L:g} um x {R_SEGMENT_W:g} um segments, about 22 kohm in all: I1 R near 50 mV at 27 C;",
+            "* the loop runs near weak inversion, where the resistor corner moves the slopes less"]
     nodes = ["NIN"] + [f"r{index}" for index in range(1, R_SEGMENTS)] + ["NGF"]
     nodes[R_TAP_AFTER] = "NGT"
     for index in range(R_SEGMENTS):
         out.append(res(f"r{index + 1}", nodes[index], nodes[index + 1], R_SEGMENT_W, R_SEGMENT_L))
 
-    out += ["", f"* M1, input device, {M1_UNITS} units of {M1_W} um x {M1_L} um, the tap units' bin",
+    out += ["", f"* M1, input device, {M1_UNITS} units of {M1_W:g} um x {M1_L:g} um, the tap units' geometry",
             f"* {M1_UNITS * M1_W * M1_L:g} um2 in all: 0.2 mV threshold sigma at 8.2 mV um"]
     for index in unit_ids(M1_UNITS):
         out.append(nmos(f"m1_{index}", "NGF", "NIN", "VSS", M1_W, M1_L))
 
-    density = MIRROR_OUT_UNITS * (M2_UNITS * M2_W / M2_L) / (M1_UNITS * M1_W / M1_L)
-    out += ["", f"* M2, full-resistor output, {M2_UNITS} units of {M2_W} um x {M2_L} um",
-            f"* L = 2 um: V_GS rises 0.1 mV/K faster than M1's and the gap holds over the corners;",
-            f"* with the 1:{MIRROR_OUT_UNITS} mirror M1 runs at {density:g} times M2's current per square"]
+    # M1 carries the mirror's outputs and the VB1 replica's unit
+    density = (MIRROR_OUT_UNITS + 1) * (M2_UNITS * M2_W / M2_L) / (M1_UNITS * M1_W / M1_L)
+    out += ["", f"* M2, full-resistor output, {M2_UNITS} units of {M2_W:g} um x {M2_L:g} um",
+            f"* L = 2 um: V_GS rises about 85 uV/K faster than M1's units;",
+            f"* M1 runs at {density:.2f} times M2's current per square, low, so the minuend is flat"]
     for index in unit_ids(M2_UNITS):
         out.append(nmos(f"m2_{index}", "d2", "NGF", "VSS", M2_W, M2_L))
 
@@ -108,7 +112,7 @@ def loop():
 
     out += ["", "* VB1, lower M2 cascode gate: replica of that cascode at its current, standing on NGF",
             "* so M2's drain follows M1's drain over temperature and corner; L = 0.5 um has a strong DIBL",
-            "* the replica's current returns through M1, a fixed 1/16 of the loop",
+            "* the replica's current returns through M1, a third of M1's current",
             "* fed by one PMOS mirror unit and its cascode",
             pmos("mpb3", "pb3", "PG", "VDD", P_W, P_L),
             pmos("mpb3c", "VB1", "PC", "pb3", P_W, PC_L),

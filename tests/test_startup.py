@@ -163,6 +163,19 @@ def test_script_on_settled_case():
     assert found["forced_settle_us"] == pytest.approx(2 * math.log(50), rel=0.01)
 
 
+def test_script_prints_the_peak_of_each_copy(tmp_path):
+    lines = (CASES / "settled" / "startup.txt").read_text().split("\n")
+    words = lines[60].split()
+    lines[60] = f" {words[0]}  31.5  {words[2]}"
+    (tmp_path / "startup.txt").write_text("\n".join(lines))
+    (tmp_path / "startup_times.txt").write_text((CASES / "settled" / "startup_times.txt").read_text())
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["peak_ua"] == pytest.approx(31.5)
+    assert found["forced_peak_ua"] == pytest.approx(12.0, rel=1e-6)
+
+
 @pytest.mark.parametrize("case, says", [
     ("garbled", "not 3 numbers"),
     ("no_times", "startup_times.txt"),
