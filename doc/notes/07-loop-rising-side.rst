@@ -39,3 +39,9 @@ side. A weaker current density did not help at a density ratio of 2.24.
 (-0.098), which meets the row with little margin; the pair at that ratio had
 a lower slope ratio (1.71 to 2.15 with the shorter resistor), so the pair
 gate has to be rechecked there before the change.
+
+That check was run (``python3 benches/characterise_loop.py --set M2_UNITS=4 --temp-step 5``,
+5 C steps): ratio 1.89 to 2.36, so it misses the gate of 2 at ss (1.94) and
+ss_lowres (1.89), bow at most 0.64 %, untrimmed slope -245 to +259 ppm/C
+(LSB of 51.8 ppm/C needed), output 0.84 to 1.23 of tt. Neither density ratio
+meets both the pair gate and the falling_side row.
