@@ -41,6 +41,9 @@ R_SEGMENTS = 8
 R_SEGMENT_W, R_SEGMENT_L = 1, 15
 R_TAP_BELOW = 2
 
+# Start-up
+SHUTOFF_UNITS = 120
+
 # Subtraction
 MINUEND_UNITS = 4
 SUB_W, SUB_L = 5, 8
@@ -208,8 +211,32 @@ def magdac():
     return out
 
 
+def startup():
+    out = header("iref_startup: diode-and-resistor start-up with a shut-off on NIN")
+    out.append(".subckt iref_startup VDD VSS PG NIN")
+
+    out += ["", "* bias resistor, about 2 Mohm: 1.0 uA at 3.0 V and 2.3 uA at 5.5 V after shut-off"]
+    chain = ["VDD", "s1", "s2", "s3", "SU"]
+    for index in range(4):
+        out.append(res(f"rs{index + 1}", chain[index], chain[index + 1], 0.35, 540))
+
+    out += ["", "* diode sets the injector gate, SU near 1.0 V with the loop off",
+            nmos("ms1", "SU", "SU", "VSS", 2, 4),
+            "* injector; kept weak on purpose, a W 2 L 1 injector overshot the output 18 times",
+            nmos("ms2", "PG", "SU", "VSS", 1.5, 4)]
+
+    out += ["", f"* shut-off, {SHUTOFF_UNITS} of M1's units on NIN",
+            "* It tracks M1, so the injector stays on until the loop is near its own current. At the",
+            "* loop's final point it sinks 1.5 times the bias current at 5.5 V, ff_highres and -40 C."]
+    for index in unit_ids(SHUTOFF_UNITS):
+        out.append(nmos(f"ms3_{index}", "SU", "NIN", "VSS", M1_W, M1_L))
+    out.append(".ends iref_startup")
+    return out
+
+
 def netlists():
-    return {"iref_loop": loop(), "iref_subtract": subtract(), "iref_tcdac": tcdac(), "iref_magdac": magdac()}
+    return {"iref_loop": loop(), "iref_startup": startup(), "iref_subtract": subtract(), "iref_tcdac": tcdac(),
+            "iref_magdac": magdac()}
 
 
 def main(folder=HERE):
