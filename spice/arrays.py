@@ -44,13 +44,21 @@ R_TAP_BELOW = 2
 # Subtraction
 MINUEND_UNITS = 4
 SUB_W, SUB_L = 5, 8
-SUB_FIXED_UNITS = 114
+SUB_FIXED_UNITS = 116
 TC_LSB_UNITS = 1
-M7_UNITS = 26
-DAC_W, DAC_L = 2, 4
+M7_UNITS = 15
+DAC_W, DAC_L = 0.5, 20
+
+# NMOS cascodes on NCAS, width per uA at the output cascodes' density at code 32
+SUB_CASCODE_W_PER_UA = 8
+SUB_CASCODE_L = 1
+SUB_UNIT_UA = 0.0117
+SUB_M7_UA = 1.6
+SUB_NCAS_UA = 1.52
+SUB_NCAS_R_L = 727
 
 # Magnitude DAC
-DAC_BASE_UNITS = 58
+DAC_BASE_UNITS = 65
 
 
 def header(text):
@@ -129,43 +137,48 @@ def subtrahend_unit(prefix, drain):
     return [nmos(prefix, drain, "NGF", "VSS", SUB_W, SUB_L)]
 
 
+def cascode_width(current_ua):
+    return max(0.42, round(SUB_CASCODE_W_PER_UA * current_ua, 2))
+
+
 def subtract():
     out = header("iref_subtract: minuend and fixed subtrahend into ND, cascoded diode M7")
     out.append(".subckt iref_subtract VDD VSS PG PC NGF NGT ND NGD NCAS")
 
     out += ["", f"* minuend, {MINUEND_UNITS} PMOS units of the loop mirror, cascoded into ND",
-            "* full-resistor current, the flatter one, about twice the difference"]
+            "* M2's current at the tap, the flatter one, about twice the difference"]
     for index in unit_ids(MINUEND_UNITS):
         out.append(pmos(f"mm_{index}", f"pm{index}", "PG", "VDD", P_W, P_L))
         out.append(pmos(f"mmc_{index}", "ND", "PC", f"pm{index}", P_W, PC_L))
 
+    fixed_ua = SUB_FIXED_UNITS * SUB_UNIT_UA
     out += ["", f"* fixed subtrahend, {SUB_FIXED_UNITS} units on NGF, one common cascode",
             f"* {SUB_W} um x {SUB_L} um units across the whole resistor, which makes this current the steeper one;",
             "* wider than M1, so the kit's width and threshold corners move it with the minuend"]
     for index in unit_ids(SUB_FIXED_UNITS):
         out += subtrahend_unit(f"ms_{index}", "ds")
-    out += ["* common cascode, 40 um x 1 um, deep in weak inversion at the subtrahend current: its 0.87 V",
-            "* gate-source drop leaves the subtrahend drains at 0.35 V at tt, 27 C, 12 mV from M7's bottom drain"]
-    out.append(nmos("msc", "ND", "NCAS", "ds", 40, 1))
+    out += [f"* every cascode on NCAS runs at the output cascodes' density, {SUB_CASCODE_W_PER_UA:g} um per uA,",
+            "* so the subtrahend drains, M7's bottom drain and NSUM sit together"]
+    out.append(nmos("msc", "ND", "NCAS", "ds", cascode_width(fixed_ua), SUB_CASCODE_L))
 
     out += ["", f"* M7, cascoded diode of {M7_UNITS} DAC units; its bottom drain sits where the DAC legs' drains sit (DR-13)",
-            f"* unit {DAC_W} um x {DAC_L} um, the one device of M7 and the DAC, so the DAC ratio is a unit count;",
-            f"* {DAC_W * DAC_L:g} um2 a unit: 2.9 mV threshold sigma at 8.2 mV um, 0.57 mV over M7's {M7_UNITS} units",
-            "* its cascode is the fixed subtrahend's size, at about the same current, for about the same drain voltage"]
+            f"* unit {DAC_W:g} um x {DAC_L:g} um, the one device of M7 and the DAC, so a code is a unit count;",
+            "* about 0.1 uA a unit, which keeps it in strong inversion, 0.23 V over threshold at ss, -40 C,",
+            "* so a threshold draw moves the ratio by 2 dVt / Vov; L = 20 um is the longest bin"]
     for index in unit_ids(M7_UNITS):
         out.append(nmos(f"m7_{index}", "n7", "NGD", "VSS", DAC_W, DAC_L))
-    out.append(nmos("m7c", "ND", "NCAS", "n7", 40, 1))
+    out.append(nmos("m7c", "ND", "NCAS", "n7", cascode_width(SUB_M7_UA), SUB_CASCODE_L))
     out.append("* diode connection through one poly square keeps NGD, the DAC gate line, a net of its own")
     out.append(res("rgd", "ND", "NGD", 1, 1))
 
-    out += ["", "* NCAS, cascode gate: a diode over a resistor, about 0.3 V of drain for every protected device",
-            "* two mirror units through 280 kohm, 0.37 V at tt, 27 C; the 40 um x 1 um diode in weak inversion",
-            "* adds 0.85 V, which puts NCAS at 1.22 V",
+    out += ["", "* NCAS, cascode gate: a diode at the cascodes' density over a resistor, so each protected drain",
+            "* sits at the resistor drop, which rises with temperature as M7's saturation voltage does;",
+            f"* two mirror units through {SUB_NCAS_R_L} squares, 0.3 V at ss, -40 C",
             pmos("mpn_a", "pn", "PG", "VDD", P_W, P_L),
             pmos("mpn_b", "pn", "PG", "VDD", P_W, P_L),
             pmos("mpnc", "NCAS", "PC", "pn", 2 * P_W, PC_L),
-            nmos("mnn", "NCAS", "NCAS", "rn", 40, 1),
-            res("rn", "rn", "VSS", 1, 860),
+            nmos("mnn", "NCAS", "NCAS", "rn", cascode_width(SUB_NCAS_UA), SUB_CASCODE_L),
+            res("rn", "rn", "VSS", 1, SUB_NCAS_R_L),
             ".ends iref_subtract"]
     return out
 
@@ -178,11 +191,9 @@ def tcdac():
         out += ["", f"* TC{bit}, {units} subtrahend units, cascoded, series switch into ND"]
         for index in unit_ids(units):
             out += subtrahend_unit(f"mt{bit}_{index}", f"dt{bit}")
-        out.append(f"* leg cascode at the fixed group's density, 40 um per {SUB_FIXED_UNITS} units and 0.42 um at least,")
-        out.append("* so the leg drain sits where the fixed drain does (3 mV apart for TC3 at tt, 27 C)")
-        out.append(nmos(f"mtc{bit}", f"st{bit}", "NCAS", f"dt{bit}", max(0.42, round(40 * units / SUB_FIXED_UNITS, 2)), 1))
-        out.append("* switch after the cascode, 4 um x 0.5 um with its gate at VDD: 0.1 mV for TC3 at tt, 27 C,")
-        out.append("* taken off the cascode's headroom and not off the subtrahend drain")
+        out.append(f"* cascode at the fixed group's density, 0.42 um at least")
+        out.append(nmos(f"mtc{bit}", f"st{bit}", "NCAS", f"dt{bit}", cascode_width(units * SUB_UNIT_UA), SUB_CASCODE_L))
+        out.append("* switch after the cascode, so its drop comes off the cascode's headroom")
         out.append(nmos(f"mtsw{bit}", "ND", f"TC{bit}", f"st{bit}", 4, 0.5))
     out.append(".ends iref_tcdac")
     return out
@@ -192,7 +203,7 @@ def magdac():
     out = header("iref_magdac: 6-bit binary mirror DAC on M7")
     out.append(".subckt iref_magdac VSS NGD NSUM MAG5 MAG4 MAG3 MAG2 MAG1 MAG0")
     out += ["", f"* base leg, {DAC_BASE_UNITS} units, always on; its drain sees NSUM directly",
-            f"* every leg is built of M7's {DAC_W} um x {DAC_L} um unit (iref_subtract), so a code is a unit count"]
+            f"* every leg is built of M7's {DAC_W:g} um x {DAC_L:g} um unit (iref_subtract), so a code is a unit count"]
     for index in unit_ids(DAC_BASE_UNITS):
         out.append(nmos(f"md_{index}", "NSUM", "NGD", "VSS", DAC_W, DAC_L))
     for bit in range(6):
@@ -201,8 +212,7 @@ def magdac():
         for index in unit_ids(units):
             out.append(nmos(f"mg{bit}_{index}", f"dg{bit}", "NGD", "VSS", DAC_W, DAC_L))
         width = max(4, 2 * units)
-        out.append("* switch width 2 um per unit and 4 um at least, L = 0.5 um, so each switch drops about")
-        out.append("* the same 0.1 mV (MAG5 at tt, 27 C) and every leg drain sits at NSUM")
+        out.append("* 2 um per unit and 4 um at least, L = 0.5 um, so every leg drain sits within 1 mV of NSUM")
         out.append(nmos(f"mgsw{bit}", "NSUM", f"MAG{bit}", f"dg{bit}", width, 0.5))
     out.append(".ends iref_magdac")
     return out
