@@ -46,7 +46,7 @@ MINUEND_UNITS = 4
 SUB_W, SUB_L = 5, 8
 SUB_FIXED_UNITS = 116
 TC_LSB_UNITS = 1
-M7_UNITS = 15
+M7_UNITS = 14
 DAC_W, DAC_L = 0.5, 20
 
 # NMOS cascodes on NCAS, width per uA at the output cascodes' density at code 32
@@ -58,7 +58,7 @@ SUB_NCAS_UA = 1.52
 SUB_NCAS_R_L = 727
 
 # Magnitude DAC
-DAC_BASE_UNITS = 65
+DAC_BASE_UNITS = 58
 
 
 def header(text):
@@ -153,6 +153,7 @@ def subtract():
 
     fixed_ua = SUB_FIXED_UNITS * SUB_UNIT_UA
     out += ["", f"* fixed subtrahend, {SUB_FIXED_UNITS} units on NGF, one common cascode",
+            "* the count centres the corners and samples in TC codes 2 to 13, tt near code 7",
             f"* {SUB_W} um x {SUB_L} um units across the whole resistor, which makes this current the steeper one;",
             "* wider than M1, so the kit's width and threshold corners move it with the minuend"]
     for index in unit_ids(SUB_FIXED_UNITS):
@@ -162,8 +163,9 @@ def subtract():
     out.append(nmos("msc", "ND", "NCAS", "ds", cascode_width(fixed_ua), SUB_CASCODE_L))
 
     out += ["", f"* M7, cascoded diode of {M7_UNITS} DAC units; its bottom drain sits where the DAC legs' drains sit (DR-13)",
+            f"* {M7_UNITS} units set the untrimmed output near 10.3 uA at codes (8, 32) with the {DAC_BASE_UNITS}-unit base leg",
             f"* unit {DAC_W:g} um x {DAC_L:g} um, the one device of M7 and the DAC, so a code is a unit count;",
-            "* about 0.1 uA a unit, which keeps it in strong inversion, 0.23 V over threshold at ss, -40 C,",
+            "* about 0.1 uA a unit, which keeps it in strong inversion, 0.26 V over threshold at ss, -40 C,",
             "* so a threshold draw moves the ratio by 2 dVt / Vov; L = 20 um is the longest bin"]
     for index in unit_ids(M7_UNITS):
         out.append(nmos(f"m7_{index}", "n7", "NGD", "VSS", DAC_W, DAC_L))
@@ -188,7 +190,9 @@ def tcdac():
     out.append(".subckt iref_tcdac VDD VSS PG PC NGF NGT NCAS ND TC3 TC2 TC1 TC0")
     for bit in range(4):
         units = TC_LSB_UNITS << bit
-        out += ["", f"* TC{bit}, {units} subtrahend units, cascoded, series switch into ND"]
+        out += ["", f"* TC{bit}, {units} subtrahend unit{'s' if units > 1 else ''}, cascoded, series switch into ND"]
+        if bit == 0:
+            out.append("* one unit, 23 to 27 ppm/C of output slope a code over the 27 to 125 C chord")
         for index in unit_ids(units):
             out += subtrahend_unit(f"mt{bit}_{index}", f"dt{bit}")
         out.append(f"* cascode at the fixed group's density, 0.42 um at least")
@@ -203,6 +207,7 @@ def magdac():
     out = header("iref_magdac: 6-bit binary mirror DAC on M7")
     out.append(".subckt iref_magdac VSS NGD NSUM MAG5 MAG4 MAG3 MAG2 MAG1 MAG0")
     out += ["", f"* base leg, {DAC_BASE_UNITS} units, always on; its drain sees NSUM directly",
+            f"* codes 2 to 61 span {(DAC_BASE_UNITS + 61) / (DAC_BASE_UNITS + 2):.2f} : 1 and hold the corners and mismatch samples, about 1.83 : 1",
             f"* every leg is built of M7's {DAC_W:g} um x {DAC_L:g} um unit (iref_subtract), so a code is a unit count"]
     for index in unit_ids(DAC_BASE_UNITS):
         out.append(nmos(f"md_{index}", "NSUM", "NGD", "VSS", DAC_W, DAC_L))
