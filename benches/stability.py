@@ -226,6 +226,30 @@ def loop_figures(frequency, ratio):
     return min(margins), gain_dc, crossings
 
 
+def gain_margin_db(frequency, ratio):
+    """Gain margin in dB: the smallest -20 log |ratio| where the unwrapped phase crosses -180 degrees.
+
+    A near-oscillation of the peaking loop shows here and not in the phase margin, because |ratio| may
+    stay under 1 while its phase turns through -180 degrees. With no such crossing in the sweep the
+    figure is the margin at the highest frequency, a lower bound.
+    """
+    frequency, ratio = np.asarray(frequency, float), np.asarray(ratio, complex)
+    if len(frequency) < 3 or len(frequency) != len(ratio) or np.any(np.diff(frequency) <= 0):
+        raise StabilityError("the sweep needs at least three rising frequencies, one ratio each")
+    if not np.isfinite(ratio).all() or np.any(ratio == 0):
+        raise StabilityError("the return ratio is zero or not finite somewhere in the sweep")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    phase -= 360 * math.floor((phase[0] + 270) / 360)
+    decibels = 20 * np.log10(np.abs(ratio))
+    margins = []
+    for level in range(-180, int(phase.min()) - 360, -360):
+        offset = phase - level
+        for k in np.flatnonzero(np.sign(offset[:-1]) != np.sign(offset[1:])):
+            fraction = 0.0 if offset[k] == 0 else offset[k] / (offset[k] - offset[k + 1])
+            margins.append(float(-(decibels[k] + fraction * (decibels[k + 1] - decibels[k]))))
+    return min(margins) if margins else float(-decibels[-1])
+
+
 # Decks
 
 
@@ -339,12 +363,14 @@ def measure(folder, header, netlist):
     ratio = tian_return_ratio(column(voltage_names, voltage_run, FORWARD), column(voltage_names, voltage_run, RETURN),
                               1 - probe_current, probe_current)
     margin, gain_dc, crossings = loop_figures(frequency, ratio)
+    gain_margin = gain_margin_db(frequency, ratio)
 
     lines = [f"probed_gates = {moved}", f"nin_v = {solved[NIN_NODE]:.6g}", f"iout_ua = {output_ua:.6g}",
              f"op_shift_mv = {shift * 1e3:.4g}", f"settle_drift_pct = {drift * 100:.4g}"]
     if crossings:
         lines.append(f"crossover_hz = {min(crossings):.6g}")
-    return lines + [f"loop_gain_dc = {gain_dc:.6g}", f"phase_margin_deg = {margin:.6g}"]
+    return lines + [f"loop_gain_dc = {gain_dc:.6g}", f"phase_margin_deg = {margin:.6g}",
+                    f"gain_margin_db = {gain_margin:.6g}"]
 
 
 def main():

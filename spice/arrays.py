@@ -137,7 +137,14 @@ def loop():
 
 
 def subtrahend_unit(prefix, drain):
-    return [nmos(prefix, drain, "NGF", "VSS", SUB_W, SUB_L)]
+    return [nmos(prefix, drain, "ngs", "VSS", SUB_W, SUB_L)]
+
+
+def gate_damping():
+    # The subtrahend gates are the largest load of the loop (about 16 pF on NGF). Fed directly, they left
+    # the loop ringing near 600 kHz with a Q near 20 and start-up took 24 us at ss, -40 C; behind this
+    # resistor their capacitance is lossy at that frequency. No DC current flows in it.
+    return [res("rdamp", "NGF", "ngs", 0.35, 45)]
 
 
 def cascode_width(current_ua):
@@ -159,6 +166,7 @@ def subtract():
             "* the count centres the corners and samples in TC codes 2 to 13, tt near code 7",
             f"* {SUB_W} um x {SUB_L} um units across the whole resistor, which makes this current the steeper one;",
             "* wider than M1, so the kit's width and threshold corners move it with the minuend"]
+    out += gate_damping()
     for index in unit_ids(SUB_FIXED_UNITS):
         out += subtrahend_unit(f"ms_{index}", "ds")
     out += [f"* every cascode on NCAS runs at the output cascodes' density, {SUB_CASCODE_W_PER_UA:g} um per uA,",
@@ -191,6 +199,7 @@ def subtract():
 def tcdac():
     out = header("iref_tcdac: binary subtrahend legs, TC trim")
     out.append(".subckt iref_tcdac VDD VSS PG PC NGF NGT NCAS ND TC3 TC2 TC1 TC0")
+    out += ["", "* gate line, damped as the fixed group's"] + gate_damping()
     for bit in range(4):
         units = TC_LSB_UNITS << bit
         out += ["", f"* TC{bit}, {units} subtrahend unit{'s' if units > 1 else ''}, cascoded, series switch into ND"]

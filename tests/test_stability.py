@@ -295,6 +295,43 @@ def test_worst_of_two_crossings_in_either_order(phases):
     assert len(crossings) == 3
 
 
+def test_three_pole_gain_margin_known_answer():
+    # the phase reaches -180 degrees at sqrt(3) times the pole, where |ratio| is 0.8 / 8
+    ratio = 0.8 / (1 + 1j * FREQUENCY / 1e6) ** 3
+    assert stability.gain_margin_db(FREQUENCY, ratio) == pytest.approx(20.0, abs=0.05)
+
+
+def test_gain_margin_below_unity_loop_is_not_infinite():
+    # a loop under 1 everywhere can still sit close to oscillation; here it is 0.9 in phase
+    ratio = 7.2 / (1 + 1j * FREQUENCY / 1e6) ** 3
+    assert stability.gain_margin_db(FREQUENCY, ratio) == pytest.approx(-20 * math.log10(0.9), abs=0.05)
+
+
+@pytest.mark.parametrize("magnitudes", [(0.5, 0.25), (0.25, 0.5)])
+def test_worst_of_two_phase_crossings_in_either_order(magnitudes):
+    frequency = np.array([1, 10, 100, 1e3, 1e4, 1e5, 1e6])
+    first, second = magnitudes
+    magnitude = np.array([0.8, first, first, first, second, second, second])
+    phase = np.array([0, -170, -190, -170, -170, -190, -200])
+    ratio = magnitude * np.exp(1j * np.radians(phase))
+    assert stability.gain_margin_db(frequency, ratio) == pytest.approx(-20 * math.log10(max(magnitudes)), abs=1e-9)
+
+
+def test_gain_margin_without_a_phase_crossing_is_the_bound_at_the_top():
+    ratio = two_pole(0.8, 3e5, 3e6)
+    assert stability.gain_margin_db(FREQUENCY, ratio) == pytest.approx(-20 * math.log10(abs(ratio[-1])), rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, ratio", [
+    (FREQUENCY[::-1], two_pole(1.6, 3e5, 3e6)),
+    (FREQUENCY[:-1], two_pole(1.6, 3e5, 3e6)),
+    (FREQUENCY, np.where(FREQUENCY > 1e6, np.nan, two_pole(1.6, 3e5, 3e6))),
+])
+def test_garbled_sweep_is_refused_by_the_gain_margin(frequency, ratio):
+    with pytest.raises(stability.StabilityError):
+        stability.gain_margin_db(frequency, ratio)
+
+
 @pytest.mark.parametrize("frequency, ratio", [
     (FREQUENCY[::-1], two_pole(1.6, 3e5, 3e6)),
     (FREQUENCY[:-1], two_pole(1.6, 3e5, 3e6)),
