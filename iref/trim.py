@@ -48,8 +48,8 @@ class TauFit:
 
 
 # Design-time fit over the five process corners, made by iref/tau_fit.py from
-# the trim bench's schematic runs before trim (worst residual 0.0037)
-TAU_FIT = TauFit(tau0=-0.06706, tau1=0.00110, i_ref_ua=10.3)
+# the trim bench's schematic runs before trim of revision 2b (worst residual 0.0023)
+TAU_FIT = TauFit(tau0=0.01050, tau1=-0.00227, i_ref_ua=10.3)
 
 
 class TrimError(ValueError):
