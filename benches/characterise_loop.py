@@ -27,10 +27,12 @@ NIN_MIN_V = 0.4
 SEEDS = range(1, 31)
 NGSPICE_TIMEOUT_S = 900
 
-# probe groups: minuend units as iref_subtract has them, tap units on NGT
-MINUEND_UNITS = 5
-TAP_UNITS = 110
-ND_V = 1.0
+# probe groups as iref_subtract has them at TC code 8: minuend units, and subtrahend units on the
+# subtrahend gate net (NGF, the whole resistor)
+MINUEND_UNITS = 4
+TAP_UNITS = 124
+TAP_GATE = "ngf"
+ND_V = 1.1
 TAP_DRAIN_V = 0.35
 
 # process and passive corners of the signoff corners
@@ -123,7 +125,7 @@ def probe_deck(arrays, tap_w: float, tap_l: float) -> str:
         lines.append(arrays.pmos(f"mmc_{index}", "nd", "pc", f"pm{index}", arrays.P_W, arrays.PC_L))
     lines += [f"vnd nd 0 {ND_V:g}", "", "* tap units, drains held at the subtrahend drain level"]
     for index in range(TAP_UNITS):
-        lines.append(arrays.nmos(f"mt_{index}", "dt", "ngt", "0", tap_w, tap_l))
+        lines.append(arrays.nmos(f"mt_{index}", "dt", TAP_GATE, "0", tap_w, tap_l))
     lines += [f"vdt dt 0 {TAP_DRAIN_V:g}", "",
               ".control",
               "set num_threads=1",
@@ -316,8 +318,8 @@ def main(argv=None) -> int:
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="loop constant of spice/arrays.py changed for this run only")
     parser.add_argument("--temp-step", type=int, default=1, choices=(1, 5), help="sweep step, C")
-    parser.add_argument("--tap-w", type=float, help="tap unit width, um (default: M1's unit)")
-    parser.add_argument("--tap-l", type=float, help="tap unit length, um (default: M1's unit)")
+    parser.add_argument("--tap-w", type=float, help="tap unit width, um (default: the subtrahend unit)")
+    parser.add_argument("--tap-l", type=float, help="tap unit length, um (default: the subtrahend unit)")
     args = parser.parse_args(argv)
     global TEMPS
     TEMPS = np.arange(-40, 126, args.temp_step)
@@ -329,9 +331,8 @@ def main(argv=None) -> int:
     try:
         arrays = load_arrays()
         loop = loop_netlist(arrays, parse_changes(args.set))
-        # taps default to M1's unit, so that the corner moves both thresholds alike
-        tap_w = args.tap_w or arrays.M1_W
-        tap_l = args.tap_l or arrays.M1_L
+        tap_w = args.tap_w or arrays.SUB_W
+        tap_l = args.tap_l or arrays.SUB_L
         deck = probe_deck(arrays, tap_w, tap_l)
         corners = [name for name in args.corners.split(",") if name]
         unknown = [name for name in corners if name not in CORNERS and name not in SPLIT_CORNERS]

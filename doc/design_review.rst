@@ -188,17 +188,20 @@ architectural and stay open for the next revision of the plan.
        L = 0.5 um has three times the output conductance of the subtrahend
        device while NGF moves with the corner.
      - blocking
-     - Open. The threshold offset must come from a mechanism whose current
-       ratio, not only whose threshold, holds over the corners to about 1 %.
-     - tc_window rows; the trim bench's printed slopes at every corner.
+     - Fixed in revision 2b. The slope comes from channel length in the loop
+       pair, and M1 is narrow enough that the kit's corner shift of its
+       threshold matches M2's. The untrimmed TC code now spans 5.3 to 9.2
+       over the five corners at an LSB of about 25 ppm/C (RV-1, RV-4).
+     - tc_window and tc_window_mismatch rows; the trim bench's tc_centre and
+       slopes at every corner.
    * - R-2
      - tt: even with an ideal continuous subtrahend weight the best box is
        428 ppm/C, because the untrimmed output bows by 7.1 % with its vertex
        near 40 C. Moving the tap or offsetting the subtrahend gate does not
        null the curvature in this topology.
      - blocking
-     - Open. Needs a flatter minuend or an added convex term, and a new
-       review of the plan.
+     - Reduced in revision 2b. The bow at code 8 is 0.9 to 2.1 %, and the
+       drift after trim is 54 to 149 ppm/C over the five corners (RV2-2).
      - drift and drift_mismatch rows; the trim bench's printed bow.
    * - R-3
      - The chord function tau is not fitted (tau = 0), so the procedure asks
@@ -212,9 +215,10 @@ architectural and stay open for the next revision of the plan.
      - 5.5 V with IOUT above 4 V: the single output cascode loses current to
        impact ionisation, +12 to +17 % at IOUT = 5.5 V.
      - major
-     - Open. The output range is stated as 1.0 V to 3.0 V (under 0.1 %
-       change) until a second output cascode is added.
-     - Not covered; listed in signoff/pending.
+     - Fixed. Two stacked NMOS cascodes, the upper one on 0.83 VDD from a
+       divider of its own, keep the output within about 0.1 % from IOUT =
+       1.0 V to VDD once NCAS is right (design notes 14 and 15).
+     - output_compliance row (project's own, 1 %) at 3.0 V and 5.5 V.
    * - R-5
      - ss_lowres, -40 C, 3.0 V: M2's lower cascode has only 0.10 V across it
        with VB2 at 5/8 of VDD; the output falls 0.25 % at 2.9 V.
@@ -225,22 +229,25 @@ architectural and stay open for the next revision of the plan.
      - ff_highres, 30 samples: the DAC needs 106.5 to 117.4 units against the
        117 that leave two codes spare.
      - medium
-     - Open, follows from R-1.
-     - mag_window_mismatch row.
+     - Fixed with R-1. The magnitude code needed runs from 6 to 60 over the
+       corners and 30 samples, with a base leg of 58 units (design note 13).
+     - mag_window and mag_window_mismatch rows.
    * - R-7
      - tt, 30 samples: the untrimmed slope has a sigma of 62 ppm/C and the best
        TC code spans 3.75 to 10.9. M1, the fixed subtrahend and M7 contribute
        about equally. M7 and the DAC run in weak inversion.
      - medium
-     - Open. M7 and the DAC move to strong inversion, and M1 and the
-       subtrahend grow, in the next revision.
+     - Fixed. M7 and the DAC are W 0.5 um, L 20 um units at 0.24 to 0.45 V
+       of overdrive, M1 is 160 units and the subtrahend 124 units at code 8.
+       The 30 samples at tt span TC codes 4.8 to 9.3.
      - tc_window_mismatch and drift_mismatch rows; `make mc`.
    * - R-8
      - tt, 30 samples: the mean output is 1.3 % under the nominal one, because
        each of the tiny subtrahend devices has an 11.8 mV threshold sigma in
        weak inversion.
      - minor
-     - Open, follows from R-1.
+     - Fixed with R-1. The subtrahend units are W 5 um, L 8 um, so the
+       mean of the 30 samples sits within 1 % of the nominal output.
      - `make mc` prints the mean against the nominal output.
    * - R-9
      - -40 C, 5.5 V: the shut-off device sinks only about the resistor
@@ -300,3 +307,163 @@ than 5.26 V at 5.5 V; line is 0.09 to 0.27 %; start-up from ramps and from a
 forced off state settles within 3.8 us everywhere; the loop has one DC
 crossing, on the falling side, and a phase margin above 110 degrees; the
 magnitude spread at code 8 is 1.58 : 1 at 27 C; supply current is 22.9 uA.
+
+Revision 2
+----------
+
+The first cut's review led to revision 2 of the plan, which takes the slope
+difference from channel length in the loop pair (M1 at L = 8 um, M2 at
+L = 2 um). The plan's own second round found three faults in its first form.
+Revision 2 as first built here (M1 and taps W 10 and W 3 um at L = 8 um, M2
+W 10 um at L = 2 um, the tap one segment above M1's drain, density ratio 3)
+was then reviewed by simulation on the same model files as the benches, which
+found RV-1 to RV-8. That led to revision 2b (doc/revision2_plan.rst): a
+narrow M1 of W 1.2 um whose corner shift matches M2's, a density ratio of 5,
+M2's gate two segments above M1's drain and the subtrahend units W 5 um,
+L 8 um across the whole resistor. Revision 2b had a review of its own,
+RV2-1 to RV2-8.
+
+Figures in this section come from `signoff sim` runs of the schematic on
+2026-12-25, before trim unless a row says after, and from the loop
+characterisation (design note 6), unless a row names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - DR2-1
+     - Unlike short geometries in the loop pair drift apart over the corners
+       (untrimmed slope +1651 and -2559 ppm/C at ss and ff).
+     - blocking
+     - Wide units at L = 8 um and L = 2 um (revision 2), then the matched
+       narrow M1 of revision 2b (RV-1).
+     - tc_window rows; trim bench tc_centre at every corner; design note 6.
+   * - DR2-2
+     - Bow of 3.9 to 8.9 % with the first form's pair.
+     - blocking
+     - Revision 2b bows by 0.9 to 2.1 % at code 8 (RV2-2).
+     - drift and drift_mismatch rows; trim bench bow_pct.
+   * - DR2-3
+     - The MOS corner moved the untrimmed output by 0.83 to 1.18 of tt.
+     - major
+     - Revision 2b moves it by the resistor corner mostly: 8.4 to 12.9 uA
+       at code (8, 32), 27 C, 3.3 V, all inside the DAC with 10 codes spare.
+     - mag_window rows; op bench function row.
+   * - RV-1
+     - The benches' model files shift an NMOS threshold at a corner by
+       20 mV x (0.8/L + 0.9)(0.315/W + 0.955) and its width by 45 nm, so the
+       first build's L = 2 um M2 moved 6 mV against the L = 8 um M1. The
+       loop current moved by 11 % and the difference current by 16 % over
+       ss and ff. The plan's premise study had used the binned model
+       library, where this gap moves by about 1 mV.
+     - blocking
+     - Revision 2b: M1 W 1.2 um (corner factor close to M2's), subtrahend
+       units W 5 um, M1 near 0.16 uA a square, where the resistor corner
+       leaves the untrimmed slope alone. Untrimmed slope at tt's weight -10
+       to +50 ppm/C over the five corners (design note 6).
+     - tc_window rows at every corner; characterisation script.
+   * - RV-2
+     - Magnitude window: the difference current spread 2.26 : 1 over the
+       corners with the first build, beyond a base leg near 60.
+     - blocking
+     - Fixed with RV-1; base leg of 58 units with M7 of 14 units.
+     - mag_window and mag_window_mismatch rows.
+   * - RV-3
+     - falling_side failed at 4 of 5 corners (loop gain +0.08 to +0.29),
+       because the density ratio of 3 was too low with M1 in moderate
+       inversion.
+     - blocking
+     - Density ratio 5. Loop gain -0.54 to -0.83 at the five corners.
+     - falling_side row.
+   * - RV-4
+     - The first build's untrimmed TC codes ran from 7.0 to 21.4.
+     - major
+     - Fixed with RV-1; one subtrahend unit a code (about 25 ppm/C), 116
+       fixed units, codes 3.1 to 11.4 over corners and samples (design
+       note 12).
+     - tc_window and tc_window_mismatch rows.
+   * - RV-5
+     - NCAS and the cascodes it biases: M7's cascode and the fixed
+       subtrahend's cascode had too little drain at some corners.
+     - major
+     - NCAS resistor and cascode densities resized (design note 11).
+     - magnitude and drift rows; compliance row.
+   * - RV-6
+     - M2's lower cascode at 7 mV of drain at ss, -40 C, 3.0 V with the
+       first build.
+     - minor
+     - With revision 2b it has 69 mV against 38 mV of saturation voltage
+       (RV2 review run); line is met.
+     - line rows at -40 C.
+   * - RV-7
+     - Half a magnitude step at the lowest usable code is 0.81 % with a base
+       of 60.
+     - minor
+     - The trim uses measured bit weights. The highest part needs 64 units,
+       0.78 % a half step; the magnitude rows are met at every corner and
+       sample (9.95 to 10.05 uA after trim).
+     - magnitude and magnitude_mismatch rows.
+   * - RV-8
+     - Netlist comments disagreed with the sizes.
+     - minor
+     - Rewritten with the netlists.
+     - No test covers comments.
+   * - RV2-1
+     - Start-up at ss, -40 C, 3.0 V took 27 us after a 1 us ramp. The
+       W 400 um shut-off turned the injector off at NIN = 0.71 V against
+       0.91 V final. Behind it lay a near-oscillation: the loop turns in
+       phase near 600 kHz with the 16 pF of subtrahend gates on NGF, and
+       rang with a Q near 20. Its phase margin read 180 degrees because
+       the loop gain never reaches 1; its gain margin was 0.8 dB.
+     - blocking
+     - The shut-off is 120 of M1's units, so it releases the injector near
+       the loop's own current, and a 40 kohm resistor in the subtrahend
+       gate line makes that capacitance lossy. Gain margin 9.7 to 13.5 dB,
+       start-up 4.3 to 10.1 us at the corners' ends.
+     - startup and startup_forced rows; stability_gain_margin row (project,
+       6 dB).
+   * - RV2-2
+     - The box left at the trim's own weight is 1 to 2.2 %, not the 0.45 %
+       best-line bow of the sweep.
+     - major
+     - Not fixed. Drift after trim is 54 to 149 ppm/C at the five corners
+       and at most 105 ppm/C over 30 samples at tt, inside 250 ppm/C. The
+       100 ppm/C stretch row is missed at ss.
+     - drift, drift_mismatch and drift_stretch rows.
+   * - RV2-3
+     - The TC window was off-centre with 114 fixed units.
+     - medium
+     - 116 fixed units; codes 3.1 to 11.4 over corners and samples.
+     - tc_window rows.
+   * - RV2-4
+     - At the sf and fs corners (not among the five) the slope ratio falls
+       to 1.80 (fs) and the TC code rises to 15 (sf).
+     - medium
+     - Not fixed; recorded with the crossing runs (design note 18).
+     - Outside CI; design note 18.
+   * - RV2-5
+     - Start-up peak of 24 to 61 times the final output.
+     - minor
+     - The peak is now at most 3.9 times the final output at the corners'
+       ends (ff_highres, -40 C).
+     - startup bench prints peak_ua; no row.
+   * - RV2-6
+     - Line stretch of 0.5 % missed by the loop alone at ss, -40 C.
+     - minor
+     - None; the 2 % row is met with a wide margin.
+     - line and line_stretch rows.
+   * - RV2-7
+     - tau was still the first cut's fit.
+     - minor
+     - Refitted over the five corners (worst residual 0.0023).
+     - tau fit tests; drift rows.
+   * - RV2-8
+     - Stale statements in the plan and netlists.
+     - minor
+     - Rewritten.
+     - No test covers comments.

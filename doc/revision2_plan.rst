@@ -70,25 +70,34 @@ Loop
    * - Resistor
      - 8 segments of W 1 um, L 15 um, res_high_po; NGT two segments above
        NGF
-     - I1 R = 96 mV across the whole resistor
+     - 128 mV across the whole resistor, 96 mV from NIN to NGT
 
 Subtraction
 -----------
 
 The minuend is four PMOS mirror units (3.0 uA). The subtrahend units are
-W 5 um, L 8 um on NGF at about 12 nA each: 114 fixed units and TC legs of 1,
-2, 4 and 8 units, so one code is about 0.8 % of the subtrahend, about
-30 ppm/C. M7 and the magnitude DAC move to strong inversion (overdrive of at
-least 0.2 V at ss and -40 C) and stay one unit geometry. The difference
-(about 1.6 uA) is multiplied by about 6 in the DAC, and M7's count sets the
-untrimmed output at code 32 near 10.3 uA. NCAS is re-biased for the new unit
-current.
+W 5 um, L 8 um on NGF at about 12 nA each: 116 fixed units and TC legs of 1,
+2, 4 and 8 units, so one code is about 0.8 % of the subtrahend, 23 to
+31 ppm/C. Their gates hang on NGF through a 40 kohm res_high_po resistor.
+Without it the 16 pF of subtrahend gates left the loop ringing near 600 kHz
+(gain margin 0.8 dB at ss). M7 is 14 units and the magnitude DAC a base leg of
+58 units plus 1 to 32, all W 0.5 um, L 20 um in strong inversion (0.24 to
+0.45 V of overdrive). The untrimmed output at code (8, 32) is 10.29 uA at tt.
+NCAS gives every protected device about 0.3 V of drain at ss and -40 C.
+
+Start-up
+--------
+
+The shut-off is 120 of M1's units on NIN, so it tracks the loop and releases
+the injector only near the loop's own current. At 5.5 V, ff_highres and
+-40 C it still sinks 1.5 times the start-up bias current, so the injector is
+off at the operating point.
 
 Output
 ------
 
 Two stacked NMOS cascodes carry NSUM to IOUT, the lower on NCAS and the upper
-on 0.83 VDD from a divider of its own.
+on 0.83 VDD from a divider of its own. At IOUT = 5.5 V each sees about 2.6 V.
 
 Trim procedure
 --------------

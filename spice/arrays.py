@@ -73,7 +73,7 @@ def loop():
     out.append(".subckt iref_loop VDD VSS PG PC NGF NGT NIN")
 
     out += ["", f"* peaking resistor, equal res_high_po segments, M2's gate NGT {R_TAP_BELOW} segments above NGF",
-            f"* {R_SEGMENT_L:g} um x {R_SEGMENT_W:g} um segments: I1 R near 96 mV at 27 C"]
+            f"* {R_SEGMENT_L:g} um x {R_SEGMENT_W:g} um segments: 128 mV across all eight at tt, 27 C"]
     nodes = ["NIN"] + [f"r{index}" for index in range(1, R_SEGMENTS)] + ["NGF"]
     nodes[R_SEGMENTS - R_TAP_BELOW] = "NGT"
     for index in range(R_SEGMENTS):
@@ -119,8 +119,8 @@ def loop():
             pmos("mpb2", "PC", "PC", "VDD", 1.5, 8)]
 
     out += ["", "* VB1, lower M2 cascode gate: replica of that cascode at its current, standing on NGF",
-            "* so M2's drain follows M1's drain over temperature and corner; L = 0.5 um has a strong DIBL",
-            "* the replica's current returns through M1, a fixed 1/16 of the loop",
+            "* so M2's drain follows M1's drain over temperature and corner",
+            "* the replica's current returns through M1, one unit of M2's current beside the mirror's four",
             "* fed by one PMOS mirror unit and its cascode",
             pmos("mpb3", "pb3", "PG", "VDD", P_W, P_L),
             pmos("mpb3c", "VB1", "PC", "pb3", P_W, PC_L),

@@ -2,7 +2,7 @@
 .subckt iref_out VDD VSS NSUM NCAS IOUT
 
 * lower cascode on NCAS
-* two of M7's 40 um x 1 um cascode units, so NSUM follows M7's bottom drain
+* 80 um x 1 um in all, 8 um per uA at code 32 as M7's cascode, so NSUM sits at M7's bottom drain
 xmo1 om NCAS NSUM VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
 xmo2 om NCAS NSUM VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
 

@@ -190,8 +190,8 @@ doubled resistor then took the loop towards weak inversion, where the cross
 corners move the slopes less. Doubling the resistor again gave the smallest
 spread but a bow of 1.9 % and minuend units of 0.6 uA.
 
-Adopted sizes
--------------
+Sizes adopted first
+-------------------
 
 M1 107 units of W 1.5 L 8, M2 3 units of W 10 L 2 (density ratio 2.24), eight
 W 2 L 14.4 segments, tap unit W 1.5 L 8 (the M1 unit). Command
@@ -244,3 +244,53 @@ units, M2 3 units, the loop's PMOS units, 5 minuend units and 110 tap units.
 
 The trim bench must confirm these figures with the finished subtraction,
 whose unit counts follow from the currents above.
+
+Later: rising side, and revision 2b
+-----------------------------------
+
+The sizes above sat on the rising side of the peaking curve (design note 7),
+so they were not kept. A second sweep, with a loop-only deck of its own
+outside the project (real iref_loop and iref_startup, minuend units with a
+held drain, subtrahend units with held drains, the same header files as
+the benches, DC sweep from a settled transient, and a loop-gain estimate from
+gm/I of M1 and M2), ranked about 120 variants of M1 width, subtrahend width,
+density ratio, M1 current per square and tap arrangement at the five corners.
+Three things decided it:
+
+* The corners' width shift (45 nm) moves a narrow M1's current per square,
+  which changes the density ratio in the loop, while the threshold shift
+  moves M2 more than M1. With M1 at W 1.2 um and the subtrahend units at
+  W 5 um the two effects leave the untrimmed slope within about 50 ppm/C of
+  tt at ss and ff. M1 at W 0.95 um (threshold shift matched exactly) left
+  +409 ppm/C from the width shift alone.
+* At about 0.16 uA a square in M1 the resistor corner leaves the untrimmed
+  slope alone. At 0.6 uA a square the +-14 % resistor corner moved it by
+  +110 and -94 ppm/C, at 0.06 uA a square by -50 and +60 ppm/C.
+* A density ratio of 5 gives a loop gain of -0.54 to -0.84. To keep the slope
+  ratio at 2 there, M2's gate sits two segments above M1's drain and the
+  subtrahend units see the whole resistor.
+
+Revision 2b: M1 160 units of W 1.2 L 8, M2 5 units of W 10 L 2, a 1:4 PMOS
+mirror plus the VB1 replica unit in M1 (density ratio 5), eight W 1 L 15
+segments with NGT two segments above NGF, subtrahend units W 5 L 8 on NGF.
+Command ``python3 benches/characterise_loop.py`` (4 minuend units, 124
+subtrahend units, the counts at TC code 8; run folder build/characterise_loop).
+
+.. code-block:: text
+
+   corner      min_uA  tap_nA  NIN_V I1R_mV min_ppm tap_ppm ratio      w bow_% resid_% untrim_ppm out/tt min/out
+   tt           0.763   11.69  0.801  128.2    1843    4075  2.21  31.05  1.52    1.85        -54  1.000    1.91
+   ss           0.680   11.43  0.821  128.6    1902    3788  1.99  31.61  2.27    2.68          8  0.813    2.09
+   ff           0.884   12.30  0.783  128.2    1787    4373  2.45  30.65  0.92    1.16        -85  1.256    1.76
+   ss_lowres    0.923   15.14  0.840  131.0    1928    3871  2.01  31.64  1.41    1.71         23  1.133    2.04
+   ff_highres   0.653    9.30  0.765  126.3    1767    4279  2.42  30.78  1.61    1.96        -84  0.911    1.79
+   untrimmed_spread_ppm = 108
+   lsb_needed_ppm = 14.1
+
+The spread fits the TC range with an LSB of about 25 ppm/C. Two parts of the
+gate are met only at their edge. The slope ratio at ss is 1.99 here and 2.01
+in the trim bench at code 8. The box at the best weight is 2.27 % at ss,
+over the 2 % gate, because this script takes the smallest box over the
+weight, which centres a curved output and is larger than the plan's
+best-line bow. The drift rows, which judge the box after the real trim, are
+met at every corner (54 to 149 ppm/C).

@@ -45,3 +45,7 @@ That check was run (``python3 benches/characterise_loop.py --set M2_UNITS=4 --te
 ss_lowres (1.89), bow at most 0.64 %, untrimmed slope -245 to +259 ppm/C
 (LSB of 51.8 ppm/C needed), output 0.84 to 1.23 of tt. Neither density ratio
 meets both the pair gate and the falling_side row.
+
+Later: revision 2b runs at a density ratio of 5, with M2's gate two segments
+above M1's drain so that the slope ratio stays at 2. The stability bench gives
+a loop gain of -0.54 to -0.83 at the five corners (design note 6).

@@ -42,3 +42,8 @@ The peak stays above three times the final value at ff and 125 C (about
 5 to 7 times) and at ff_highres and -40 C (39 uA ramped, 53 uA forced,
 against 9.0 uA). A shut-off that acts before NIN reaches its final level would
 be needed to go lower without slowing the cold start.
+
+Later: with revision 2b the W 400 um shut-off released the injector far too
+early and start-up took 27 us at ss, -40 C. The shut-off is now 120 of M1's
+units and the subtrahend gate line is damped (design note 19). The peak is 2
+to 4.2 times the final output at the corners' ends.
