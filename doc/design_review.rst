@@ -424,7 +424,7 @@ characterisation (design note 6), unless a row names the CI run.
      - The shut-off is 120 of M1's units, so it releases the injector near
        the loop's own current, and a 40 kohm resistor in the subtrahend
        gate line makes that capacitance lossy. Gain margin 9.7 to 13.5 dB,
-       start-up 4.3 to 10.1 us at the corners' ends.
+       start-up within 10.1 us at the corners' ends (final CI run).
      - startup and startup_forced rows; stability_gain_margin row (project,
        6 dB).
    * - RV2-2
@@ -449,8 +449,9 @@ characterisation (design note 6), unless a row names the CI run.
    * - RV2-5
      - Start-up peak of 24 to 61 times the final output.
      - minor
-     - The peak is now at most 3.9 times the final output at the corners'
-       ends (ff_highres, -40 C).
+     - The peak is now at most 4.2 times the final output at the corners'
+       ends (ff_highres, -40 C, final CI run), above the three times aimed
+       for. A weaker injector starts too slowly when cold (design note 8).
      - startup bench prints peak_ua; no row.
    * - RV2-6
      - Line stretch of 0.5 % missed by the loop alone at ss, -40 C.

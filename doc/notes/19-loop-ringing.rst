@@ -22,6 +22,6 @@ moved the peak, and on PG it slowed the start to 55 us.
 **Fix.** The subtrahend gates hang on NGF through a 40 kohm res_high_po
 resistor (one for the fixed group, one for the TC legs), which makes their
 capacitance lossy at the ringing frequency and carries no DC current. Gain
-margin 9.7 to 13.5 dB at the five corners, start-up 4.3 to 10.1 us at the
+margin 9.7 to 13.5 dB at the five corners, start-up within 10.1 us at the
 corners' ends. The stability bench now prints gain_margin_db, and a project
 row holds it at 6 dB or more.

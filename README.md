@@ -7,19 +7,25 @@ are static pins.
 
 The current comes from a self-biased loop around an NMOS Nagata peaking mirror (after *Self-biasing
 Reference Current Source with Two Nagata Current Mirrors Insensitive to Temperature and Supply
-Voltage*, sections 2 and 3). The loop runs on the falling side of the peaking curve, in weak
-inversion, so its current goes roughly as UT/R and rises by about 2900 ppm/C. Its full-resistor
-output is copied by eight PMOS units into the difference node ND (the minuend). A tap one segment
-below the top of the peaking resistor drives the subtrahend devices, whose threshold sits 31 mV
-above M1's, which makes their current rise about twice as fast (6200 ppm/C). Scaled so that the
+Voltage*, sections 2 and 3). M1 (160 units of W 1.2 um, L 8 um) is diode-connected through an
+eight-segment resistor, and M2 (5 units of W 10 um, L 2 um) sits on a tap two segments above M1's
+drain. The cascoded PMOS mirror closes the loop at a density ratio of 5, on the falling side of
+the peaking curve. Because V_GS of the L = 2 um device rises about 0.1 mV/K faster than M1's, the
+tap current (the minuend, four PMOS copies into ND) rises by only about 1800 ppm/C. Subtrahend
+units (W 5 um, L 8 um) across the whole resistor rise about 2.2 times as fast. Scaled so that the
 slopes cancel, the subtrahend is taken from the minuend, and the difference flows into the
-cascoded diode M7. A 4-bit leg array on the subtrahend trims the temperature coefficient and a
-6-bit mirror DAC on M7 trims the magnitude. A common NMOS cascode delivers the result to IOUT.
+cascoded diode M7. A 4-bit leg array of subtrahend units trims the temperature coefficient and a
+6-bit mirror DAC on M7 trims the magnitude. Two stacked NMOS cascodes deliver the result to IOUT.
+
+M1 is narrow on purpose. The kit's corner models shift an NMOS threshold by an amount that grows as
+1/L and 1/W, so a W 1.2 um, L 8 um unit moves nearly as far as M2, and the untrimmed slope stays
+within about 100 ppm/C over the five corners. The design's reasons are in doc/revision2_plan.rst,
+its review in doc/design_review.rst, and each design failure in doc/notes.
 
 ```
-                      PG PC               NGT
+                      PG PC          NGF
   startup ──PG──► loop ──────► subtract ◄───── tcdac ◄── TC[3:0]
-     ▲             │  NGT        │ ND/NGD, NCAS
+     ▲             │  NGT NGF    │ ND/NGD, NCAS
      └─────NIN─────┘             ▼
                                magdac ◄── MAG[5:0]
                                  │ NSUM
@@ -36,60 +42,60 @@ output stay schematic.
 |---|---|---|---|
 | VDD | supply | 3.0 to 5.5 V | |
 | VSS | ground | | substrate and every NMOS body |
-| IOUT | current sink | 1.0 to 3.0 V (1.5 V in every bench) | 10.0 uA after trim |
+| IOUT | current sink | 1.0 V to VDD (1.5 V in the specification's rows) | 10.0 uA after trim |
 | TC3..TC0 | static input | VSS or VDD | subtrahend weight, 1 adds legs |
 | MAG5..MAG0 | static input | VSS or VDD | output magnitude, 1 adds legs |
 
-Untrimmed means TC code 8 and magnitude code 32. The output range ends at 3.0 V for now, because
-the single output cascode gains up to 17 % by impact ionisation with IOUT at 5.5 V (design review
-finding R-4).
+Untrimmed means TC code 8 and magnitude code 32.
 
 ## Results
 
-All figures below come from one CI run of `.ci/run` on a clean clone on 2026-12-25, on the
-schematic with estimated wire loads (its report stayed in that clone's build/signoff/iref and is not
-committed). Nothing is
-extracted yet, and no figure comes from a model. The verdict of that run was SIGNOFF OPEN: every
-miss is on the pending list, and nothing is signed off.
+All figures below come from one run of `.ci/run` on a clean clone on 2026-12-25, on the schematic
+with estimated wire loads (its report stayed in that clone's build/signoff/iref and is not
+committed). Nothing is extracted yet, and no figure comes from a model. The verdict of that run was
+SIGNOFF OPEN: the model's agreement row is not built, it is on the pending list with the layout,
+the model, two planted faults, the long sweep and the datasheet, and nothing is signed off.
 
 | Row | Limit | Figure | Trim | Status |
 |---|---|---|---|---|
-| Output, typical | 9.5 to 10.5 uA | 10.25 uA | before | met |
-| Output, each corner | 5 to 20 uA | 8.01 to 13.21 uA | before | met |
-| Output, 27 C, 3.3 V | 9.9 to 10.1 uA | 10.02 uA at tt; no trimmed part elsewhere | after | open |
-| Output, 30 samples | 9.9 to 10.1 uA | 9.89 to 10.11 uA | after | open |
-| Box TC, -40 to 125 C | 250 ppm/C | 430 ppm/C at tt | after | open |
-| Box TC, 30 samples | 250 ppm/C | 429 to 469 ppm/C | after | open |
-| TC code spare | 2 LSB | 7.0 at tt, -8.2 to -16.9 at the other corners | before | open |
-| TC code spare, 30 samples | 2 LSB | 4.5 | before | met |
-| Magnitude code spare | 2 LSB | 29.8 at tt only | before | open |
-| Magnitude code spare, 30 samples | 2 LSB | 27.6 | before | met |
-| Line, 3.0 to 5.5 V | 2 % (stretch 0.5 %) | 0.09 to 0.21 % | before | met, stretch met |
-| Start-up settling | 20 us | 3.4 us (ramps), 4.0 us (forced off) | before | met |
-| Current after start-up | 5 uA | 6.61 uA | before | met |
-| Loop gain at DC | below 0 | -1.47 to -1.65 | | met |
-| Phase margin | 45 degrees | 111.6 degrees | | met |
-| Supply current, tt | 120 uA | 23.0 uA | before | met |
+| Output, typical | 9.5 to 10.5 uA | 10.29 uA | before | met |
+| Output, each corner | 5 to 20 uA | 8.48 to 12.94 uA | before | met |
+| Output, 27 C, 3.3 V | 9.9 to 10.1 uA | 9.95 to 10.03 uA | after | met |
+| Output, 30 samples | 9.9 to 10.1 uA | 9.95 to 10.05 uA | after | met |
+| Box TC, -40 to 125 C | 250 ppm/C (stretch 100) | 54 to 149 ppm/C | after | met, stretch missed at ss |
+| Box TC, 30 samples | 250 ppm/C | 80 to 105 ppm/C | after | met |
+| TC code spare | 2 LSB | 4.8 | before | met |
+| TC code spare, 30 samples | 2 LSB | 3.7 | before | met |
+| Magnitude code spare | 2 LSB | 10.2 | before | met |
+| Magnitude code spare, 30 samples | 2 LSB | 23.9 | before | met |
+| Line, 3.0 to 5.5 V | 2 % (stretch 0.5 %) | 0.22 to 0.44 % | before | met, stretch met |
+| Start-up settling, ramps | 20 us | 0 to 9.3 us | before | met |
+| Start-up settling, forced off | 20 us | 5.1 to 10.1 us | before | met |
+| Current after start-up | 5 uA | 8.48 uA | before | met |
+| Loop gain at DC | below 0 | -0.54 to -0.83 | | met |
+| Phase margin | 45 degrees | 180 degrees (the loop gain stays under 1) | | met |
+| Gain margin (project row) | 6 dB | 9.7 to 13.5 dB | | met |
+| Output compliance, IOUT 1.0 V to VDD (project row) | 1 % | 0.01 to 0.09 % | before | met |
+| Supply current, tt | 120 uA | 14.6 uA | before | met |
 | Model agreement | 1 % | no model yet | | open |
 
-Four figures decide whether this architecture can meet its specification. The trim bench prints
-them for the record at each corner (27 C, 3.3 V, before trim, schematic, same CI run).
+The trim bench also prints the figures that decide whether the architecture holds, before trim,
+at 27 C and 3.3 V (same run).
 
-| Corner | Slope ratio | Bow (%) | Untrimmed output (uA) | Untrimmed TC code |
-|---|---|---|---|---|
-| tt | 2.15 | 7.07 | 10.25 | 8.0 |
-| ss | 2.02 | 5.65 | 9.55 | 26.6 |
-| ff | 2.27 | 8.97 | 11.23 | -8.2 |
-| ss_lowres | 2.01 | 5.29 | 12.96 | 31.9 |
-| ff_highres | 2.29 | 9.94 | 8.18 | -13.0 |
+| Corner | Slope ratio | Bow (%) | Untrimmed output (uA) | Untrimmed TC code | Codes after trim (TC, MAG) |
+|---|---|---|---|---|---|
+| tt | 2.23 | 1.45 | 10.29 | 6.6 | 7, 29 |
+| ss | 2.01 | 2.09 | 8.37 | 9.8 | 10, 52 |
+| ff | 2.46 | 0.89 | 12.92 | 5.2 | 5, 10 |
+| ss_lowres | 2.02 | 1.26 | 11.66 | 9.8 | 10, 20 |
+| ff_highres | 2.44 | 1.56 | 9.38 | 4.8 | 5, 36 |
 
-The slope ratio is at least 2 everywhere and the untrimmed magnitude spread is 1.58 : 1, inside
-the DAC's range. Two things fail. The bow (the box left after the best straight-line correction)
-is 5 to 10 %, so no slope trim can reach 250 ppm/C. And the MOS corner moves the
-subtrahend-to-minuend ratio by about 6 %, which moves the untrimmed TC by hundreds of ppm/C and puts
-the TC code far outside 0 to 15 at four of the five corners. Over 30 mismatch samples at tt the
-untrimmed output has a sigma of 2.1 % and the TC code spans 4.8 to 10.5. Both faults are open
-findings of the design review (doc/design_review.rst) and need a revised architecture.
+Over the 30 samples at tt the untrimmed output has a sigma of 3.2 %, the slope ratio runs from 2.12
+to 2.32 and the untrimmed TC code from 3.7 to 8.6. The slope ratio is at its limit of 2 at the slow
+corners, and the bow at ss (2.1 %) sets the worst drift. During start-up the output peaks at up to
+4.2 times its final value (ff_highres, -40 C). Outside CI, the sf and fs corners and the crossings
+of slow MOS with low resistance and fast MOS with high resistance also trim to within 1 % and
+250 ppm/C, with fs the weakest at 185 ppm/C (design note 18).
 
 ## Using it
 
@@ -110,25 +116,29 @@ python3 -m pytest -q tests
 signoff run signoff/iref.toml
 ```
 
-`make mc` runs the untrimmed output over 30 fixed mismatch seeds at tt, and
-`make trim MEAS=file.csv` prints the TC and magnitude codes for the six tester rows in a file. The
-layout, model and long-sweep targets are not built yet and fail with a message.
+`make sim` exits 0 once the macro was simulated and its loop settled, whatever the rows say, and
+prints the untrimmed output. `make mc` runs the untrimmed output over 30 fixed mismatch seeds at
+tt, and `make trim MEAS=file.csv` prints the TC and magnitude codes for the eleven tester rows in a
+file. `python3 benches/characterise_loop.py` prints the loop pair's slopes over the five corners
+(design note 6). The layout, model and long-sweep targets are not built yet and fail with a
+message.
 
 ## Trim
 
 The tester measures the output at 27 C and 125 C with TC codes 4 and 12 (magnitude code 32), and
-at 27 C with magnitude codes 0 and 63 (TC code 8). The TC code is the root of
-I_hot(t) - (1 + tau) I_room(t) = 0, where tau is a straight line in the untrimmed room current,
-fitted once over the five corners by `python3 -m iref.tau_fit` from the trim bench's runs. The
-magnitude code comes from the product form of the output, with the room current interpolated at
-the chosen TC code. The procedure (iref/trim.py) refuses missing, repeated or garbled rows,
-currents outside 4 to 25 uA, and codes outside the pins' range.
+at 27 C with TC code 8 at magnitude code 0 and with each magnitude bit on its own (codes 1, 2, 4,
+8, 16 and 32). The TC code is the root of I_hot(t) - (1 + tau) I_room(t) = 0, where tau is a
+straight line in the untrimmed room current, fitted once over the five corners by
+`python3 -m iref.tau_fit` from the trim bench's runs. The magnitude code comes from the product
+form of the output, with the measured bit weights and the room current interpolated at the chosen
+TC code. The procedure (iref/trim.py) refuses missing, repeated or garbled rows, currents outside
+4 to 25 uA, bit weights that are not positive, and codes outside the pins' range.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice | one subcircuit a block; arrays.py types out the four arrayed blocks |
+| spice | one subcircuit a block; arrays.py types out the five arrayed blocks |
 | benches | ngspice decks and command benches with their measurement code |
 | iref | the trim procedure and the tau fit |
 | signoff | configuration, locked limits and the pending list |
