@@ -68,20 +68,7 @@ def kit_header(pdk_root: Path, corner: str, seed: int | None) -> str:
     """Kit files of one corner in signoff's order; mismatch on for a seed."""
     process, res, cap = {**CORNERS, **SPLIT_CORNERS}[corner]
     combined = pdk_root / "sky130A" / "libs.tech" / "combined"
-    rescap = f"res_{res if res != 'nom' else 'typical'}__cap_{cap}"
-    files = [f"continuous/parameters_fet_{process}.spice",
-             f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{'nom' if cap == 'typical' else cap}.spice",
-             "continuous/models_global.spice",
-             "continuous/models_fet.spice",
-             "continuous/models_bjt.spice",
-             "continuous/models_diodes.spice",
-             "continuous/models_resistors.spice",
-             "continuous/models_capacitors.spice",
-             f"corners/{process}.spice",
-             f"corners/{process}/specialized_cells.spice",
-             f"rescap/{rescap}.spice",
-             f"rescap/{rescap}__lin.spice"]
+    files = common.kit_files(process, res, cap)
     lines = [f"* {corner} vdd={VDD:g}" + (f" sample {seed}" if seed else ""),
              f".param MC_MM_SWITCH={1 if seed else 0}",
              ".param MC_PR_SWITCH=0",

@@ -40,3 +40,26 @@ def window_mean(time, values, start: float, stop: float, error=ValueError) -> fl
     grid = np.concatenate(([start], time[inside], [stop]))
     level = np.interp(grid, time, values)
     return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def kit_files(process: str, res: str, cap: str) -> list[str]:
+    """Model files of one corner under the kit's libs.tech/combined, in the order signoff writes them.
+
+    res and cap are "nom" or "typical", "low" or "high".
+    """
+    res = "nom" if res in ("nom", "typical") else res
+    cap = "nom" if cap in ("nom", "typical") else cap
+    rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
+    return [f"continuous/parameters_fet_{process}.spice",
+            f"continuous/parameters_res_{res}.spice",
+            f"continuous/parameters_cap_{cap}.spice",
+            "continuous/models_global.spice",
+            "continuous/models_fet.spice",
+            "continuous/models_bjt.spice",
+            "continuous/models_diodes.spice",
+            "continuous/models_resistors.spice",
+            "continuous/models_capacitors.spice",
+            f"corners/{process}.spice",
+            f"corners/{process}/specialized_cells.spice",
+            f"rescap/{rescap}.spice",
+            f"rescap/{rescap}__lin.spice"]

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import common  # noqa: E402
 from benches import trim as bench  # noqa: E402
 from benches.trimbench_measure import MeasureError, spread  # noqa: E402
 
@@ -23,22 +24,7 @@ MAX_JOBS = 2
 TEMP_C = 27
 VDD = 3.3
 
-# tt kit files, in the order signoff writes them into a header
-KIT_FILES = (
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-)
+KIT_FILES = tuple(common.kit_files("tt", "nom", "typical"))
 
 
 def kit_header(pdk_root: Path, seed: int) -> str:

@@ -80,7 +80,8 @@ def loop():
         out.append(res(f"r{index + 1}", nodes[index], nodes[index + 1], R_SEGMENT_W, R_SEGMENT_L))
 
     out += ["", f"* M1, input device, {M1_UNITS} units of {M1_W} um x {M1_L} um",
-            "* narrow so that the kit's corner shift of its threshold, which grows as 1/L and 1/W, equals M2's;",
+            "* narrow, so that the kit's threshold corner, which grows as 1/L and 1/W, moves it nearly as far",
+            "* as M2, and the width corner's effect on the density ratio offsets the rest;",
             "* about 0.16 uA a square, where the resistor corner leaves the untrimmed slope alone"]
     for index in unit_ids(M1_UNITS):
         out.append(nmos(f"m1_{index}", "NGF", "NIN", "VSS", M1_W, M1_L))

@@ -54,3 +54,15 @@ def test_sweep_with_missing_rows_is_refused(tmp_path):
 def test_unknown_constant_is_refused():
     with pytest.raises(characterise.CharacteriseError, match="no constant"):
         characterise.loop_netlist(characterise.load_arrays(), {"M9_UNITS": 3})
+
+
+def test_kit_files_follow_the_corner():
+    from benches import common
+    files = common.kit_files("ss", "low", "low")
+    assert files[:3] == ["continuous/parameters_fet_ss.spice", "continuous/parameters_res_low.spice",
+                         "continuous/parameters_cap_low.spice"]
+    assert files[-2:] == ["rescap/res_low__cap_low.spice", "rescap/res_low__cap_low__lin.spice"]
+    typical = common.kit_files("tt", "nom", "typical")
+    assert typical[2] == "continuous/parameters_cap_nom.spice"
+    assert typical[-1] == "rescap/res_typical__cap_typical__lin.spice"
+    assert len(files) == len(typical) == 13
