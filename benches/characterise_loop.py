@@ -139,6 +139,8 @@ def run(folder: Path, header: str, loop: str, deck: str) -> dict:
                               env=env, timeout=NGSPICE_TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise CharacteriseError(f"{folder}: ngspice ran for over {NGSPICE_TIMEOUT_S} s") from None
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on the path") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     reason = common.log_failure(log) or (f"exit code {done.returncode}" if done.returncode else None)

@@ -44,11 +44,13 @@ let vds_upper = v(iout) - v(xdut.xout.om)
 * reference at 1.5 V, and the same window 20 us earlier to show the loop has settled
 meas tran ref_ua avg isink from=90u to=100u
 meas tran early_ua avg isink from=70u to=80u
+meas tran ref_pp pp isink from=90u to=100u
 
 * one sample per level over the last 8 us of its hold, and the drift inside the hold
 let levels = 9
 let samples = vector(levels)
 let drift = vector(levels)
+let swing = vector(levels)
 let lower_max = 0
 let upper_max = 0
 let k = 0
@@ -58,10 +60,12 @@ while k < levels
   let early_from = late_to - 16e-6
   meas tran level_ua avg isink from=$&late_from to=$&late_to
   meas tran level_early_ua avg isink from=$&early_from to=$&late_from
+  meas tran level_pp pp isink from=$&late_from to=$&late_to
   meas tran lower_v avg vds_lower from=$&late_from to=$&late_to
   meas tran upper_v avg vds_upper from=$&late_from to=$&late_to
   let samples[k] = level_ua
   let drift[k] = abs(level_ua - level_early_ua)
+  let swing[k] = level_pp
   if lower_v > lower_max
     let lower_max = lower_v
   end
@@ -72,6 +76,7 @@ while k < levels
 end
 
 * the figure is printed only for a running loop that had settled before the sweep
+* and neither drifts nor rings at any level
 if ref_ua < 1
   echo "compliance: IOUT averages $&ref_ua uA at 1.5 V, under 1 uA: the loop did not start, no figure"
 else
@@ -85,13 +90,27 @@ else
     let at_low = change[0]
     let at_top = change[levels - 1]
     let dwell = 100*vecmax(drift)/ref_ua
+    let ripple = 100*vecmax(swing)/ref_ua
+    let ref_ripple = 100*ref_pp/ref_ua
+    if ref_ripple > ripple
+      let ripple = ref_ripple
+    end
     echo "iout_ref_ua = $&ref_ua"
     echo "compliance_low_pct = $&at_low"
     echo "compliance_top_pct = $&at_top"
     echo "compliance_dwell_pct = $&dwell"
+    echo "compliance_ripple_pct = $&ripple"
     echo "vds_lower_max_v = $&lower_max"
     echo "vds_upper_max_v = $&upper_max"
-    echo "compliance_pct = $&worst"
+    if dwell > 0.01
+      echo "compliance: IOUT still moves by $&dwell % inside a level, no figure"
+    else
+    if ripple > 0.1
+      echo "compliance: IOUT swings by $&ripple % peak to peak in a window, no figure"
+    else
+      echo "compliance_pct = $&worst"
+    end
+    end
   end
 end
 .endc

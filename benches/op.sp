@@ -31,19 +31,27 @@ let idd = -vsupply#branch*1e6
 meas tran iout_late avg iout from=180u to=200u
 meas tran idd_late avg idd from=180u to=200u
 meas tran iout_early avg iout from=140u to=160u
+meas tran iout_pp pp iout from=180u to=200u
 
 * the figures are printed only for a running loop whose output has stopped
-* moving, so that a dead or still-settling macro leaves the rows without a value
+* moving and does not ring, so that a dead, still-settling or ringing macro
+* leaves the rows without a value
 if iout_late < 1
   echo "op: IOUT averages $&iout_late uA over 180 to 200 us, under 1 uA: the loop did not start, no figure"
 else
   let drift_pct = abs(iout_late - iout_early)/iout_late*100
+  let ripple_pct = iout_pp/iout_late*100
   echo "settling_pct = $&drift_pct"
+  echo "ripple_pct = $&ripple_pct"
   if drift_pct > 0.01
     echo "op: IOUT still moves by $&drift_pct % between 150 us and 190 us, no figure"
   else
+  if ripple_pct > 0.1
+    echo "op: IOUT swings by $&ripple_pct % peak to peak over 180 to 200 us, no figure"
+  else
     echo "iout_ua = $&iout_late"
     echo "idd_ua = $&idd_late"
+  end
   end
 end
 .endc

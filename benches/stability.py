@@ -231,7 +231,7 @@ def gain_margin_db(frequency, ratio):
 
     A near-oscillation of the peaking loop shows here and not in the phase margin, because |ratio| may
     stay under 1 while its phase turns through -180 degrees. With no such crossing in the sweep the
-    figure is the margin at the highest frequency, a lower bound.
+    figure is the margin at the highest frequency, where the sweep ends.
     """
     frequency, ratio = np.asarray(frequency, float), np.asarray(ratio, complex)
     if len(frequency) < 3 or len(frequency) != len(ratio) or np.any(np.diff(frequency) <= 0):
@@ -241,7 +241,8 @@ def gain_margin_db(frequency, ratio):
     phase = np.degrees(np.unwrap(np.angle(ratio)))
     phase -= 360 * math.floor((phase[0] + 270) / 360)
     decibels = 20 * np.log10(np.abs(ratio))
-    margins = []
+    # positive feedback at DC sits on -180 degrees from the start, whichever way the phase leans
+    margins = [float(-decibels[0])] if ratio[0].real < 0 else []
     for level in range(-180, int(phase.min()) - 360, -360):
         offset = phase - level
         for k in np.flatnonzero(np.sign(offset[:-1]) != np.sign(offset[1:])):

@@ -286,25 +286,26 @@ def solve(rows: Iterable, tau: TauFit | Sequence[float] | None = None) -> TrimRe
 
 
 def _crossing(predicted: Sequence[float], code: int) -> float:
-    """Unrounded code where the predicted output crosses the target, nearest to code.
+    """Unrounded magnitude code: the issued code plus where the target lies along its own step.
 
-    Between two neighbouring codes the output is taken as a straight line. A
-    target beyond the DAC's reach is extrapolated from the two end codes.
+    The step is the one from code towards the target, with the output taken as a straight
+    line along it. Inside the DAC the offset is held to half a code, so the unrounded code
+    always rounds to the issued one, even where the DAC steps back. Beyond either end the
+    end step is extrapolated, so a target out of reach gives a code outside 0 to 63.
     """
-    crossings = []
-    for low in range(len(predicted) - 1):
-        first, second = predicted[low] - TARGET_UA, predicted[low + 1] - TARGET_UA
-        if first * second <= 0.0 and first != second:
-            crossings.append(low + first / (first - second))
-    if crossings:
-        return min(crossings, key=lambda crossing: abs(crossing - code))
-    if code == 0:
-        low = 0
-    elif code == len(predicted) - 1:
-        low = code - 1
-    else:
-        raise TrimError(f"predicted output never reaches {TARGET_UA:g} uA, yet code {code} is not an end code")
-    return low + (TARGET_UA - predicted[low]) / (predicted[low + 1] - predicted[low])
+    top = len(predicted) - 1
+    upward = predicted[code] < TARGET_UA
+    low = code if (upward and code < top) or code == 0 else code - 1
+    step = predicted[low + 1] - predicted[low]
+    if not step > 0.0:
+        step = (predicted[top] - predicted[0]) / top
+    if not step > 0.0:
+        raise TrimError(f"predicted output does not rise from code 0 to code {top}")
+    offset = (TARGET_UA - predicted[code]) / step
+    beyond = (code == 0 and offset < 0.0) or (code == top and offset > 0.0)
+    if not beyond:
+        offset = max(-0.5, min(0.5, offset))
+    return code + offset
 
 
 def trim_file(path, tau: TauFit | Sequence[float] | None = None) -> TrimResult:

@@ -29,6 +29,7 @@ def test_settled_run_gives_its_figure(tmp_path, capsys):
 
 @pytest.mark.parametrize("case, message", [
     ("not_started.log", "printed no iout_ua"),
+    ("ringing.log", "printed no iout_ua"),
     ("failed.log", "op run failed"),
     ("garbled.log", "not a number"),
     ("not_finite.log", "not finite"),

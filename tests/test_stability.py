@@ -317,6 +317,13 @@ def test_worst_of_two_phase_crossings_in_either_order(magnitudes):
     assert stability.gain_margin_db(frequency, ratio) == pytest.approx(-20 * math.log10(max(magnitudes)), abs=1e-9)
 
 
+@pytest.mark.parametrize("lean", [1e-4, -1e-4])
+def test_gain_margin_of_positive_feedback_at_dc(lean):
+    # a loop gain of +0.9 at DC: the ratio starts on -180 degrees, leaning either way
+    ratio = -0.9 * np.exp(1j * lean) / (1 + 1j * FREQUENCY / 1e6) ** 2
+    assert stability.gain_margin_db(FREQUENCY, ratio) == pytest.approx(-20 * math.log10(0.9), abs=0.01)
+
+
 def test_gain_margin_without_a_phase_crossing_is_the_bound_at_the_top():
     ratio = two_pole(0.8, 3e5, 3e6)
     assert stability.gain_margin_db(FREQUENCY, ratio) == pytest.approx(-20 * math.log10(abs(ratio[-1])), rel=1e-9)

@@ -201,21 +201,19 @@ def test_bit_weights_beat_a_straight_line(bits, tc_root, mag_root, tc_code, mag_
     assert abs(part.iout(tc_code, mag_code, 27) - 10.0) < abs(part.iout(tc_code, line_code, 27) - 10.0)
 
 
-def test_crossing_of_a_dac_that_steps_back():
+def test_unrounded_code_of_a_dac_that_steps_back():
     # MSB 11 % light: code 32 gives less than code 31. The nearest output is
-    # code 32's, while the only crossing lies between codes 28 and 29.
+    # code 32's, and the unrounded code must still round to it, although the
+    # only crossing of 10 uA lies between codes 28 and 29.
     bits = (1, 2, 4, 8, 16, 28.5)
     part = make_part(6.0, untrimmed_ua=10.0, bits=bits)
     result = solve(part.rows(), tau=ZERO_TAU)
     outputs = [part.iout(result.tc_code, code, 27) for code in range(64)]
     assert outputs[31] > outputs[32]
-    assert result.mag_code == part.best_code(result.tc_code)
-    crossings = [low + (10.0 - outputs[low]) / (outputs[low + 1] - outputs[low]) for low in range(63)
-                 if min(outputs[low], outputs[low + 1]) <= 10.0 <= max(outputs[low], outputs[low + 1])]
-    nearest = min(crossings, key=lambda crossing: abs(crossing - result.mag_code))
-    assert result.mag_code == 32
-    assert 28 < nearest < 29
-    assert result.mag_unrounded == pytest.approx(nearest, abs=EXACT)
+    assert result.mag_code == part.best_code(result.tc_code) == 32
+    assert math.floor(result.mag_unrounded + 0.5) == 32
+    assert abs(result.mag_unrounded - 32) <= 0.5
+    assert result.mag_window_lsb == pytest.approx(63 - result.mag_unrounded, abs=EXACT)
 
 
 @pytest.mark.parametrize("tc_root, mag_root", [(3.4, 20.4), (3.6, 20.6), (6.45, 44.55), (9.55, 17.45)])
@@ -370,7 +368,7 @@ def test_write_refuses_bad_rows(tmp_path, change):
     elif change == "repeated":
         rows = rows + rows[:1]
     elif change == "unknown":
-        rows = rows + [Measurement(27, 8, 32, 10.0)]
+        rows = rows + [Measurement(27, 8, 63, 14.0)]
     else:
         rows[0] = rows[0]._replace(iout_ua=math.nan)
     path = tmp_path / "part.csv"
