@@ -468,3 +468,56 @@ characterisation (design note 6), unless a row names the CI run.
      - minor
      - Rewritten.
      - No test covers comments.
+
+A change review of the revision 2 work read the diffs of the benches, the
+trim procedure, the tests, the Makefile, the configuration and the output
+stage, and skimmed the generated netlists. It ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - CR-1
+     - A loop that keeps ringing has equal 20 us averages, so the op bench
+       took it as settled and printed its figures.
+     - major
+     - The op bench also needs the peak-to-peak output over 180 to 200 us
+       under 0.1 % (0.004 to 0.017 % at tt, ss and ff).
+     - function rows; `make sim` ringing case.
+   * - CR-2
+     - The compliance bench checked settling only before its sweep.
+     - major
+     - No figure when a level drifts by more than 0.01 % or any window
+       swings by more than 0.1 % peak to peak.
+     - output_compliance row.
+   * - CR-3
+     - For a DAC that steps back the unrounded magnitude code (28.4) could
+       round to another code than the one issued (32).
+     - major
+     - The unrounded code is the issued code plus the target's place along
+       its own step, held to half a code inside the DAC.
+     - trim procedure test of a DAC that steps back.
+   * - CR-4
+     - The gain margin of a loop that is positive at DC jumped between 0.9
+       and 161 dB with the sign of a tiny phase error.
+     - medium
+     - A loop positive at DC takes its DC gain as the margin.
+     - gain margin test with both signs of the phase error.
+   * - CR-5
+     - The unknown-row case of a trim test had become a repeat of the new
+       MAG5 tester row.
+     - minor
+     - The case uses a row that is not a tester row again.
+     - trim procedure tests.
+   * - CR-6
+     - The loop characterisation script and the mismatch script each build
+       a header and a .spiceinit of their own.
+     - low
+     - The kit's file list is shared now. The two header builders and the
+       .spiceinit lines are still separate.
+     - Not covered.
