@@ -33,6 +33,10 @@ rout vo iout 100
 
 xdut vdd 0 iout tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_macro
 
+* Gear integration: with the default trapezoidal rule the current of the ideal source
+* holding IOUT rings from step to step by a few percent, which reads as a swing
+.option method=gear
+
 .control
 set num_threads=1
 save vout#branch v(iout) v(xdut.nsum) v(xdut.xout.om)

@@ -487,7 +487,11 @@ stage, and skimmed the generated netlists. It ran no simulation.
        took it as settled and printed its figures.
      - major
      - The op bench also needs the peak-to-peak output over 180 to 200 us
-       under 0.1 % (0.004 to 0.017 % at tt, ss and ff).
+       under 0.1 %. A CI run then found 3.5 % at ss, -40 C, 3.0 V: the
+       trapezoidal rule's step-to-step ringing of the ideal source's current
+       (as in R-11), not the circuit's, because with Gear integration the
+       same run swings by 1e-7 %. The op and compliance benches now
+       integrate with Gear.
      - function rows; `make sim` ringing case.
    * - CR-2
      - The compliance bench checked settling only before its sweep.
