@@ -16,7 +16,7 @@ SIM_OUT = build/sim
 # and the folder is cleared first so that no earlier run is read.
 sim:
 	@rm -rf $(SIM_OUT)
-	@$(SIGNOFF) sim $(CONFIG) op --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --out $(SIM_OUT) || true
+	@$(SIGNOFF) sim $(CONFIG) op --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --schematic --out $(SIM_OUT) || true
 	@$(PYTHON) benches/sim_status.py $(SIM_OUT) "$(CORNER), $(TEMP) C, $(VDD) V"
 
 # untrimmed output over 30 fixed mismatch seeds at tt

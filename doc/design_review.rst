@@ -190,8 +190,9 @@ architectural and stay open for the next revision of the plan.
      - blocking
      - Fixed in revision 2b. The slope comes from channel length in the loop
        pair, and M1 is narrow enough that the kit's corner shift of its
-       threshold matches M2's. The untrimmed TC code now spans 5.3 to 9.2
-       over the five corners at an LSB of about 25 ppm/C (RV-1, RV-4).
+       threshold matches M2's. The untrimmed TC code now spans 4.8 to 9.8
+       over the five corners at an LSB of about 25 ppm/C (final CI run;
+       RV-1, RV-4).
      - tc_window and tc_window_mismatch rows; the trim bench's tc_centre and
        slopes at every corner.
    * - R-2
@@ -239,7 +240,8 @@ architectural and stay open for the next revision of the plan.
      - medium
      - Fixed. M7 and the DAC are W 0.5 um, L 20 um units at 0.24 to 0.45 V
        of overdrive, M1 is 160 units and the subtrahend 124 units at code 8.
-       The 30 samples at tt span TC codes 4.8 to 9.3.
+       The 30 samples at tt span untrimmed TC codes 3.7 to 8.6 (final CI
+       run).
      - tc_window_mismatch and drift_mismatch rows; `make mc`.
    * - R-8
      - tt, 30 samples: the mean output is 1.3 % under the nominal one, because
@@ -384,8 +386,8 @@ characterisation (design note 6), unless a row names the CI run.
      - The first build's untrimmed TC codes ran from 7.0 to 21.4.
      - major
      - Fixed with RV-1; one subtrahend unit a code (about 25 ppm/C), 116
-       fixed units, codes 3.1 to 11.4 over corners and samples (design
-       note 12).
+       fixed units, the trim bench's tc_centre 3.1 to 11.4 over corners and
+       samples (design note 12).
      - tc_window and tc_window_mismatch rows.
    * - RV-5
      - NCAS and the cascodes it biases: M7's cascode and the fixed
@@ -444,7 +446,8 @@ characterisation (design note 6), unless a row names the CI run.
      - At the sf and fs corners (not among the five) the slope ratio falls
        to 1.80 (fs) and the TC code rises to 15 (sf).
      - medium
-     - Not fixed; recorded with the crossing runs (design note 18).
+     - Not fixed. In the trim bench fs trims to 185 ppm/C with a slope
+       ratio of 1.81, and sf needs TC code 11.2 (design note 18).
      - Outside CI; design note 18.
    * - RV2-5
      - Start-up peak of 24 to 61 times the final output.

@@ -114,7 +114,7 @@ def loop():
             pmos("mpb1", "b1", "PG", "VDD", P_W, P_L),
             nmos("mnb1", "b1", "b1", "VSS", 4, 4),
             nmos("mnb2", "b2", "b1", "VSS", 4, 4),
-            "* cascode on VB2 keeps the pull-down under 2.2 V at 5.5 V; the pair's width, L = 1 um for headroom",
+            "* cascode on VB2 keeps the pull-down near 2.3 V at 5.5 V (it sets PC, not a current); L = 1 um for headroom",
             nmos("mnb2c", "PC", "VB2", "b2", 4, 1),
             "* narrow diode puts PC about 0.4 V below a mirror gate",
             pmos("mpb2", "PC", "PC", "VDD", 1.5, 8)]
@@ -251,8 +251,8 @@ def startup():
             nmos("ms2", "PG", "SU", "VSS", 1.5, 4)]
 
     out += ["", f"* shut-off, {SHUTOFF_UNITS} of M1's units on NIN",
-            "* It tracks M1, so the injector stays on until the loop is near its own current. At the",
-            "* loop's final point it sinks 1.5 times the bias current at 5.5 V, ff_highres and -40 C."]
+            "* It tracks M1, so the injector stays on until the loop is near its own current. With 90 units",
+            "* the injector stayed on at 5.5 V, ff_highres and -40 C (+20 % output); 120 turn it off there."]
     for index in unit_ids(SHUTOFF_UNITS):
         out.append(nmos(f"ms3_{index}", "SU", "NIN", "VSS", M1_W, M1_L))
     out.append(".ends iref_startup")

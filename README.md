@@ -19,7 +19,7 @@ cascoded diode M7. A 4-bit leg array of subtrahend units trims the temperature c
 
 M1 is narrow on purpose. The kit's corner models shift an NMOS threshold by an amount that grows as
 1/L and 1/W, so a W 1.2 um, L 8 um unit moves nearly as far as M2, and the untrimmed slope stays
-within about 100 ppm/C over the five corners. The design's reasons are in doc/revision2_plan.rst,
+within about 110 ppm/C over the five corners. The design's reasons are in doc/revision2_plan.rst,
 its review in doc/design_review.rst, and each design failure in doc/notes.
 
 ```
@@ -95,7 +95,9 @@ to 2.32 and the untrimmed TC code from 3.7 to 8.6. The slope ratio is at its lim
 corners, and the bow at ss (2.1 %) sets the worst drift. During start-up the output peaks at up to
 4.2 times its final value (ff_highres, -40 C). Outside CI, the sf and fs corners and the crossings
 of slow MOS with low resistance and fast MOS with high resistance also trim to within 1 % and
-250 ppm/C, with fs the weakest at 185 ppm/C (design note 18).
+250 ppm/C, with fs the weakest at 185 ppm/C. The one exception is slow MOS with low resistance at
+3.0 V, where the trim bench refused its run for a convergence fallback and which stands on the
+pending list (design note 18).
 
 ## Using it
 
