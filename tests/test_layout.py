@@ -1,0 +1,58 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import iref_core  # noqa: E402
+import pmos  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def array_rows():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    canvas, _ = iref_core.draw_array(layout)
+    return canvas.rows
+
+
+def centroids(rows):
+    """{kind: (x, y)} of the active gates as drawn, one weight a finger."""
+    sums = {}
+    for kind, row in rows:
+        gate = iref_core.ROW_NETS[kind][3]
+        for gx, net in zip(row.gate_x, row.gates):
+            if net == gate:
+                x, y, n = sums.get(kind, (0.0, 0.0, 0))
+                sums[kind] = (x + gx + row.l / 2, y + row.y0 + row.w / 2, n + 1)
+    return {kind: (x / n, y / n) for kind, (x, y, n) in sums.items()}
+
+
+def test_rows_read_the_same_from_either_end():
+    assert iref_core.ARRAY_ROWS == iref_core.ARRAY_ROWS[::-1]
+
+
+def test_m1_m2_subtrahend_and_shutoff_share_one_centre_as_drawn(array_rows):
+    centre = centroids(array_rows)
+    assert set(centre) == {"m1", "m2", "sub", "shutoff"}
+    for kind in ("m2", "sub", "shutoff"):
+        assert centre[kind][0] == pytest.approx(centre["m1"][0], abs=0.01), kind
+        assert centre[kind][1] == pytest.approx(centre["m1"][1], abs=0.01), kind
+
+
+def test_m2_row_lies_between_two_m1_rows():
+    kinds = [kind for kind, _ in iref_core.ARRAY_ROWS]
+    middle = kinds.index("m2")
+    assert kinds.count("m2") == 1 and middle == len(kinds) // 2
+    assert kinds[middle - 1] == kinds[middle + 1] == "m1"
+
+
+def test_pmos_mirror_copies_centre_on_the_diode_unit():
+    names = [name for name, _, _ in pmos.UNITS]
+    assert names[pmos.CENTRE] == "mp1"
+    assert names[0].startswith("dummy") and names[-1].startswith("dummy")
+    for prefix in ("mp2_", "mm_", "mpn_"):
+        places = [k for k, name in enumerate(names) if name.startswith(prefix)]
+        assert sum(places) / len(places) == pmos.CENTRE, prefix
