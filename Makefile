@@ -6,7 +6,10 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 3.3
 
-.PHONY: sim mc trim test netlists layout drc lvs pex model tc-sweep
+.PHONY: sim mc trim test netlists layout layout-png drc lvs pex model tc-sweep
+
+GDS = build/gds/iref_core.gds
+CORE = signoff/core.toml
 
 SIM_OUT = build/sim
 
@@ -16,26 +19,47 @@ SIM_OUT = build/sim
 # and the folder is cleared first so that no earlier run is read.
 sim:
 	@rm -rf $(SIM_OUT)
-	@$(SIGNOFF) sim $(CONFIG) op --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --schematic --out $(SIM_OUT) || true
+	@$(PYTHON) layout/iref_core.py $(GDS)
+	@$(SIGNOFF) sim $(CONFIG) op --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --out $(SIM_OUT) || true
 	@$(PYTHON) benches/sim_status.py $(SIM_OUT) "$(CORNER), $(TEMP) C, $(VDD) V"
 
 # untrimmed output over 30 fixed mismatch seeds at tt
-mc:
+mc: layout
+	$(SIGNOFF) extract $(CORE) iref_core
 	$(PYTHON) benches/mc.py
 
 trim:
 	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=file.csv" >&2; exit 2; }
 	$(PYTHON) -m iref.trim $(MEAS)
 
-# unit tests, then the whole sign-off run
+# unit tests, the drawn core, then the whole sign-off run of each configuration
 test:
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/iref_core.py $(GDS)
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
+
+# the drawn core, its checks and its extraction; pex also simulates the core's own row on it
+layout:
+	$(PYTHON) layout/iref_core.py $(GDS)
+
+layout-png: layout
+	$(PYTHON) layout/plot.py $(GDS) doc/layout.png
+
+drc:
+	$(SIGNOFF) run $(CORE) --only drc
+
+lvs:
+	$(SIGNOFF) run $(CORE) --only lvs
+
+pex:
+	$(SIGNOFF) extract $(CORE) iref_core
+	$(SIGNOFF) run $(CORE) --only pex,spec
 
 # retypes the arrayed netlists from their script
 netlists:
 	$(PYTHON) spice/arrays.py
 
 # not built yet: each stands in signoff/pending and fails here
-layout drc lvs pex model tc-sweep:
+model tc-sweep:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
