@@ -63,3 +63,8 @@ def kit_files(process: str, res: str, cap: str) -> list[str]:
             f"corners/{process}/specialized_cells.spice",
             f"rescap/{rescap}.spice",
             f"rescap/{rescap}__lin.spice"]
+
+
+def defines(netlist, name):
+    """Number of definitions of subcircuit name in a netlist's text."""
+    return len(re.findall(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s", netlist))

@@ -58,12 +58,23 @@ def spice_init(config: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def leaf_netlist(config: dict) -> str:
-    """The leaf blocks of the configuration's [library], in its order."""
+def leaf_netlist(config: dict, extracted: Path = ROOT / "build" / "extracted") -> str:
+    """The configuration's cells in its [library] order; a drawn cell as its extraction.
+
+    A cell with a layout key in a [[cell]] entry is read from extracted/CELL.spice, which
+    `signoff extract signoff/core.toml CELL` writes, as signoff itself would simulate it.
+    """
     library = config["library"]
+    drawn = {entry["name"] for entry in config.get("cell", []) if entry.get("layout")}
     parts = ["* leaf blocks of the mismatch run"]
     for cell in library["cells"]:
-        path = ROOT / library["schematic"].format(cell=cell)
+        if cell in drawn:
+            path = extracted / f"{cell}.spice"
+            if not path.is_file():
+                raise SystemExit(f"mc: {path} is missing; run make layout and "
+                                 f"signoff extract signoff/core.toml {cell} first")
+        else:
+            path = ROOT / library["schematic"].format(cell=cell)
         parts.append(f"* {cell}\n" + path.read_text())
     return "\n".join(parts)
 

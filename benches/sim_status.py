@@ -64,7 +64,7 @@ def main(argv: list[str] | None = None) -> int:
     except StatusError as error:
         print(f"make sim: {where}: {error}", file=sys.stderr)
         return 1
-    print(f"make sim: {where}: settled, IOUT = {value:.6g} uA before trim, on the schematic ({log})")
+    print(f"make sim: {where}: settled, IOUT = {value:.6g} uA before trim, with the extracted core ({log})")
     return 0
 
 

@@ -20,10 +20,7 @@ from benches import common  # noqa: E402
 LEVELS = [ROOT / "spice" / "iref_core.spice", ROOT / "spice" / "iref_macro.spice"]
 
 PROBE_NET = "ngt_m2"
-LOOP = "xdut.xcore.xloop"
-FORWARD = f"v({LOOP}.{PROBE_NET})"
 RETURN = "v(xdut.ngt)"
-PROBE_CURRENT = f"i(v.{LOOP}.vprobe)"
 NIN_NODE = "xdut.xcore.nin"
 OUTPUT_CURRENT = "i(vout)"
 
@@ -43,36 +40,54 @@ class StabilityError(Exception):
 # Probe insertion
 
 
+def loop_scope(netlist):
+    """(subcircuit, instance path) that holds M2's gates: the schematic loop, or the extracted core."""
+    if common.defines(netlist, "iref_loop"):
+        return "iref_loop", "xdut.xcore.xloop"
+    return "iref_core", "xdut.xcore"
+
+
 def insert_probe(netlist):
-    """(netlist, gates moved): the M2 gates moved onto a net of their own, fed from NGT through a Tian probe."""
+    """(netlist, gates moved): the M2 gates moved onto a net of their own, fed from NGT through a Tian probe.
+
+    In the schematic the gates are the loop's xm2_ instances. In an extracted core, whose devices
+    are renumbered, they are the NMOS devices with their gate on NGT.
+    """
+    name, _ = loop_scope(netlist)
     lines = netlist.split("\n")
-    starts = [n for n, line in enumerate(lines) if re.match(r"(?i)\s*\.subckt\s+iref_loop\s", line)]
+    starts = [n for n, line in enumerate(lines) if re.match(rf"(?i)\s*\.subckt\s+{name}\s", line)]
     if len(starts) != 1:
-        raise StabilityError(f"the netlist holds {len(starts)} definitions of iref_loop, not one")
+        raise StabilityError(f"the netlist holds {len(starts)} definitions of {name}, not one")
     start = starts[0]
     ends = [n for n in range(start + 1, len(lines)) if re.match(r"(?i)\s*\.ends\b", lines[n])]
     if not ends:
-        raise StabilityError("iref_loop has no .ends")
+        raise StabilityError(f"{name} has no .ends")
     end = ends[0]
     body = lines[start + 1:end]
     if any(re.search(rf"(?i)(?<![\w.]){PROBE_NET}(?![\w.])", line) for line in body):
-        raise StabilityError(f"iref_loop already has a net named {PROBE_NET}")
+        raise StabilityError(f"{name} already has a net named {PROBE_NET}")
     ports = lines[start].split()[2:]
     if "ngt" not in (port.lower() for port in ports):
-        raise StabilityError("iref_loop has no port NGT")
+        raise StabilityError(f"{name} has no port NGT")
 
     moved = 0
     for n, line in enumerate(body):
         words = line.split()
-        if not words or not words[0].lower().startswith("xm2_"):
+        if not words:
             continue
-        if len(words) < 6 or words[2].lower() != "ngt":
-            raise StabilityError(f"the gate of {words[0]} is not NGT: {line.strip()}")
+        if name == "iref_loop":
+            if not words[0].lower().startswith("xm2_"):
+                continue
+            if len(words) < 6 or words[2].lower() != "ngt":
+                raise StabilityError(f"the gate of {words[0]} is not NGT: {line.strip()}")
+        elif not (words[0].lower().startswith("x") and len(words) >= 6 and words[2].lower() == "ngt"
+                  and "nfet" in words[5].lower()):
+            continue
         words[2] = PROBE_NET
         body[n] = " ".join(words)
         moved += 1
     if moved == 0:
-        raise StabilityError("iref_loop has no xm2_ instances")
+        raise StabilityError(f"{name} has no M2 gates on NGT")
 
     probe = ["* loop-gain probe between NGT and the M2 gates",
              f"vprobe {PROBE_NET} NGT dc 0 ac 1",
@@ -273,7 +288,10 @@ xdut vdd 0 iout tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_macro
 
 
 def includes(header, cells):
-    return "\n".join(f'.include "{path}"' for path in [header, cells, *LEVELS])
+    """The kit, the cells, and each level above them that the cells do not already define (an extracted core)."""
+    text = Path(cells).read_text()
+    levels = [path for path in LEVELS if not common.defines(text, path.stem)]
+    return "\n".join(f'.include "{path}"' for path in [header, cells, *levels])
 
 
 def settle_deck(header, cells):
@@ -290,9 +308,15 @@ write settle.raw
 """
 
 
-def ac_deck(header, cells, voltages):
+def probe_vectors(scope):
+    """(forward voltage, probe current) vectors of the probe inside the given instance path."""
+    return f"v({scope}.{PROBE_NET})", f"i(v.{scope}.vprobe)"
+
+
+def ac_deck(header, cells, voltages, scope):
     nodeset = "\n".join(f".nodeset v({node})={volts:.9g}" for node, volts in sorted(voltages.items()))
-    vectors = f"{FORWARD} {RETURN} {PROBE_CURRENT}"
+    forward, probe_current = probe_vectors(scope)
+    vectors = f"{forward} {RETURN} {probe_current}"
     return f"""* stability: loop gain at the settled operating point
 {includes(header, cells)}
 {bench_top("vsupply vsup 0 dc {vdd}")}
@@ -304,8 +328,8 @@ op
 write op.raw
 ac {SWEEP}
 write voltage.raw {vectors}
-alter v.{LOOP}.vprobe acmag = 0
-alter i.{LOOP}.iprobe acmag = 1
+alter v.{scope}.vprobe acmag = 0
+alter i.{scope}.iprobe acmag = 1
 ac {SWEEP}
 write current.raw {vectors}
 .endc
@@ -336,7 +360,10 @@ def failure(log, returncode):
 
 
 def measure(folder, header, netlist):
-    probed, moved = insert_probe(Path(netlist).read_text())
+    text = Path(netlist).read_text()
+    probed, moved = insert_probe(text)
+    _, scope = loop_scope(text)
+    forward, probe_vector = probe_vectors(scope)
     cells = folder / "cells_probe.spice"
     cells.write_text(probed)
 
@@ -349,7 +376,7 @@ def measure(folder, header, netlist):
     if drift > SETTLE_DRIFT_MAX:
         raise StabilityError(f"the output still moves by {drift * 100:.3f}% at the end of the power-up")
 
-    ngspice(folder, "loop", ac_deck(header, cells, settled))
+    ngspice(folder, "loop", ac_deck(header, cells, settled, scope))
     names, values = read_raw(folder / "op.raw")
     solved = node_voltages(names, values[0])
     shift = check_operating_point(settled, solved)
@@ -360,8 +387,8 @@ def measure(folder, header, netlist):
     frequency = column(voltage_names, voltage_run, "frequency").real
     if not np.array_equal(frequency, column(current_names, current_run, "frequency").real):
         raise StabilityError("the two AC runs have different frequencies")
-    probe_current = column(current_names, current_run, PROBE_CURRENT)
-    ratio = tian_return_ratio(column(voltage_names, voltage_run, FORWARD), column(voltage_names, voltage_run, RETURN),
+    probe_current = column(current_names, current_run, probe_vector)
+    ratio = tian_return_ratio(column(voltage_names, voltage_run, forward), column(voltage_names, voltage_run, RETURN),
                               1 - probe_current, probe_current)
     margin, gain_dc, crossings = loop_figures(frequency, ratio)
     gain_margin = gain_margin_db(frequency, ratio)

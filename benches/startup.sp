@@ -46,11 +46,13 @@ vfout fiout 0 1.5
 xforced fvdd 0 fiout ftc3 ftc2 ftc1 ftc0 fmag5 fmag4 fmag3 fmag2 fmag1 fmag0 iref_macro
 
 * off state of the forced copy, applied through uic
-* the ramped copy starts at 0 V everywhere, as its supply does
+* the ramped copy starts at 0 V everywhere, as its supply does. Nodes inside the core
+* (NIN, the start-up's SU) are not named: an extracted core renames them, and under uic
+* every node not listed starts at 0 V.
 .ic v(fvdd)={vdd} v(ftc3)={vdd} v(fmag5)={vdd}
 + v(xforced.pg)={vdd} v(xforced.pc)={vdd}
-+ v(xforced.xcore.nin)=0 v(xforced.ngf)=0 v(xforced.ngt)=0 v(xforced.nd)=0
-+ v(xforced.ngd)=0 v(xforced.ncas)=0 v(xforced.nsum)=0 v(xforced.xcore.xstartup.su)=0
++ v(xforced.ngf)=0 v(xforced.ngt)=0 v(xforced.nd)=0
++ v(xforced.ngd)=0 v(xforced.ncas)=0 v(xforced.nsum)=0
 .ic v(iout)=1.5 v(fiout)=1.5
 
 * Gear integration, because trapezoidal integration leaves the current of the

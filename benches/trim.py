@@ -71,8 +71,7 @@ TITLE = "* trim bench: iref_macro with its trim pins driven by sources\n"
 CIRCUIT = """\
 .include {header}
 .include {netlist}
-.include {root}/spice/iref_core.spice
-.include {root}/spice/iref_macro.spice
+{core}.include {root}/spice/iref_macro.spice
 
 * supply with its source resistance, ramped in the settling run
 vsupply vsup 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
@@ -106,8 +105,11 @@ def circuit_text(header: Path, netlist: Path) -> str:
     sources and temperatures by .dc temp, and the DC runs add only the settled
     state's .nodeset lines, which draw nothing.
     """
+    # an extracted core comes in the netlist; the schematic core is included here
+    core = "" if common.defines(Path(netlist).read_text(), "iref_core") \
+        else f".include {ROOT}/spice/iref_core.spice\n"
     return TITLE + CIRCUIT.format(
-        header=header, netlist=netlist, root=ROOT, pins=pin_lines(),
+        header=header, netlist=netlist, root=ROOT, core=core, pins=pin_lines(),
         iout_v=IOUT_HELD_V, pin_nodes=" ".join(TC_PINS + MAG_PINS))
 
 
@@ -157,14 +159,55 @@ def nodeset_text(state: str) -> str:
 class Probes:
     minuend: tuple[str, ...]
     subtrahend: tuple[str, ...]
+    reversed: frozenset[str] = frozenset()
 
     @property
     def vectors(self) -> tuple[str, ...]:
         return self.minuend + self.subtrahend
 
+    def sign(self, vector: str) -> int:
+        """-1 for a device written with source and drain swapped, whose drain current reads negated."""
+        return -1 if vector in self.reversed else 1
+
 
 def _device_vector(path: str, model: str) -> str:
     return f"@m.{path}.m{model}[id]"
+
+
+def _extracted_probes(core: list[list[str]], legs: list[tuple[str, str]]) -> Probes:
+    """Probes in a flat extracted core, found by their nets, since extraction renumbers devices.
+
+    The minuend is read at its cascodes, the PMOS devices on PC with a side on ND (the units'
+    own nets may lose their names where the units are interchangeable). The fixed subtrahend is
+    read at its cascode, the NMOS device on NCAS from ND to a net that no M7 unit (gate NGD)
+    touches. Extraction may write either diffusion first, and such a device's drain current is
+    counted with its sign turned.
+    """
+    m7_nets = {net.lower() for fields in core if fields[2].lower() == "ngd" for net in (fields[1], fields[3])}
+    minuend, fixed, reversed_ = [], [], set()
+    for fields in core:
+        name, drain, gate, source, model = (fields[0].lower(), fields[1].lower(), fields[2].lower(),
+                                            fields[3].lower(), fields[5])
+        if "nd" not in (drain, source):
+            continue
+        other = source if drain == "nd" else drain
+        vector = _device_vector(f"xdut.xcore.{name}", model)
+        if "pfet" in model and gate == "pc":
+            minuend.append(vector)
+        elif "nfet" in model and gate == "ncas" and other not in m7_nets:
+            fixed.append(vector)
+        else:
+            continue
+        if drain != "nd":
+            reversed_.add(vector)
+    if not minuend or len(fixed) != 1 or len(legs) != 1:
+        raise BenchError(
+            "the extracted core lacks the probed devices (PMOS cascodes on PC into ND, one NMOS cascode "
+            "on NCAS from ND to the subtrahend) or iref_tcdac lacks xmtsw3, so the minuend and "
+            "subtrahend slopes cannot be taken")
+    return Probes(minuend=tuple(minuend),
+                  subtrahend=(fixed[0], _device_vector(f"xdut.xtcdac.{legs[0][0]}", legs[0][1])),
+                  reversed=frozenset(reversed_))
 
 
 def find_probes(netlist_text: str) -> Probes:
@@ -187,9 +230,11 @@ def find_probes(netlist_text: str) -> Probes:
     def devices(block: str, name: re.Pattern) -> list[tuple[str, str]]:
         return [(fields[0].lower(), fields[5]) for fields in blocks.get(block, []) if name.fullmatch(fields[0].lower())]
 
+    legs = devices("iref_tcdac", re.compile(r"xmtsw3"))
+    if "iref_subtract" not in blocks and "iref_core" in blocks:
+        return _extracted_probes(blocks["iref_core"], legs)
     minuend = devices("iref_subtract", re.compile(r"xmm_\d+"))
     fixed = devices("iref_subtract", re.compile(r"xmsc"))
-    legs = devices("iref_tcdac", re.compile(r"xmtsw3"))
     if not minuend or len(fixed) != 1 or len(legs) != 1:
         raise BenchError(
             "the netlist lacks the probed devices (iref_subtract xmm_*, xmsc, iref_tcdac xmtsw3), "
@@ -392,8 +437,8 @@ def bench() -> list[str]:
     lsb_ua = measured[(ROOM_C, trim.TC_UNTRIMMED, 1)] - mag0_ua
     untrimmed = rows["untrimmed_sweep"]
     slopes = rows["untrimmed_slopes"]
-    minuend = abs(sum(slopes[vector] for vector in probes.minuend))
-    subtrahend = abs(sum(slopes[vector] for vector in probes.subtrahend))
+    minuend = abs(sum(probes.sign(vector) * slopes[vector] for vector in probes.minuend))
+    subtrahend = abs(sum(probes.sign(vector) * slopes[vector] for vector in probes.subtrahend))
     try:
         require_span(untrimmed[SCALE], SWEEP_C[0], SWEEP_C[1], SWEEP_POINTS)
         minuend_slope = slope_ppm(slopes[SCALE], minuend, ROOM_C)

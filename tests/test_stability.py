@@ -75,11 +75,32 @@ def test_probe_insertion_ignores_case():
     assert moved == 3
 
 
+def test_probe_in_an_extracted_core_moves_the_nmos_gates_on_ngt():
+    text = (CASES / "extracted_core.spice").read_text()
+    assert stability.loop_scope(text) == ("iref_core", "xdut.xcore")
+    probed, moved = stability.insert_probe(text)
+    core = subckt(probed, "iref_core")
+    assert moved == 2
+    assert [line.split()[2] for line in core if line.split()[0] in ("X0", "X1")] == ["ngt_m2"] * 2
+    assert "X5 NGT NGT NGF VSS" in probed
+    assert "C0 NGT VSS 12.5f" in probed
+    assert "vprobe ngt_m2 NGT dc 0 ac 1" in core
+
+
+def test_levels_defined_by_the_cells_are_not_included_again(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "extracted_core.spice").read_text())
+    text = stability.includes("header.spice", cells)
+    assert "iref_core.spice" not in text and "iref_macro.spice" in text
+    cells.write_text((CASES / "cells.spice").read_text())
+    assert "iref_core.spice" in stability.includes("header.spice", cells)
+
+
 @pytest.mark.parametrize("change, says", [
     (lambda text: text.replace("iref_loop", "iref_ring"), "0 definitions"),
     (lambda text: text + "\n.subckt iref_loop VDD VSS PG PC NGF NGT NIN\n.ends\n", "2 definitions"),
     (lambda text: text.replace("xm2_001 d2 NGT", "xm2_001 d2 NIN"), "gate of xm2_001"),
-    (lambda text: text.replace("xm2_0", "xm3_0", 3).replace("xm3_000 ND", "xm2_000 ND"), "no xm2_"),
+    (lambda text: text.replace("xm2_0", "xm3_0", 3).replace("xm3_000 ND", "xm2_000 ND"), "no M2 gates"),
     (lambda text: text.replace(".ends iref_loop", "").replace(".ends iref_subtract", "").replace(".ends iref_out", ""), "no .ends"),
     (lambda text: text.replace("xmc2a PG VB1 d2", "xmc2a PG ngt_m2 d2"), "already has"),
     (lambda text: text.replace("PC NGF NGT NIN", "PC NGF NIN"), "no port NGT"),
@@ -389,4 +410,4 @@ def test_command_fails_on_missing_netlist(tmp_path, raw_cases):
 def test_command_fails_on_netlist_without_loop(tmp_path, raw_cases):
     done = run(SIGNOFF_HEADER=str(raw_cases / "op.raw"), SIGNOFF_NETLIST=str(raw_cases / "ac.raw"), SIGNOFF_DIR=str(tmp_path))
     assert done.returncode != 0
-    assert "0 definitions of iref_loop" in done.stderr
+    assert "0 definitions of iref_core" in done.stderr

@@ -333,9 +333,11 @@ def test_untrimmed_pins_in_the_circuit():
     assert "vtc2 tc2_drive 0 dc 0" in text and "rmag0 mag0_drive mag0 1k" in text
 
 
-def test_every_dc_run_shares_the_circuit_text():
+def test_every_dc_run_shares_the_circuit_text(tmp_path):
     probes = ("@m.xdut.xtcdac.xmtsw3.msky130_fd_pr__nfet_g5v0d10v5[id]",)
-    text = bench.circuit_text(Path("/h/header.spice"), Path("/h/cells.spice")) + ".include nodeset.spice\n"
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt iref_tcdac VDD\n.ends\n")
+    text = bench.circuit_text(Path("/h/header.spice"), cells) + ".include nodeset.spice\n"
     rows = text + bench.control_text(bench.rows_analyses(probes), 3.3, probes)
     decks = [text + bench.control_text(bench.trimmed_analyses(tc, mag), 3.3, probes)
              for tc, mag in [(0, 0), (8, 32), (15, 63)]]
@@ -343,6 +345,15 @@ def test_every_dc_run_shares_the_circuit_text():
     assert circuit == text
     assert all(deck[:deck.index(".control")] == circuit for deck in decks)
     assert decks[0] != decks[2]
+
+
+def test_schematic_core_is_included_only_when_the_cells_lack_one(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt iref_tcdac VDD\n.ends\n")
+    assert "spice/iref_core.spice" in bench.circuit_text(Path("/h/header.spice"), cells)
+    cells.write_text("* extracted\n.subckt iref_core VDD VSS PG PC NGF NGT ND NGD NCAS\n.ends\n")
+    text = bench.circuit_text(Path("/h/header.spice"), cells)
+    assert "spice/iref_core.spice" not in text and "spice/iref_macro.spice" in text
 
 
 def test_rows_cover_the_tester_table():
@@ -394,6 +405,27 @@ def test_probes_of_the_leaf_netlist():
     assert probes.minuend[0] == "@m.xdut.xcore.xsubtract.xmm_000.msky130_fd_pr__pfet_g5v0d10v5[id]"
     assert probes.subtrahend == ("@m.xdut.xcore.xsubtract.xmsc.msky130_fd_pr__nfet_g5v0d10v5[id]",
                                  "@m.xdut.xtcdac.xmtsw3.msky130_fd_pr__nfet_g5v0d10v5[id]")
+
+
+def test_probes_of_an_extracted_core_follow_the_nets():
+    probes = bench.find_probes((ROOT / "tests" / "cases" / "trim_bench" / "extracted_core.spice").read_text())
+    assert probes.minuend == ("@m.xdut.xcore.x7.msky130_fd_pr__pfet_g5v0d10v5[id]",
+                              "@m.xdut.xcore.x9.msky130_fd_pr__pfet_g5v0d10v5[id]")
+    assert probes.subtrahend == ("@m.xdut.xcore.x20.msky130_fd_pr__nfet_g5v0d10v5[id]",
+                                 "@m.xdut.xtcdac.xmtsw3.msky130_fd_pr__nfet_g5v0d10v5[id]")
+    assert [probes.sign(vector) for vector in probes.vectors] == [1, -1, -1, 1]
+
+
+def test_probes_of_an_extracted_core_tell_the_subtrahend_cascode_from_m7s():
+    text = (ROOT / "tests" / "cases" / "trim_bench" / "extracted_core.spice").read_text()
+    probes = bench.find_probes(text.replace("xsubtract_ds", "net_9_1").replace("xsubtract_n7", "net_9_2"))
+    assert probes.subtrahend[0] == "@m.xdut.xcore.x20.msky130_fd_pr__nfet_g5v0d10v5[id]"
+
+
+def test_probes_of_an_extracted_core_refuse_a_missing_cascode():
+    text = (ROOT / "tests" / "cases" / "trim_bench" / "extracted_core.spice").read_text()
+    with pytest.raises(bench.BenchError, match="extracted core lacks"):
+        bench.find_probes(text.replace("X20 xsubtract_ds NCAS ND", "X20 xsubtract_ds NCAS NGF"))
 
 
 def test_probes_refuse_a_netlist_without_them():
@@ -450,3 +482,14 @@ def test_centre_chord_refuses_bad_input():
     # a best code beyond the searched span is not a centre
     with pytest.raises(MeasureError):
         centre_chord(temps, *[centred_part(80.0)[1](code) for code in (4, 12)], 4, 12, 27, 125)
+
+
+def test_mismatch_run_reads_a_drawn_cell_from_its_extraction(tmp_path):
+    from benches import mc
+    config = {"library": {"cells": ["iref_core", "iref_out"], "schematic": "spice/{cell}.spice"},
+              "cell": [{"name": "iref_core", "layout": "build/gds/iref_core.gds"}]}
+    (tmp_path / "iref_core.spice").write_text("* extracted\n.subckt iref_core VDD VSS\n.ends\n")
+    text = mc.leaf_netlist(config, tmp_path)
+    assert "* extracted" in text and ".subckt iref_out" in text
+    with pytest.raises(SystemExit, match="iref_core.spice is missing"):
+        mc.leaf_netlist(config, tmp_path / "none")
