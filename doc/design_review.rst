@@ -7,7 +7,9 @@ severity, what was done about it and what covers it now. "Not covered" means
 exactly that: no bench or test shows the fault yet.
 
 Figures in the "fix" columns of the first two tables come from the CI run of
-2026-12-25 on the schematic, before trim unless a row says otherwise. Figures
+2026-12-25 on the schematic, before trim unless a row says otherwise; where a
+row names the final CI run, that is the run of commit 7efd819 with the
+extracted core, named in the README. Figures
 in the third table are those of the review's own simulations of the netlists
 as they stood before the fixes it led to (R-5, R-9, R-10, R-12).
 
@@ -190,7 +192,7 @@ architectural and stay open for the next revision of the plan.
      - blocking
      - Fixed in revision 2b. The slope comes from channel length in the loop
        pair, and M1 is narrow enough that the kit's corner shift of its
-       threshold matches M2's. The untrimmed TC code now spans 4.8 to 9.8
+       threshold matches M2's. The untrimmed TC code now spans 4.8 to 9.7
        over the five corners at an LSB of about 25 ppm/C (final CI run;
        RV-1, RV-4).
      - tc_window and tc_window_mismatch rows; the trim bench's tc_centre and
@@ -425,17 +427,17 @@ characterisation (design note 6), unless a row names the CI run.
      - blocking
      - The shut-off is 120 of M1's units, so it releases the injector near
        the loop's own current, and a 40 kohm resistor in the subtrahend
-       gate line makes that capacitance lossy. Gain margin 9.7 to 13.5 dB,
-       start-up within 10.1 us at the corners' ends (final CI run).
+       gate line makes that capacitance lossy. Gain margin 8.8 to 13.4 dB,
+       start-up within 11.3 us at the corners' ends (final CI run).
      - startup and startup_forced rows; stability_gain_margin row (project,
        6 dB).
    * - RV2-2
      - The box left at the trim's own weight is 1 to 2.2 %, not the 0.45 %
        best-line bow of the sweep.
      - major
-     - Not fixed. Drift after trim is 54 to 149 ppm/C at the five corners
-       and at most 105 ppm/C over 30 samples at tt, inside 250 ppm/C. The
-       100 ppm/C stretch row is missed at ss.
+     - Not fixed. Drift after trim is 55 to 149 ppm/C at the five corners
+       and at most 106 ppm/C over 30 samples at tt, inside 250 ppm/C (final
+       CI run). The 100 ppm/C stretch row is missed at ss.
      - drift, drift_mismatch and drift_stretch rows.
    * - RV2-3
      - The TC window was off-centre with 114 fixed units.
@@ -452,9 +454,9 @@ characterisation (design note 6), unless a row names the CI run.
    * - RV2-5
      - Start-up peak of 24 to 61 times the final output.
      - minor
-     - The peak is now at most 4.2 times the final output at the corners'
-       ends (ff_highres, -40 C, final CI run), above the three times aimed
-       for. A weaker injector starts too slowly when cold (design note 8).
+     - The peak is now at most 4.8 times the final output at the corners'
+       ends (ff_highres, -40 C, from the forced off state, final CI run;
+       4.2 times on the schematic), above the three times aimed for. A weaker injector starts too slowly when cold (design note 8).
      - startup bench prints peak_ua; no row.
    * - RV2-6
      - Line stretch of 0.5 % missed by the loop alone at ss, -40 C.
@@ -528,3 +530,114 @@ stage, and skimmed the generated netlists. It ran no simulation.
      - The kit's file list is shared now. The two header builders and the
        .spiceinit lines are still separate.
      - Not covered.
+
+Drawn core
+----------
+
+The drawn core had a review of its own before the final CI run. A fresh
+reviewer read the layout scripts, the core's configuration and bench, the
+bench changes for the extracted netlist, both fault patches, the tests and
+design note 20, and skimmed the plot script and the leaf netlists. It ran the
+unit tests, DRC and LVS of the core, the stability bench at tt on the
+extraction, the probe selection of the trim and stability benches on that
+extraction, and the layout fault and a moved resistor tap through LVS. It
+did not run the trim bench, the core's own bench, or either configuration
+whole. The findings were on the layout as it stood then (M2 in the small
+NMOS block).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - DC-1
+     - `make mc` built its netlist from the [library] cells, which now list
+       the core and no longer its three blocks, so every seed would have
+       stopped on undefined subcircuits.
+     - blocking
+     - The mismatch script reads a drawn cell from its extraction
+       (`make mc` draws and extracts first).
+     - mismatch netlist test.
+   * - DC-2
+     - M2 sat in the small NMOS block, about 150 um from M1's centre, while
+       by the plan's estimate the loop current moves by 1.5 to 2 % for each
+       mV between them.
+     - major
+     - M2 is the middle row of the common-centroid array, between two M1
+       rows, its units centred on the array's centre like M1, the
+       subtrahend and the shut-off.
+     - layout tests of the drawn centres and of M2's row; LVS.
+   * - DC-3
+     - The core's running row (supply current of at least 6 uA) was near
+       the bias chains' own 4 to 5 uA at 5.5 V.
+     - major
+     - The row now holds NGF, M1's drain, at 0.3 V or more at the end of
+       the run; it sits at 0 V while the loop is off and at 0.48 to 0.81 V
+       while it runs at the five corners (final CI run; 0.46 to 0.84 V at
+       the crossings of design note 20). The supply current stays printed.
+     - core_conducting row.
+   * - DC-4
+     - The README still said the core was not drawn; design note 20 quoted
+       runs that no committed configuration can repeat, and a DC claim
+       from one corner.
+     - major
+     - README and note 20 rewritten from the final CI run; the crossings
+       of the core alone are benches/crossings.toml.
+     - Not covered (documents).
+   * - DC-5
+     - The shut-off rows' drain bus (SU, the injector gate behind 2 Mohm)
+       ran 265 um beside the NIN gate bus: 106 fF between them, against
+       45 fF from SU to VSS (the reviewer's extraction of the core at that
+       commit).
+     - minor
+     - The rows' gates are joined by their local interconnect strap, and
+       only the gates under the trunks reach metal 2. SU to NIN is now
+       57 fF and NIN's wiring 1.09 pF, against 1.29 pF before (extractions
+       by signoff run signoff/core.toml --only pex of the two layouts).
+     - Not covered (extraction figures, no row).
+   * - DC-6
+     - The PMOS block sat at the left end, far from the blocks it feeds.
+     - minor
+     - It is centred over the row of blocks.
+     - Not covered.
+   * - DC-7
+     - The tallest cascodes of the small NMOS block stand 13.8 um above
+       their only tap.
+     - minor
+     - Left. Neither DRC deck checks latch-up spacing, and the block has
+       no PMOS of its own.
+     - Not covered.
+   * - DC-8
+     - Layout tests recomputed centres from constants, repeated the
+       unit-count and port checks that LVS makes, and did not look at the
+       PMOS order.
+     - minor
+     - The centres are measured on the drawn rows, the repeats are gone,
+       and the PMOS copies are tested to centre on the diode unit.
+     - layout tests.
+   * - DC-9
+     - Two comments claimed a metal 2 trunk (it is metal 3) and cascodes
+       above their mirror units (they are below).
+     - minor
+     - Corrected.
+     - Not covered.
+   * - DC-10
+     - Schematic runs of the core (make sim, make mc) had lost their
+       estimated wire loads with the layout.
+     - minor
+     - make sim and make mc simulate the extraction. The loop
+       characterisation script still runs the loop's schematic alone, as
+       a design aid.
+     - Not covered.
+   * - DC-11
+     - The subcircuit count was written twice (stability and trim
+       benches); the layout fault was a long jumper rather than a slip.
+     - minor
+     - The count is in benches/common.py. The layout fault now moves one
+       M1 drain onto M2's drain trunk, the wrong device named by the
+       plan, over a short jog; its shape is still a deliberate one.
+     - faults check of the core.

@@ -47,3 +47,7 @@ Later: with revision 2b the W 400 um shut-off released the injector far too
 early and start-up took 27 us at ss, -40 C. The shut-off is now 120 of M1's
 units and the subtrahend gate line is damped (design note 19). The peak is 2
 to 4.2 times the final output at the corners' ends.
+
+*Later.* With the drawn core (design note 20) the final CI run shows a peak
+of up to 4.8 times the final output (ff_highres, -40 C, from the forced off
+state).

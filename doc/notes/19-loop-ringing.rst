@@ -25,3 +25,6 @@ capacitance lossy at the ringing frequency and carries no DC current. Gain
 margin 9.7 to 13.5 dB at the five corners, start-up within 10.1 us at the
 corners' ends. The stability bench now prints gain_margin_db, and a project
 row holds it at 6 dB or more.
+
+*Later.* With the drawn core (design note 20) the final CI run gives a gain
+margin of 8.8 to 13.4 dB and start-up within 11.3 us at the corners' ends.

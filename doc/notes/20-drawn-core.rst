@@ -1,0 +1,110 @@
+Drawing and extracting the core
+===============================
+
+*Extracted core (C only). DRC, LVS and extraction by ``signoff run
+signoff/core.toml``; the crossings by ``signoff sim benches/crossings.toml
+core_startup``; the figures of the whole macro from the CI run named in the
+README. Runs of 2026-12-25; run folders not kept.*
+
+The core is drawn by layout/iref_core.py in four blocks under one routing
+channel. The common-centroid array holds M1, M2, the fixed subtrahend and
+the start-up shut-off, all in rows of fingers centred on one x: M2 in the
+middle row, an M1 row on either side of it, M1 and the subtrahend
+interleaved around them and three shut-off rows at each edge. The sequence
+of rows reads the same from either end, so the four groups share one centre
+(the layout tests measure it on the drawn rows). Each row ends in a dummy on
+VSS; M2's odd unit count leaves a drain at one end, so its right dummy
+stands on a diffusion of its own. The small NMOS block beside the array
+holds M2's cascodes, the bias pair, the subtraction cascodes, the start-up
+diode and injector, and M7 in seven rows of two units (one row of fourteen
+L = 20 um units would run 325 um). The resistor block holds the peaking
+resistor as eight equal strips with a dummy at each end and the long bias
+resistors as series strips. The PMOS block above the channel holds the
+thirteen mirror units in one row in a symmetric order, each above its own
+cascode, in one n-well inside an n-tap ring.
+
+Each row's drains are collected by a metal 2 bus; its gates are joined by
+their local interconnect strap, and only the gates under the metal 3 trunks
+in the middle of the array reach metal 2. Extraction adds about 2.7 pF of
+wiring capacitance. The largest shares are on NIN (1.09 pF, the gate straps
+and poly of 280 fingers) and on the subtrahend's gate line behind the
+damping resistor (0.62 pF). The schematic's estimated wire loads (15 to
+30 fF a net) were far below that, and they are gone now that every bench
+simulates the extraction.
+
+What failed on the way, and the fix
+-----------------------------------
+
+**First test cell refused.** A cell of two NMOS fingers, one PMOS and two
+resistors failed both DRC decks: mcon spacing is 0.19 um, not licon's
+0.17 um, and a poly contact needs 0.235 um to P diffusion. The parts step
+mcon at 0.36 um and keep the gate contact row 0.25 um off the diffusion.
+
+**Contacts half a grid step apart.** A resistor end's contact column is
+centred 2.5 nm off the 5 nm grid, and each cut was rounded on its own, so
+two neighbours could land 0.185 um apart (mcon.2). The first cut is now put
+on the grid and the others step from it at the exact pitch. That moved the
+end contacts of the long taps to 0.06 um from the tap ends, under licon.7's
+0.12 um, so tap contacts now start 0.12 um in.
+
+**End contacts too near the strip end.** At some widths (10.86 and 2 um)
+the contact column left the end cuts 0.075 um inside the local
+interconnect, under li.5's 0.08 um. Every contact strip runs 0.02 um past
+the diffusion at both ends.
+
+**M2 away from M1.** M2 was first drawn in the small NMOS block, about
+150 um from M1's centre, although by the plan's estimate the loop current
+moves by 1.5 to 2 % for each mV between the two. It is now the middle row of the array. Its gates
+come every 2.3 um, so a trunk's via landed beside a gate via on the same
+bus and left a notch (met2.2); M2's buses are as tall as the via pads.
+
+**Start-up node beside NIN.** With a metal 2 gate bus along every row, the
+shut-off rows' drain bus (SU, the injector gate behind 2 Mohm) ran beside
+NIN: 106 fF between them against 45 fF from SU to VSS, so a rising NIN
+pushed the injector's gate up. Without the long gate buses SU to NIN is
+57 fF.
+
+**Benches that named schematic instances.** On the extracted core three
+benches lost their footing. The stability bench looked for the loop's
+``xm2_`` instances; it now moves the NMOS gates on NGT in whichever
+subcircuit holds them. The trim bench read the minuend and subtrahend
+currents at ``xmm_*`` and ``xmsc``; extraction renumbers devices, and the
+four minuend units, being interchangeable, even lose their net names. It
+now reads the minuend at its cascodes (PMOS on PC into ND) and the
+subtrahend at its cascode (NMOS on NCAS from ND to a net that no M7 unit
+touches), and turns the sign of a device written with source and drain
+swapped. The forced start-up copy named NIN and SU inside the core in its
+.ic line; under uic every node not listed starts at 0 V, so those two were
+dropped. The mismatch script built its netlist from the configuration's
+cells, which now name the core and not its three blocks; it reads the
+extraction instead.
+
+The whole macro on the extracted core
+-------------------------------------
+
+In the final CI run every row that ran is met with the extracted core, drift
+and start-up included (the README holds the figures). The DC figures moved by
+less than 0.2 % from the schematic's at every corner: the untrimmed output,
+the slope ratio and the drift after trim came out as on the schematic. The
+wiring slows the dynamics a little. The gain margin is 8.8 to 13.4 dB (9.7 to
+13.5 dB on the schematic), the start-up from the forced off state takes up to
+11.3 us (10.1 us), and its peak rises to 4.8 times the final output (4.2
+times).
+
+Crossings of the core alone
+---------------------------
+
+The core's own bench (start-up from a forced off state, M7's diode as the
+load at ND, no trim arrays) was run outside CI at the crossings that the
+ranges allow, at -40 and 125 C each: ff with low resistance at 3.0 V, ss
+with high resistance at 5.5 V, sf at 3.0 V and fs at 5.5 V. Every run
+settled within 8.6 us (at most 20 us), with NGF at 0.46 to 0.84 V at the
+end; none stayed off.
+
+The layout fault
+----------------
+
+The planted layout fault takes one drain of the M1 units (the two units that
+share it, in the M1 row just above M2) to M2's drain trunk over a short
+metal 2 jog instead of to M1's own drain bus. LVS refuses the faulty core
+and DRC stays clean.

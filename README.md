@@ -33,8 +33,18 @@ its review in doc/design_review.rst, and each design failure in doc/notes.
                                 out ──► IOUT
 ```
 
-The core (loop, start-up and subtraction) will be drawn and extracted. The trim arrays and the
-output stay schematic.
+The core (loop, start-up and subtraction) is drawn by layout/iref_core.py and every bench
+simulates its extraction. The trim arrays and the output stay schematic.
+
+![Drawn core](doc/layout.png)
+
+The drawn core, from the left: the common-centroid array of M1, M2, the fixed subtrahend and the
+start-up shut-off (M2 in the middle row between two M1 rows, every row centred on one x, the rows
+reading the same from either end, a dummy at each row's ends), the small NMOS block with M2's
+cascodes, the bias and start-up devices and M7, and the resistor block with the peaking resistor
+as eight equal strips and a dummy at each end. The PMOS mirror and the minuend copies sit above
+the routing channel in one n-well inside an n-tap ring. Design note 20 tells how it was drawn and
+what failed on the way.
 
 ## Pins
 
@@ -50,34 +60,43 @@ Untrimmed means TC code 8 and magnitude code 32.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone on 2026-12-25, on the schematic
-with estimated wire loads (its report stayed in that clone's build/signoff/iref and is not
-committed). Nothing is extracted yet, and no figure comes from a model. The verdict of that run was
-SIGNOFF OPEN: the model's agreement row is not built, it is on the pending list with the layout,
-the model, two planted faults, the long sweep and the datasheet, and nothing is signed off.
+All figures below come from one run of `.ci/run` on a clean clone of commit 7efd819 on 2026-12-25
+(its reports stayed in that clone's build/signoff and are not committed). Every bench of that run
+simulated the extracted core (C only) with the trim arrays and the output from their schematics;
+signoff's own table calls such a mixed run "schematic", and its netlists folder shows the core as
+Magic's extraction. No figure comes from a model. signoff/core.toml ended SIGNOFF PASS (DRC and
+LVS clean, the core's own rows met, the layout fault caught). signoff/iref.toml ended SIGNOFF
+OPEN: the model's agreement row is not built and is on the pending list with the model, one
+planted fault, the long sweep and the datasheet, so nothing is signed off.
 
 | Row | Limit | Figure | Trim | Status |
 |---|---|---|---|---|
 | Output, typical | 9.5 to 10.5 uA | 10.29 uA | before | met |
-| Output, each corner | 5 to 20 uA | 8.48 to 12.94 uA | before | met |
-| Output, 27 C, 3.3 V | 9.9 to 10.1 uA | 9.95 to 10.03 uA | after | met |
+| Output, each corner | 5 to 20 uA | 8.48 to 12.93 uA | before | met |
+| Output, 27 C, 3.3 V | 9.9 to 10.1 uA | 9.94 to 10.03 uA | after | met |
 | Output, 30 samples | 9.9 to 10.1 uA | 9.95 to 10.05 uA | after | met |
-| Box TC, -40 to 125 C | 250 ppm/C (stretch 100) | 54 to 149 ppm/C | after | met, stretch missed at ss |
-| Box TC, 30 samples | 250 ppm/C | 80 to 105 ppm/C | after | met |
+| Box TC, -40 to 125 C, extracted core | 250 ppm/C (stretch 100) | 55 to 149 ppm/C | after | met, stretch missed at ss |
+| Box TC, 30 samples, extracted core | 250 ppm/C | 79 to 106 ppm/C | after | met |
 | TC code spare | 2 LSB | 4.8 | before | met |
-| TC code spare, 30 samples | 2 LSB | 3.7 | before | met |
+| TC code spare, 30 samples | 2 LSB | 4.6 | before | met |
 | Magnitude code spare | 2 LSB | 10.2 | before | met |
-| Magnitude code spare, 30 samples | 2 LSB | 23.9 | before | met |
-| Line, 3.0 to 5.5 V | 2 % (stretch 0.5 %) | 0.22 to 0.44 % | before | met, stretch met |
-| Start-up settling, ramps | 20 us | 0 to 9.3 us | before | met |
-| Start-up settling, forced off | 20 us | 5.1 to 10.1 us | before | met |
-| Current after start-up | 5 uA | 8.48 uA | before | met |
+| Magnitude code spare, 30 samples | 2 LSB | 23.1 | before | met |
+| Line, 3.0 to 5.5 V | 2 % (stretch 0.5 %) | 0.22 to 0.45 % | before | met, stretch met |
+| Start-up settling after ramps, extracted core, -40 and 125 C | 20 us | 0 to 10.3 us | before | met |
+| Start-up settling from a forced off state, extracted core, -40 and 125 C | 20 us | 5.6 to 11.3 us | before | met |
+| Current after start-up, extracted core | 5 uA | 8.48 uA | before | met |
 | Loop gain at DC | below 0 | -0.54 to -0.83 | | met |
 | Phase margin | 45 degrees | 180 degrees (the loop gain stays under 1) | | met |
-| Gain margin (project row) | 6 dB | 9.7 to 13.5 dB | | met |
+| Gain margin (project row) | 6 dB | 8.8 to 13.4 dB | | met |
 | Output compliance, IOUT 1.0 V to VDD (project row) | 1 % | 0.01 to 0.09 % | before | met |
 | Supply current, tt | 120 uA | 14.6 uA | before | met |
+| Drawn core area | none | 50,102 um2 | | measured |
 | Model agreement | 1 % | no model yet | | open |
+
+The core alone (signoff/core.toml, extracted, same run) starts from a forced off state within
+4.8 to 10.0 us at the five corners at -40 and 125 C, with M1's drain NGF at 0.48 to 0.81 V at the
+end. Its extraction adds 2.7 pF of wiring capacitance, most of it on NIN and on the subtrahend's
+gate line.
 
 The trim bench also prints the figures that decide whether the architecture holds, before trim,
 at 27 C and 3.3 V (same run).
@@ -85,45 +104,54 @@ at 27 C and 3.3 V (same run).
 | Corner | Slope ratio | Bow (%) | Untrimmed output (uA) | Untrimmed TC code | Codes after trim (TC, MAG) |
 |---|---|---|---|---|---|
 | tt | 2.23 | 1.45 | 10.29 | 6.6 | 7, 29 |
-| ss | 2.01 | 2.09 | 8.37 | 9.8 | 10, 52 |
+| ss | 2.01 | 2.07 | 8.37 | 9.7 | 10, 52 |
 | ff | 2.46 | 0.89 | 12.92 | 5.2 | 5, 10 |
-| ss_lowres | 2.02 | 1.26 | 11.66 | 9.8 | 10, 20 |
-| ff_highres | 2.44 | 1.56 | 9.38 | 4.8 | 5, 36 |
+| ss_lowres | 2.02 | 1.25 | 11.65 | 9.7 | 10, 20 |
+| ff_highres | 2.44 | 1.56 | 9.37 | 4.8 | 5, 36 |
 
-Over the 30 samples at tt the untrimmed output has a sigma of 3.2 %, the slope ratio runs from 2.12
-to 2.32 and the untrimmed TC code from 3.7 to 8.6. The slope ratio is at its limit of 2 at the slow
-corners, and the bow at ss (2.1 %) sets the worst drift. During start-up the output peaks at up to
-4.2 times its final value (ff_highres, -40 C). Outside CI, the sf and fs corners and the crossings
-of slow MOS with low resistance and fast MOS with high resistance also trim to within 1 % and
-250 ppm/C, with fs the weakest at 185 ppm/C. The one exception is slow MOS with low resistance at
-3.0 V, where the trim bench refused its run for a convergence fallback and which stands on the
-pending list (design note 18).
+Over the 30 samples at tt the untrimmed output has a sigma of 3.5 %, the slope ratio runs from 2.07
+to 2.31 and the untrimmed TC code from 4.6 to 8.9. The slope ratio is at its limit of 2 at the slow
+corners, and the bow at ss (2.1 %) sets the worst drift. With the extracted core the corners' DC
+figures moved by less than 0.2 % from the schematic's. During start-up the output peaks at up to
+4.8 times its final value (ff_highres, -40 C, from the forced off state), up from 4.2 times on the
+schematic. Outside CI and on the schematic (design note 18), the sf and fs corners and the
+crossings of slow MOS with low resistance and fast MOS with high resistance also trim to within 1 %
+and 250 ppm/C, with fs the weakest at 185 ppm/C; the one exception is slow MOS with low resistance
+at 3.0 V, where the trim bench refused its run for a convergence fallback and which stands on the
+pending list. The core alone starts at the crossings too (design note 20).
 
 ## Using it
 
-The project needs ngspice 45, the sky130A PDK under $PDK_ROOT, Python 3 with numpy and pytest, and
-`signoff`, the sign-off command that judges every figure against the specification's limits. Only
-a run whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under $PDK_ROOT, Python 3
+with numpy, pytest and klayout, and `signoff`, the sign-off command that judges every figure
+against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
 make sim CORNER=ss TEMP=-40 VDD=3.0   # the untrimmed macro at one corner
-make test                             # unit tests, then signoff run signoff/iref.toml
+make layout && make drc lvs pex       # draw the core, check it, extract it and simulate its row
+make test                             # unit tests, the drawn core, then both sign-off runs
 ```
 
-`make test` is the project's test command. It runs these two lines, which .ci/run also runs, in
+`make test` is the project's test command. It runs these four lines, which .ci/run also runs, in
 this order:
 
 ```
 python3 -m pytest -q tests
+python3 layout/iref_core.py build/gds/iref_core.gds
+signoff run signoff/core.toml
 signoff run signoff/iref.toml
 ```
+
+signoff/core.toml judges the drawn core alone: DRC in KLayout's and Magic's rules, LVS, extraction
+and one row of the project's own (start-up from a forced off state, with M7's diode as the load at
+ND). signoff/iref.toml holds the specification's rows and simulates the whole macro with the
+extracted core in place of its schematic. `make layout-png` redraws doc/layout.png from the GDS.
 
 `make sim` exits 0 once the macro was simulated and its loop settled, whatever the rows say, and
 prints the untrimmed output. `make mc` runs the untrimmed output over 30 fixed mismatch seeds at
 tt, and `make trim MEAS=file.csv` prints the TC and magnitude codes for the eleven tester rows in a
 file. `python3 benches/characterise_loop.py` prints the loop pair's slopes over the five corners
-(design note 6). The layout, model and long-sweep targets are not built yet and fail with a
-message.
+(design note 6). The model and long-sweep targets are not built yet and fail with a message.
 
 ## Trim
 
@@ -143,6 +171,7 @@ TC code. The procedure (iref/trim.py) refuses missing, repeated or garbled rows,
 | spice | one subcircuit a block; arrays.py types out the five arrayed blocks |
 | benches | ngspice decks and command benches with their measurement code |
 | iref | the trim procedure and the tau fit |
+| layout | the core's layout script (klayout.db), one file a block, and the plot script |
 | signoff | configuration, locked limits and the pending list |
 | doc | design review and design notes |
-| tests | pytest tests and their inputs in tests/cases |
+| tests | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
