@@ -8,7 +8,7 @@ exactly that: no bench or test shows the fault yet.
 
 Figures in the "fix" columns of the first two tables come from the CI run of
 2026-12-25 on the schematic, before trim unless a row says otherwise; where a
-row names the final CI run, that is the run of commit 7efd819 with the
+row names the final CI run, that is the run of commit 2a9b75c with the
 extracted core, named in the README. Figures
 in the third table are those of the review's own simulations of the netlists
 as they stood before the fixes it led to (R-5, R-9, R-10, R-12).

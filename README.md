@@ -60,7 +60,7 @@ Untrimmed means TC code 8 and magnitude code 32.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 7efd819 on 2026-12-25
+All figures below come from one run of `.ci/run` on a clean clone of commit 2a9b75c on 2026-12-25
 (its reports stayed in that clone's build/signoff and are not committed). Every bench of that run
 simulated the extracted core (C only) with the trim arrays and the output from their schematics;
 signoff's own table calls such a mixed run "schematic", and its netlists folder shows the core as
