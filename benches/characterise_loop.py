@@ -67,27 +67,14 @@ def load_arrays():
 def kit_header(pdk_root: Path, corner: str, seed: int | None) -> str:
     """Kit files of one corner in signoff's order; mismatch on for a seed."""
     process, res, cap = {**CORNERS, **SPLIT_CORNERS}[corner]
-    combined = pdk_root / "sky130A" / "libs.tech" / "combined"
-    files = common.kit_files(process, res, cap)
-    lines = [f"* {corner} vdd={VDD:g}" + (f" sample {seed}" if seed else ""),
-             f".param MC_MM_SWITCH={1 if seed else 0}",
-             ".param MC_PR_SWITCH=0",
-             ".param corner_factor=1",
-             ".param process_mc_factor=1",
-             ".param mismatch_factor=1"]
-    for name in files:
-        path = combined / name
-        if not path.is_file():
-            raise CharacteriseError(f"the kit has no {path}")
-        lines.append(f".include {path}")
-    lines += [f".option seed={seed or 1}", f".temp {ROOM_C}", f".param vdd={VDD:g}"]
-    return "\n".join(lines) + "\n"
+    return common.kit_header(pdk_root, process, res, cap,
+                             title=f"* {corner} vdd={VDD:g}" + (f" sample {seed}" if seed else ""),
+                             seed=seed, temp=ROOM_C, vdd=VDD, missing=CharacteriseError)
 
 
 def spice_init() -> str:
-    # ngbehavior=hsa as signoff sets it, so seed N draws what signoff's sample N does
-    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-                      "set ngbehavior=hsa"]) + "\n"
+    # as signoff sets it, so seed N draws what signoff's sample N does
+    return "\n".join(common.SPICE_INIT) + "\n"
 
 
 def loop_netlist(arrays, changes: dict[str, float]) -> str:

@@ -1,8 +1,10 @@
-"""Pieces shared by the benches' post-processing: the ngspice log check and a window mean."""
+"""Pieces shared by the benches: the ngspice log check, a window mean, and the kit header and
+.spiceinit that the scripts running ngspice themselves write as signoff does."""
 
 from __future__ import annotations
 
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -63,6 +65,34 @@ def kit_files(process: str, res: str, cap: str) -> list[str]:
             f"corners/{process}/specialized_cells.spice",
             f"rescap/{rescap}.spice",
             f"rescap/{rescap}__lin.spice"]
+
+
+def kit_header(pdk_root, process: str, res: str, cap: str, *, title: str, seed: int | None,
+               temp: float, vdd: float, missing=FileNotFoundError) -> str:
+    """The header signoff writes for one corner, mismatch switched on for a seed.
+
+    Every model file must be in the kit, or missing is raised naming it.
+    """
+    combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
+    lines = [title,
+             f".param MC_MM_SWITCH={1 if seed else 0}",
+             ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1",
+             ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    for name in kit_files(process, res, cap):
+        path = combined / name
+        if not path.is_file():
+            raise missing(f"the kit has no {path}")
+        lines.append(f".include {path}")
+    lines += [f".option seed={seed or 1}", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+# The .spiceinit lines signoff gives every ngspice run. ngbehavior=hsa changes how the kit's
+# mismatch expressions are drawn, so without it seed N would not be signoff's sample N.
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+              "set ngbehavior=hsa"]
 
 
 def defines(netlist, name):

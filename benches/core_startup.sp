@@ -25,6 +25,12 @@ meas tran t_settle when band=0 cross=last
 let settle = t_settle*1e6
 echo "final_ua = $&idd_end"
 echo "ngf_v = $&ngf_end"
-echo "settle_us = $&settle"
+* a core that stayed off also settles, at once: its settling time is withheld,
+* so that the start-up row cannot pass on a dead core
+if ngf_end < 0.1
+  echo "core_startup: NGF ends at $&ngf_end V, under 0.1 V: the loop did not start, no settling figure"
+else
+  echo "settle_us = $&settle"
+end
 .endc
 .end

@@ -24,21 +24,11 @@ MAX_JOBS = 2
 TEMP_C = 27
 VDD = 3.3
 
-KIT_FILES = tuple(common.kit_files("tt", "nom", "typical"))
-
 
 def kit_header(pdk_root: Path, seed: int) -> str:
     """The header that signoff writes for sample seed of a tt row, mismatch switched on."""
-    combined = pdk_root / "sky130A" / "libs.tech" / "combined"
-    lines = [f"* tt temp={TEMP_C} vdd={VDD:g} sample {seed}",
-             ".param MC_MM_SWITCH=1",
-             ".param MC_PR_SWITCH=0",
-             ".param corner_factor=1",
-             ".param process_mc_factor=1",
-             ".param mismatch_factor=1"]
-    lines += [f".include {combined / name}" for name in KIT_FILES]
-    lines += [f".option seed={seed}", f".temp {TEMP_C}", f".param vdd={VDD:g}"]
-    return "\n".join(lines) + "\n"
+    return common.kit_header(pdk_root, "tt", "nom", "typical", title=f"* tt temp={TEMP_C} vdd={VDD:g} sample {seed}",
+                             seed=seed, temp=TEMP_C, vdd=VDD, missing=SystemExit)
 
 
 def read_config(config: Path = CONFIG) -> dict:
@@ -47,13 +37,8 @@ def read_config(config: Path = CONFIG) -> dict:
 
 
 def spice_init(config: dict) -> str:
-    """The .spiceinit that signoff gives every ngspice run, its [spice] init lines last.
-
-    ngbehavior=hsa changes how the kit's mismatch expressions are drawn, so
-    without it seed N would not be signoff's sample N.
-    """
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa", f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    """The .spiceinit that signoff gives every ngspice run, its [spice] init lines last."""
+    lines = common.SPICE_INIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
     lines += config.get("spice", {}).get("init", [])
     return "\n".join(lines) + "\n"
 

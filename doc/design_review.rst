@@ -527,8 +527,8 @@ stage, and skimmed the generated netlists. It ran no simulation.
      - The loop characterisation script and the mismatch script each build
        a header and a .spiceinit of their own.
      - low
-     - The kit's file list is shared now. The two header builders and the
-       .spiceinit lines are still separate.
+     - The kit's file list is shared now, and since the read of the drawn
+       core (RD-3) the header and the .spiceinit lines too.
      - Not covered.
 
 Drawn core
@@ -641,3 +641,56 @@ NMOS block).
        M1 drain onto M2's drain trunk, the wrong device named by the
        plan, over a short jog; its shape is still a deliberate one.
      - faults check of the core.
+
+Read of the whole change before hand-in
+---------------------------------------
+
+Before hand-in the diffs of revision 2b and the drawn core were read once
+more against the review checklist: every netlist (spice/), every bench and
+its script (benches/), the trim procedure, the layout scripts, both
+configurations, the CI script and the Makefile, both fault patches, the
+tests' diffs, the README and design notes 19 and 20. It ran the core's own
+bench at tt on the extraction, a copy of its deck with the dead-core branch
+forced, and DRC and LVS of the core with the layout fault applied (LVS
+fails, DRC passes, as design note 20 says). It did not rerun the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - RD-1
+     - The damping resistors in the subtrahend gate lines had no reason for
+       their size beside them in the netlists; it stood only in a comment
+       of the generator.
+     - minor
+     - The generator writes the reason into both netlists (129 squares,
+       about 40 kohm, lossy against the gates near the loop's ringing).
+     - Not covered.
+   * - RD-2
+     - The core's own bench printed a settling time for a core that stayed
+       off: a dead core settles at once, so the start-up row could pass
+       on it and only the conducting row would fail.
+     - minor
+     - The bench withholds the settling time when NGF ends under 0.1 V.
+     - core_startup row; the withheld branch ran on a copy of the deck
+       with its threshold raised, not on a dead core.
+   * - RD-3
+     - The mismatch script and the loop characterisation script still
+       wrote the kit header and the .spiceinit lines each on its own
+       (CR-6).
+     - low
+     - Both call benches/common.py; their headers came out the same,
+       line for line, before and after.
+     - Not covered.
+   * - RD-4
+     - The README's description quoted slopes (1800 ppm/C, a ratio of 2.2,
+       110 ppm/C untrimmed) that named no run.
+     - minor
+     - The figures now name the final CI run, or the revision-2 plan's
+       loop sweep where they come from it.
+     - Not covered (documents).

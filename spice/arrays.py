@@ -145,7 +145,9 @@ def gate_damping():
     # The subtrahend gates are the largest load of the loop (about 16 pF on NGF). Fed directly, they left
     # the loop ringing near 600 kHz with a Q near 20 and start-up took 24 us at ss, -40 C; behind this
     # resistor their capacitance is lossy at that frequency. No DC current flows in it.
-    return [res("rdamp", "NGF", "ngs", 0.35, 45)]
+    return ["* damping resistor, 129 squares, about 40 kohm: the subtrahend gates (about 16 pF on NGF",
+            "* in all) become a lossy load near the loop's 600 kHz ringing (design note 19); no DC current",
+            res("rdamp", "NGF", "ngs", 0.35, 45)]
 
 
 def cascode_width(current_ua):

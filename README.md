@@ -10,16 +10,19 @@ Reference Current Source with Two Nagata Current Mirrors Insensitive to Temperat
 Voltage*, sections 2 and 3). M1 (160 units of W 1.2 um, L 8 um) is diode-connected through an
 eight-segment resistor, and M2 (5 units of W 10 um, L 2 um) sits on a tap two segments above M1's
 drain. The cascoded PMOS mirror closes the loop at a density ratio of 5, on the falling side of
-the peaking curve. Because V_GS of the L = 2 um device rises about 0.1 mV/K faster than M1's, the
-tap current (the minuend, four PMOS copies into ND) rises by only about 1800 ppm/C. Subtrahend
-units (W 5 um, L 8 um) across the whole resistor rise about 2.2 times as fast. Scaled so that the
+the peaking curve. Because V_GS of the L = 2 um device rises about 0.1 mV/K faster than M1's (the
+loop sweep of the revision-2 plan, schematic), the tap current (the minuend, four PMOS copies into
+ND) rises by only 1767 to 1928 ppm/C at the five corners. Subtrahend units (W 5 um, L 8 um) across
+the whole resistor rise 2.01 to 2.46 times as fast, 2.23 times at tt. Those two figures are the
+trim bench's, before trim, with the extracted core, from the run named under Results. Scaled so that the
 slopes cancel, the subtrahend is taken from the minuend, and the difference flows into the
 cascoded diode M7. A 4-bit leg array of subtrahend units trims the temperature coefficient and a
 6-bit mirror DAC on M7 trims the magnitude. Two stacked NMOS cascodes deliver the result to IOUT.
 
 M1 is narrow on purpose. The kit's corner models shift an NMOS threshold by an amount that grows as
-1/L and 1/W, so a W 1.2 um, L 8 um unit moves nearly as far as M2, and the untrimmed slope stays
-within about 110 ppm/C over the five corners. The design's reasons are in doc/revision2_plan.rst,
+1/L and 1/W, so a W 1.2 um, L 8 um unit moves nearly as far as M2. In the same run the untrimmed
+output's chord slope from -40 to 125 C at TC code 8 stays between -64 and +36 ppm/C over the five
+corners (taken from the trim bench's untrimmed sweeps). The design's reasons are in doc/revision2_plan.rst,
 its review in doc/design_review.rst, and each design failure in doc/notes.
 
 ```
