@@ -28,9 +28,10 @@ mc: layout
 	$(SIGNOFF) extract $(CORE) iref_core
 	$(PYTHON) benches/mc.py
 
+# the codes alone on stdout, or the reader's one-line error
 trim:
 	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=file.csv" >&2; exit 2; }
-	$(PYTHON) -m iref.trim $(MEAS)
+	@$(PYTHON) -m iref.trim "$(MEAS)"
 
 # unit tests, the drawn core, then the whole sign-off run of each configuration
 test:

@@ -3,8 +3,10 @@
 from __future__ import annotations
 
 import argparse
+import codecs
 import csv
 import math
+import re
 import sys
 from dataclasses import dataclass
 from typing import Iterable, Mapping, NamedTuple, Sequence
@@ -30,9 +32,15 @@ TRIM_ROWS = (
     (ROOM_C, TC_UNTRIMMED, 0),
 ) + tuple((ROOM_C, TC_UNTRIMMED, code) for code in BIT_CODES)
 
+TC_CODES = tuple(sorted({tc_code for _, tc_code, _ in TRIM_ROWS}))
+MAG_CODES = tuple(sorted({mag_code for _, _, mag_code in TRIM_ROWS}))
+
 TARGET_UA = 10.0
 CURRENT_MIN_UA = 4.0
 CURRENT_MAX_UA = 25.0
+
+# Only plain decimal or exponent forms are numbers, because float() also takes "1_0" and "infinity".
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
 @dataclass(frozen=True)
@@ -139,15 +147,12 @@ def _integral(value: float):
     return int(value) if value.is_integer() else value
 
 
-def _index(rows: Iterable, labels: Sequence[str] | None = None) -> dict[tuple, float]:
+def _index(rows: Iterable) -> dict[tuple, float]:
     """Map every trim row to its current, refusing missing, repeated and unknown rows."""
-    rows = list(rows)
-    if labels is None:
-        labels = [f"row {number}" for number in range(1, len(rows) + 1)]
-
     currents: dict[tuple, float] = {}
     seen: dict[tuple, str] = {}
-    for row, where in zip(rows, labels):
+    for number, row in enumerate(rows, 1):
+        where = f"row {number}"
         measurement = _as_measurement(row, where)
         key = (measurement.temp_c, measurement.tc_code, measurement.mag_code)
         if key not in TRIM_ROWS:
@@ -165,28 +170,125 @@ def _index(rows: Iterable, labels: Sequence[str] | None = None) -> dict[tuple, f
 
 
 def read_csv(path) -> list[Measurement]:
-    """Read and check a trim measurement file."""
-    try:
-        with open(path, newline="", encoding="utf-8-sig") as stream:
-            lines = [(number, fields) for number, fields in enumerate(csv.reader(stream), 1)
-                     if any(field.strip() for field in fields)]
-    except OSError as error:
-        raise TrimError(f"cannot read {path}: {error.strerror or error}") from None
-    except (UnicodeDecodeError, csv.Error) as error:
-        raise TrimError(f"{path} is not a text CSV file: {error}") from None
-
-    if not lines:
+    """Read and check a trim measurement file, naming the file and line of the first fault."""
+    lines = _text_lines(path)
+    records = []
+    for number, line in enumerate(lines, 1):
+        try:
+            fields = next(csv.reader([line], strict=True), [])
+        except csv.Error as error:
+            raise TrimError(f"{path} line {number}: unreadable CSV line ({error})") from None
+        if any(field.strip() for field in fields):
+            records.append((number, fields))
+    if not records:
         raise TrimError(f"{path}: empty file, no header")
-    header = tuple(field.strip() for field in lines[0][1])
-    if header != HEADER:
-        if _all_numbers(header):
-            raise TrimError(f"{path}: missing header, expected {','.join(HEADER)}")
-        raise TrimError(f"{path}: wrong header {','.join(header)!r}, expected {','.join(HEADER)}")
 
-    labels = [f"{path} line {number}" for number, _ in lines[1:]]
-    rows = [fields for _, fields in lines[1:]]
-    _index(rows, labels)
-    return [_as_measurement(fields, where) for fields, where in zip(rows, labels)]
+    header_number, header = records[0]
+    names = _columns(header, f"{path} line {header_number}")
+
+    measurements = []
+    seen: dict[tuple, int] = {}
+    for number, fields in records[1:]:
+        where = f"{path} line {number}"
+        if len(fields) != len(names):
+            raise TrimError(f"{where}: expected {len(names)} fields, got {len(fields)}")
+        texts = {name: field.strip() for name, field in zip(names, fields)}
+        values = {name: _field_number(texts[name], name, where) for name in names}
+
+        temp_c, tc_code, mag_code = (values[name] for name in HEADER[:3])
+        if temp_c not in (ROOM_C, HOT_C):
+            raise TrimError(f"{where}: unknown row, temp_c {texts['temp_c']} is neither {ROOM_C} nor {HOT_C} C")
+        if tc_code not in TC_CODES:
+            raise TrimError(f"{where}: unknown row, tc_code {texts['tc_code']} is not a trim row's "
+                            f"({_choices(TC_CODES)})")
+        if mag_code not in MAG_CODES:
+            raise TrimError(f"{where}: unknown row, mag_code {texts['mag_code']} is not a trim row's "
+                            f"({_choices(MAG_CODES)})")
+        key = (int(temp_c), int(tc_code), int(mag_code))
+        if key not in TRIM_ROWS:
+            raise TrimError(f"{where}: unknown row temp_c={key[0]} tc_code={key[1]} mag_code={key[2]}, "
+                            f"no trim row has these codes at {key[0]} C")
+        if key in seen:
+            raise TrimError(f"{where}: repeats line {seen[key]} (temp_c={key[0]} tc_code={key[1]} mag_code={key[2]})")
+        if not CURRENT_MIN_UA <= values["iout_ua"] <= CURRENT_MAX_UA:
+            raise TrimError(f"{where}: iout_ua {texts['iout_ua']} uA is outside "
+                            f"{CURRENT_MIN_UA:g} to {CURRENT_MAX_UA:g} uA")
+        seen[key] = number
+        measurements.append(Measurement(temp_c, key[1], key[2], values["iout_ua"]))
+
+    missing = [key for key in TRIM_ROWS if key not in seen]
+    if missing:
+        listed = ", ".join(f"({t} C, tc {tc}, mag {mag})" for t, tc, mag in missing)
+        raise TrimError(f"{path}: missing row(s): {listed}")
+    return measurements
+
+
+def _text_lines(path) -> list[str]:
+    """The file's lines as UTF-8 text, any byte-order mark and line ends removed."""
+    try:
+        with open(path, "rb") as stream:
+            data = stream.read()
+    except OSError as error:
+        raise TrimError(f"{path}: cannot read: {error.strerror or error}") from None
+
+    # Spreadsheets save "Unicode text" as UTF-16, which would otherwise read as a NUL byte.
+    if data.startswith((codecs.BOM_UTF16_LE, codecs.BOM_UTF16_BE)):
+        raise TrimError(f"{path} line 1: not a text CSV file in UTF-8, it begins with a UTF-16 byte-order mark")
+    faults = []
+    if b"\0" in data:
+        faults.append((data.index(b"\0"), "NUL byte"))
+    try:
+        data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        faults.append((error.start, f"invalid UTF-8 byte 0x{data[error.start]:02x}"))
+    if faults:
+        position, what = min(faults)
+        number = data[:position].replace(b"\r\n", b"\n").replace(b"\r", b"\n").count(b"\n") + 1
+        raise TrimError(f"{path} line {number}: not a text CSV file ({what})")
+
+    text = data.decode("utf-8-sig")
+    return text.replace("\r\n", "\n").replace("\r", "\n").split("\n")
+
+
+def _columns(fields: Sequence[str], where: str) -> list[str]:
+    """Header names in file order, matched to HEADER without regard to case or spaces."""
+    names = [field.strip().lower() for field in fields]
+    expected = f"expected {','.join(HEADER)} in any order"
+    if _all_numbers(names):
+        raise TrimError(f"{where}: missing header, {expected}")
+    if len(fields) == 1 and any(separator in fields[0] for separator in ";\t"):
+        raise TrimError(f"{where}: wrong header {fields[0].strip()!r}, columns must be separated by commas")
+
+    first: dict[str, int] = {}
+    for column, (name, field) in enumerate(zip(names, fields), 1):
+        if name not in HEADER:
+            what = f"column {column} has no name" if not name else f"unknown column {field.strip()!r}"
+            raise TrimError(f"{where}: wrong header, {what}, {expected}")
+        if name in first:
+            raise TrimError(f"{where}: wrong header, {name} is both column {first[name]} and column {column}")
+        first[name] = column
+    missing = [name for name in HEADER if name not in first]
+    if missing:
+        raise TrimError(f"{where}: wrong header, no {' or '.join(missing)} column, {expected}")
+    return names
+
+
+def _field_number(text: str, name: str, where: str) -> float:
+    if not text:
+        raise TrimError(f"{where}: {name} is empty, not a number")
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value is not None and not math.isfinite(value):
+        raise TrimError(f"{where}: {name} {text!r} is not a finite number")
+    if value is None or not NUMBER.fullmatch(text):
+        raise TrimError(f"{where}: {name} {text!r} is not a number")
+    return value
+
+
+def _choices(codes: Sequence[int]) -> str:
+    return ", ".join(str(code) for code in codes[:-1]) + f" or {codes[-1]}"
 
 
 def _all_numbers(fields: Sequence[str]) -> bool:
@@ -326,7 +428,8 @@ def format_result(result: TrimResult) -> str:
 def main(argv: Sequence[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m iref.trim",
-        description="Compute the TC and magnitude trim codes from a tester CSV.")
+        description="Compute the TC and magnitude trim codes from a tester CSV.",
+        epilog="Columns go in any order, names in any case, and other columns are refused.")
     parser.add_argument("file", help="CSV with header " + ",".join(HEADER))
     parser.add_argument(
         "--tau", metavar="TAU0,TAU1,IREF",
@@ -336,13 +439,21 @@ def main(argv: Sequence[str] | None = None) -> int:
 
     try:
         tau = parse_tau(args.tau) if args.tau is not None else TAU_FIT
-        result = trim_file(args.file, tau=tau)
+        measurements = read_csv(args.file)
     except TrimError as error:
-        print(f"iref.trim: error: {error}", file=sys.stderr)
-        return 1
+        return _fail(str(error))
+    try:
+        result = solve(measurements, tau=tau)
+    except TrimError as error:
+        return _fail(f"{args.file}: {error}")
 
     print(format_result(result))
     return 0
+
+
+def _fail(message: str) -> int:
+    print(f"iref.trim: error: {message}", file=sys.stderr)
+    return 1
 
 
 if __name__ == "__main__":

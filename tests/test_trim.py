@@ -1,6 +1,8 @@
 """Tests for the trim code calculation."""
 
+import gzip
 import math
+import os
 import random
 import subprocess
 import sys
@@ -552,3 +554,434 @@ def test_cli_refuses(name, case_directory):
     assert completed.stdout == ""
     assert completed.stderr.startswith("iref.trim: error: ")
     assert reason in completed.stderr
+
+
+# Tester files as testers write them
+
+
+def plain_lines(rows=None):
+    """Header and rows in trim-row order, so that trim row k is on line k + 2."""
+    rows = NOMINAL.rows() if rows is None else rows
+    return [",".join(HEADER)] + [f"{row.temp_c},{row.tc_code},{row.mag_code},{row.iout_ua!r}" for row in rows]
+
+
+def line_of(key):
+    return TRIM_ROWS.index(key) + 2
+
+
+def joined(lines, end="\n"):
+    return end.join(lines) + end
+
+
+def write_bytes(path, data):
+    path.write_bytes(data)
+    return path
+
+
+def reordered(order, rows=None, header=None):
+    rows = NOMINAL.rows() if rows is None else rows
+    names = header or ",".join(order)
+    return [names] + [",".join(repr(row.iout_ua) if name == "iout_ua" else str(getattr(row, name)) for name in order)
+                      for row in rows]
+
+
+def number_forms(row):
+    temp = {27: "27.0", 125: " 125 "}[row.temp_c]
+    return f"{temp},{float(row.tc_code)},{row.mag_code} , {row.iout_ua!r}  "
+
+
+def exponent_forms(row):
+    temp = {27: "2.7e1", 125: "+1.25E2"}[row.temp_c]
+    return f"{temp},{row.tc_code}e0,{float(row.mag_code):.1e},{row.iout_ua:.17e}"
+
+
+def blank_lines():
+    lines = plain_lines()
+    return ["", "   "] + lines[:3] + ["", ",,,", " , ,\t, "] + lines[3:] + ["", "  ", ""]
+
+
+def mixed():
+    shuffled = NOMINAL.rows()
+    random.Random(3).shuffle(shuffled)
+    lines = reordered(["mag_code", "iout_ua", "temp_c", "tc_code"], shuffled,
+                      header=" Mag_Code,IOUT_uA , TEMP_C,tc_code ")
+    return ["", ",,,,"] + lines[:6] + ["   "] + lines[6:]
+
+
+BOM = b"\xef\xbb\xbf"
+
+ACCEPTED = {
+    "reversed-columns": lambda: joined(reordered(list(reversed(HEADER)))).encode(),
+    "current-first": lambda: joined(reordered(["iout_ua", "temp_c", "mag_code", "tc_code"])).encode(),
+    "blank-lines": lambda: joined(blank_lines()).encode(),
+    "crlf": lambda: joined(plain_lines(), "\r\n").encode(),
+    "bom": lambda: BOM + joined(plain_lines()).encode(),
+    "crlf-bom": lambda: BOM + joined(plain_lines(), "\r\n").encode(),
+    "crlf-bom-blank-lines": lambda: BOM + joined(blank_lines(), "\r\n").encode(),
+    "header-spaces": lambda: joined([" temp_c ,  tc_code,mag_code , iout_ua\t"] + plain_lines()[1:]).encode(),
+    "header-case": lambda: joined(["Temp_C,TC_CODE,Mag_Code,IOUT_uA"] + plain_lines()[1:]).encode(),
+    "number-forms": lambda: joined(plain_lines()[:1] + [number_forms(row) for row in NOMINAL.rows()]).encode(),
+    "exponent-forms": lambda: joined(plain_lines()[:1] + [exponent_forms(row) for row in NOMINAL.rows()]).encode(),
+    "quoted-fields": lambda: joined(['"temp_c","tc_code","mag_code","iout_ua"']
+                                    + ['"' + line.replace(",", '","') + '"' for line in plain_lines()[1:]]).encode(),
+    "no-final-line-end": lambda: "\n".join(plain_lines()).encode(),
+    "all-at-once": lambda: BOM + joined(mixed(), "\r\n").encode(),
+}
+
+
+@pytest.fixture
+def plain_file(tmp_path):
+    return write_bytes(tmp_path / "plain.csv", joined(plain_lines()).encode())
+
+
+def test_plain_file_is_the_known_part(plain_file):
+    result = trim_file(plain_file, tau=ZERO_TAU)
+    check_result(result, 3.2, 20.3)
+    assert result == solve(NOMINAL.rows(), tau=ZERO_TAU)
+
+
+@pytest.mark.parametrize("name", ACCEPTED)
+def test_tester_layouts_give_the_plain_codes(name, tmp_path, plain_file):
+    path = write_bytes(tmp_path / f"{name}.csv", ACCEPTED[name]())
+    assert sorted(read_csv(path)) == sorted(read_csv(plain_file))
+    result = trim_file(path, tau=ZERO_TAU)
+    assert result == trim_file(plain_file, tau=ZERO_TAU)
+    assert (result.tc_code, result.mag_code) == (3, 20)
+
+    completed = run_cli(path)
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stderr == ""
+    assert completed.stdout == run_cli(plain_file).stdout
+
+
+def test_crlf_bom_file_is_what_the_test_means(tmp_path):
+    data = ACCEPTED["crlf-bom"]()
+    assert data.startswith(BOM + b"temp_c,tc_code")
+    assert data.count(b"\r\n") == len(TRIM_ROWS) + 1 == data.count(b"\n")
+
+
+def test_checked_in_tester_layout():
+    assert sorted(read_csv(CASES / "tester_layout.csv")) == sorted(read_csv(CASES / "part_tc3.csv"))
+    assert trim_file(CASES / "tester_layout.csv") == trim_file(CASES / "part_tc3.csv")
+
+
+def test_help_states_the_column_rule():
+    completed = subprocess.run([sys.executable, "-m", "iref.trim", "--help"], cwd=ROOT, capture_output=True,
+                               text=True, timeout=120, env={**os.environ, "COLUMNS": "80"})
+    assert completed.returncode == 0
+    assert "Columns go in any order, names in any case, and other columns are refused." in \
+        completed.stdout.splitlines()
+
+
+# Refusals of a tester file, each as its bytes, line and fault
+
+
+def edited(changes, lines=None, end="\n"):
+    """The plain file with lines replaced, by line number (1 is the header)."""
+    lines = plain_lines() if lines is None else list(lines)
+    for number, line in changes.items():
+        lines[number - 1] = line
+    return joined(lines, end).encode()
+
+
+def with_current(key, text):
+    return {line_of(key): f"{key[0]},{key[1]},{key[2]},{text}"}
+
+
+def without(*keys):
+    numbers = {line_of(key) for key in keys}
+    return joined([line for number, line in enumerate(plain_lines(), 1) if number not in numbers]).encode()
+
+
+def png_bytes():
+    return b"\x89PNG\r\n\x1a\n" + b"\x00\x00\x00\rIHDR" + bytes(range(13)) + b"\x00\x00\x00\x00IEND\xaeB`\x82"
+
+
+ROOM_LOW, ROOM_HIGH, HOT_LOW, HOT_HIGH = TRIM_ROWS[:4]
+BASE = (27, 8, 0)
+BIT = {code: (27, 8, code) for code in (1, 2, 4, 8, 16, 32)}
+PLAIN = plain_lines()
+
+REFUSED = {
+    # rows
+    "repeated-row": (joined(PLAIN + [PLAIN[3]]).encode(), 13, "repeats line 4 (temp_c=125 tc_code=4 mag_code=32)"),
+    "repeated-row-new-current": (joined(PLAIN[:3] + ["27,4,32,11.0"] + PLAIN[3:]).encode(), 4, "repeats line 2"),
+    "repeated-row-other-spelling": (joined(PLAIN + ["27.0, 8, 4.0, 7.4"]).encode(), 13, "repeats line 9"),
+    "missing-row": (without(HOT_HIGH), None, "missing row(s): (125 C, tc 12, mag 32)"),
+    "missing-two-rows": (without(BIT[16], HOT_LOW), None,
+                         "missing row(s): (125 C, tc 4, mag 32), (27 C, tc 8, mag 16)"),
+    "header-only": (joined(PLAIN[:1]).encode(), None, "missing row(s): (27 C, tc 4, mag 32), (27 C, tc 12, mag 32)"),
+
+    # numbers
+    "text-current": (edited(with_current(ROOM_HIGH, "abc")), 3, "iout_ua 'abc' is not a number"),
+    "current-with-unit": (edited(with_current(BIT[2], "7.14uA")), 8, "iout_ua '7.14uA' is not a number"),
+    "empty-current": (edited(with_current(BIT[4], " ")), 9, "iout_ua is empty, not a number"),
+    "text-temperature": (edited({4: "hot,4,32,11.09"}), 4, "temp_c 'hot' is not a number"),
+    "text-code": (edited({7: "27,8,one,7.03"}), 7, "mag_code 'one' is not a number"),
+    "underscore-number": (edited({6: "27,8,0,6_9"}), 6, "iout_ua '6_9' is not a number"),
+    "nan-current": (edited(with_current(BIT[8], "nan")), 10, "iout_ua 'nan' is not a finite number"),
+    "inf-current": (edited(with_current(BIT[16], "inf")), 11, "iout_ua 'inf' is not a finite number"),
+    "minus-infinity-current": (edited(with_current(BASE, "-Infinity")), 6,
+                               "iout_ua '-Infinity' is not a finite number"),
+    "overflowing-current": (edited(with_current(BIT[32], "1e999")), 12, "iout_ua '1e999' is not a finite number"),
+    "nan-code": (edited({5: "125,NaN,32,8.5"}), 5, "tc_code 'NaN' is not a finite number"),
+
+    # currents
+    "current-low": (edited(with_current(HOT_HIGH, "3.99")), 5, "iout_ua 3.99 uA is outside 4 to 25 uA"),
+    "current-high": (edited(with_current(BIT[16], "25.01")), 11, "iout_ua 25.01 uA is outside 4 to 25 uA"),
+    "current-negative": (edited(with_current(ROOM_LOW, "-11.2")), 2, "iout_ua -11.2 uA is outside 4 to 25 uA"),
+    "current-in-amperes": (edited(with_current(BIT[1], "7.034e-06")), 7, "iout_ua 7.034e-06 uA is outside 4 to 25 uA"),
+
+    # temperatures and codes
+    "temperature-85": (edited({5: "85,12,32,8.53"}), 5, "temp_c 85 is neither 27 nor 125 C"),
+    "temperature-27.5": (edited({3: "27.5,12,32,9.59"}), 3, "temp_c 27.5 is neither 27 nor 125 C"),
+    "temperature-minus-40": (edited({2: "-40,4,32,11.19"}), 2, "temp_c -40 is neither 27 nor 125 C"),
+    "temperature-kelvin": (edited({6: "300.15,8,0,6.93"}), 6, "temp_c 300.15 is neither 27 nor 125 C"),
+    "tc-code-5": (edited({3: "27,5,32,9.59"}), 3, "tc_code 5 is not a trim row's (4, 8 or 12)"),
+    "tc-code-4.5": (edited({2: "27,4.5,32,11.19"}), 2, "tc_code 4.5 is not a trim row's (4, 8 or 12)"),
+    "mag-code-63": (edited({12: "27,8,63,14.0"}), 12, "mag_code 63 is not a trim row's (0, 1, 2, 4, 8, 16 or 32)"),
+    "mag-code-3": (edited({8: "27,8,3,7.25"}), 8, "mag_code 3 is not a trim row's"),
+    "codes-of-no-row-room": (edited({6: "27,4,0,6.93"}), 6,
+                             "unknown row temp_c=27 tc_code=4 mag_code=0, no trim row has these codes at 27 C"),
+    "codes-of-no-row-hot": (edited({10: "125,8,8,7.79"}), 10, "unknown row temp_c=125 tc_code=8 mag_code=8"),
+
+    # field counts
+    "too-few-fields": (edited({9: "27,8,4"}), 9, "expected 4 fields, got 3"),
+    "too-many-fields": (edited({9: PLAIN[8] + ",1"}), 9, "expected 4 fields, got 5"),
+    "decimal-comma": (edited({9: "27,8,4,7,358847890782711"}), 9, "expected 4 fields, got 5"),
+    "trailing-comma": (edited({11: PLAIN[10] + ","}), 11, "expected 4 fields, got 5"),
+    "open-quote": (edited({10: '27,8,8,"7.79'}), 10, "unreadable CSV line (unexpected end of data)"),
+    "semicolon-row": (edited({4: PLAIN[3].replace(",", ";")}), 4, "expected 4 fields, got 1"),
+
+    # header
+    "missing-header": (joined(PLAIN[1:]).encode(), 1, "missing header"),
+    "header-missing-column": (edited({1: "temp_c,tc_code,iout_ua"}), 1, "wrong header, no mag_code column"),
+    "header-missing-two-columns": (edited({1: "temp_c,iout_ua"}), 1, "no tc_code or mag_code column"),
+    "header-duplicated-column": (edited({1: "temp_c,tc_code,TC_Code ,iout_ua"}), 1,
+                                 "wrong header, tc_code is both column 2 and column 3"),
+    "header-extra-column": (edited({1: ",".join(HEADER) + ",vdd"}), 1, "wrong header, unknown column 'vdd'"),
+    "header-unnamed-column": (edited({1: ",".join(HEADER) + ","}), 1, "wrong header, column 5 has no name"),
+    "header-after-blank-lines": (joined(["", " ,", "temp_c,tc_code,mag_code,iout"] + PLAIN[1:]).encode(), 3,
+                                 "wrong header, unknown column 'iout'"),
+    "header-semicolons": (joined([line.replace(",", ";") for line in PLAIN]).encode(), 1,
+                          "wrong header 'temp_c;tc_code;mag_code;iout_ua', columns must be separated by commas"),
+    "header-tabs": (joined([line.replace(",", "\t") for line in PLAIN]).encode(), 1,
+                    "columns must be separated by commas"),
+
+    # empty files
+    "empty": (b"", None, "empty file, no header"),
+    "blank-lines-only": (b"\n   \n,,,\n\n", None, "empty file, no header"),
+    "bom-only": (BOM, None, "empty file, no header"),
+    "bom-crlf-blank-lines": (BOM + b"\r\n , ,\r\n\r\n", None, "empty file, no header"),
+
+    # not text
+    "png": (png_bytes(), 1, "not a text CSV file (invalid UTF-8 byte 0x89)"),
+    "gzip": (gzip.compress(joined(PLAIN).encode(), mtime=0), 1, "not a text CSV file (invalid UTF-8 byte 0x8b)"),
+    "nul-byte": (edited({7: "27,8,1,7.03\x00"}), 7, "not a text CSV file (NUL byte)"),
+    "nul-byte-crlf": (edited({7: "27,8,1,\x007.03"}, end="\r\n"), 7, "not a text CSV file (NUL byte)"),
+    "latin-1-header": (joined(["temp_c,tc_code,mag_code,iout_\u00b5A"] + PLAIN[1:]).encode("latin-1"), 1,
+                       "not a text CSV file (invalid UTF-8 byte 0xb5)"),
+    "latin-1-row": (joined(PLAIN[:10] + ["27,8,16,8.66 \u00b5A"] + PLAIN[11:]).encode("latin-1"), 11,
+                    "invalid UTF-8 byte 0xb5"),
+    "utf-16": (joined(PLAIN).encode("utf-16"), 1,
+               "not a text CSV file in UTF-8, it begins with a UTF-16 byte-order mark"),
+}
+
+
+def refused_path(directory, name):
+    if name == "absent":
+        return directory / "absent.csv"
+    if name == "directory":
+        directory = directory / "folder.csv"
+        directory.mkdir()
+        return directory
+    return write_bytes(directory / f"{name}.csv", REFUSED[name][0])
+
+
+UNREADABLE = {"absent": "cannot read: No such file or directory", "directory": "cannot read: Is a directory"}
+CHECKED_IN = {
+    "decimal_comma": (9, "expected 4 fields, got 5"),
+    "hot_85c": (5, "temp_c 85 is neither 27 nor 125 C"),
+    "repeated_row": (13, "repeats line 4"),
+}
+
+
+def refusal_cases():
+    cases = {name: (line, fault) for name, (_, line, fault) in REFUSED.items()}
+    cases.update({name: (None, fault) for name, fault in UNREADABLE.items()})
+    cases.update({f"checked-in-{name}": case for name, case in CHECKED_IN.items()})
+    return cases
+
+
+REFUSAL_CASES = refusal_cases()
+
+
+def case_path(directory, name):
+    if name.startswith("checked-in-"):
+        return CASES / f"{name.removeprefix('checked-in-')}.csv"
+    return refused_path(directory, name)
+
+
+def check_message(message, path, line, fault):
+    where = f"{path} line {line}: " if line is not None else f"{path}: "
+    assert message.startswith(where), message
+    assert fault in message[len(where):], message
+    assert "\n" not in message
+
+
+@pytest.mark.parametrize("name", REFUSAL_CASES)
+def test_read_refuses_tester_faults(name, tmp_path):
+    line, fault = REFUSAL_CASES[name]
+    path = case_path(tmp_path, name)
+    with pytest.raises(TrimError) as refusal:
+        read_csv(path)
+    check_message(str(refusal.value), path, line, fault)
+
+
+@pytest.mark.parametrize("name", REFUSAL_CASES)
+def test_cli_refuses_tester_faults_in_one_line(name, tmp_path):
+    line, fault = REFUSAL_CASES[name]
+    path = case_path(tmp_path, name)
+    completed = run_cli(path)
+    assert completed.returncode == 1
+    assert completed.stdout == ""
+    assert len(completed.stderr.splitlines()) == 1 and completed.stderr.endswith("\n"), completed.stderr
+    prefix = "iref.trim: error: "
+    assert completed.stderr.startswith(prefix)
+    check_message(completed.stderr[len(prefix):-1], path, line, fault)
+
+
+def test_current_check_names_the_line_and_solve_keeps_its_own(tmp_path):
+    path = write_bytes(tmp_path / "low.csv", edited(with_current(HOT_LOW, "3.5")))
+    with pytest.raises(TrimError) as refusal:
+        trim_file(path, tau=ZERO_TAU)
+    assert str(refusal.value) == f"{path} line 4: iout_ua 3.5 uA is outside 4 to 25 uA"
+
+    rows = [row._replace(iout_ua=3.5) if row[:3] == HOT_LOW else row for row in NOMINAL.rows()]
+    with pytest.raises(TrimError, match=r"^current 3.5 uA at temp_c=125 tc_code=4 mag_code=32 is outside 4 to 25 uA$"):
+        solve(rows, tau=ZERO_TAU)
+
+
+@pytest.mark.parametrize("name", ["parallel", "tc-low", "mag-high", "bit5-negative", "room-negative"])
+def test_cli_names_the_file_of_a_part_it_cannot_trim(name, tmp_path):
+    rows, reason = ROW_CASES[name]
+    path = write_text(tmp_path / f"{name}.csv", csv_text(rows))
+    completed = run_cli(path)
+    assert completed.returncode == 1
+    assert completed.stdout == ""
+    assert len(completed.stderr.splitlines()) == 1
+    assert completed.stderr.startswith(f"iref.trim: error: {path}: ")
+    assert reason in completed.stderr
+
+
+# Two faults in one file
+
+# The first by line, column or byte is named, whichever fault is the larger.
+
+
+def two_faults(first, second):
+    return {**first, **second}
+
+
+ORDER_CASES = {
+    "currents-low-then-high": (edited(two_faults(with_current(HOT_LOW, "3.0"), with_current(BIT[4], "30.0"))),
+                               4, "iout_ua 3.0 uA is outside"),
+    "currents-high-then-low": (edited(two_faults(with_current(HOT_LOW, "30.0"), with_current(BIT[4], "3.0"))),
+                               4, "iout_ua 30.0 uA is outside"),
+    "currents-slight-then-far": (edited(two_faults(with_current(ROOM_HIGH, "25.5"), with_current(BIT[32], "-100"))),
+                                 3, "iout_ua 25.5 uA"),
+    "currents-far-then-slight": (edited(two_faults(with_current(ROOM_HIGH, "-100"), with_current(BIT[32], "25.5"))),
+                                 3, "iout_ua -100 uA"),
+    "text-then-current": (edited(two_faults(with_current(ROOM_HIGH, "x"), with_current(BIT[2], "30.0"))),
+                          3, "iout_ua 'x' is not a number"),
+    "current-then-text": (edited(two_faults(with_current(ROOM_HIGH, "30.0"), with_current(BIT[2], "x"))),
+                          3, "iout_ua 30.0 uA is outside"),
+    "fields-then-temperature": (edited({5: "125,12", 10: "85,8,8,7.79"}), 5, "expected 4 fields, got 2"),
+    "temperature-then-fields": (edited({5: "85,12,32,8.53", 10: "27,8,8,7.79,1,2"}), 5, "temp_c 85"),
+    "repeat-then-missing": (joined(PLAIN[:6] + [PLAIN[1]] + PLAIN[7:]).encode(), 7, "repeats line 2"),
+    "two-fields-in-a-line": (edited({6: "27,x,0,y"}), 6, "tc_code 'x' is not a number"),
+    "two-fields-reversed-columns": (joined(reordered(list(reversed(HEADER)))[:5] + ["y,0,x,27"]
+                                           + reordered(list(reversed(HEADER)))[6:]).encode(),
+                                    6, "iout_ua 'y' is not a number"),
+    "header-unknown-then-repeat": (edited({1: "temp_c,volts,mag_code,temp_c,iout_ua"}), 1, "unknown column 'volts'"),
+    "header-repeat-then-unknown": (edited({1: "temp_c,temp_c,mag_code,volts,iout_ua"}), 1,
+                                   "temp_c is both column 1 and column 2"),
+    "nul-then-invalid-byte": (edited({3: "27,12,32,\x009.59"}).replace(b"8.6", b"8.\xff"), 3, "(NUL byte)"),
+    "invalid-byte-then-nul": (edited({3: "27,12,32,9.59"}).replace(b"9.59", b"9.\xff").replace(b"8.6", b"8.\x00"),
+                              3, "(invalid UTF-8 byte 0xff)"),
+}
+
+
+@pytest.mark.parametrize("name", ORDER_CASES)
+def test_first_fault_is_named(name, tmp_path):
+    data, line, fault = ORDER_CASES[name]
+    path = write_bytes(tmp_path / f"{name}.csv", data)
+    with pytest.raises(TrimError) as refusal:
+        read_csv(path)
+    check_message(str(refusal.value), path, line, fault)
+
+    completed = run_cli(path)
+    assert completed.returncode == 1
+    assert completed.stdout == ""
+    assert completed.stderr == f"iref.trim: error: {refusal.value}\n"
+
+
+def test_missing_rows_are_named_in_trim_row_order(tmp_path):
+    kept = [row for row in NOMINAL.rows() if row[:3] not in (BIT[16], HOT_LOW)]
+    messages = []
+    for order in (kept, kept[::-1]):
+        path = write_bytes(tmp_path / "part.csv", joined(plain_lines(order)).encode())
+        with pytest.raises(TrimError) as refusal:
+            read_csv(path)
+        messages.append(str(refusal.value))
+    assert messages[0] == messages[1] == f"{path}: missing row(s): (125 C, tc 4, mag 32), (27 C, tc 8, mag 16)"
+
+
+@pytest.mark.parametrize("order", ["trim-rows", "reversed"])
+@pytest.mark.parametrize("hot_low, bit4", [(3.0, 30.0), (30.0, 3.0)])
+def test_solve_names_the_first_current_out_of_range(order, hot_low, bit4):
+    rows = [row._replace(iout_ua=hot_low) if row[:3] == HOT_LOW else
+            row._replace(iout_ua=bit4) if row[:3] == BIT[4] else row for row in NOMINAL.rows()]
+    first = f"current {hot_low:g} uA at temp_c=125 tc_code=4 mag_code=32 "
+    if order == "reversed":
+        rows = rows[::-1]
+        first = f"current {bit4:g} uA at temp_c=27 tc_code=8 mag_code=4 "
+    with pytest.raises(TrimError, match=f"^{first}"):
+        solve(rows, tau=ZERO_TAU)
+
+
+@pytest.mark.parametrize("order", ["trim-rows", "reversed"])
+@pytest.mark.parametrize("mag1, mag16", [(-0.2, -0.7), (-0.7, -0.2)])
+def test_solve_names_the_lowest_bit_of_no_weight(order, mag1, mag16):
+    base = NOMINAL.iout(8, 0, 27)
+    rows = [row._replace(iout_ua=base + mag1) if row[:3] == BIT[2] else
+            row._replace(iout_ua=base + mag16) if row[:3] == BIT[16] else row for row in NOMINAL.rows()]
+    if order == "reversed":
+        rows = rows[::-1]
+    with pytest.raises(TrimError, match=f"^MAG1 weighs {mag1:g} uA"):
+        solve(rows, tau=ZERO_TAU)
+
+
+# make trim
+
+
+def test_make_trim(tmp_path):
+    # A make above this one would pass its flags down and make this one print its directory.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+    def make(path):
+        return subprocess.run(["make", "trim", f"MEAS={path}"], cwd=ROOT, capture_output=True, text=True,
+                              timeout=120, env=environment)
+
+    good = make(CASES / "part_tc3.csv")
+    assert good.returncode == 0, good.stderr
+    direct = subprocess.run([sys.executable, "-m", "iref.trim", str(CASES / "part_tc3.csv")], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert good.stdout == direct.stdout
+    assert good.stdout.startswith("tc_code = ")
+
+    bad = make(CASES / "decimal_comma.csv")
+    assert bad.returncode != 0
+    assert bad.stdout == ""
+    assert f"iref.trim: error: {CASES / 'decimal_comma.csv'} line 9: expected 4 fields, got 5\n" in bad.stderr
