@@ -60,6 +60,14 @@ pex:
 netlists:
 	$(PYTHON) spice/arrays.py
 
-# not built yet: each stands in signoff/pending and fails here
-model tc-sweep:
+# the trimmed macro over temperature, supply and code at the five corners, outside CI
+# The script exits with 3 when it wrote the record but some points failed. The plots are
+# drawn from that record too, and the target still fails.
+tc-sweep: layout
+	$(SIGNOFF) extract $(CORE) iref_core
+	@$(PYTHON) benches/tc_sweep.py; status=$$?; \
+	if [ $$status -eq 0 ] || [ $$status -eq 3 ]; then $(PYTHON) doc/plots.py || exit 1; fi; exit $$status
+
+# not built yet: stands in signoff/pending and fails here
+model:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
