@@ -34,6 +34,7 @@ from benches.trimbench_measure import (  # noqa: E402
     read_wrdata,
     require_span,
     same_point,
+    window_mean,
 )
 from iref import trim  # noqa: E402
 
@@ -371,6 +372,22 @@ def fill(rows: list[Row], points, reason: str = "") -> None:
             row.passed(iout_ua)
 
 
+def settle(folder: Path, text: str, vdd: float) -> tuple[str, float]:
+    """The bench's settling run, its settled output taken as the mean of the last window.
+
+    The last sample can sit on the trapezoidal ringing of vout's branch current (ss at 3.0 V
+    alternates between 8.27 and 8.46 uA from step to step about a DC point of 8.36 uA), so
+    the DC reference is held against the window mean that the settling test itself uses.
+    """
+    seeded, _ = bench.settle(folder, text, vdd)
+    try:
+        data = read_wrdata(folder / "settle.txt", ("time", bench.IOUT))
+        time, iout_ua = data["time"], -1e6 * data[bench.IOUT]
+        return seeded, window_mean(time, iout_ua, time[-1] - bench.SETTLE_WINDOW_S, time[-1])
+    except MeasureError as error:
+        raise bench.BenchError(f"settling run: {error}") from None
+
+
 @dataclass
 class Tester:
     folder: Path
@@ -429,7 +446,7 @@ class CornerRun:
         """Tester rows at 27 and 125 C, 3.3 V, then the trim procedure on their CSV."""
         try:
             folder, text = self.deck(TESTER_VDD)
-            seeded, settled_ua = self.counted(f"settling at {volts(TESTER_VDD)}", bench.settle,
+            seeded, settled_ua = self.counted(f"settling at {volts(TESTER_VDD)}", settle,
                                               folder, text, TESTER_VDD)
             analyses = [analysis for analysis in bench.rows_analyses(())
                         if analysis.name == "rows_reference" or analysis.name.startswith("row_")]
@@ -462,7 +479,7 @@ class CornerRun:
         else:
             try:
                 folder, text = self.deck(vdd)
-                seeded, settled_ua = self.counted(f"settling at {volts(vdd)}", bench.settle, folder, text, vdd)
+                seeded, settled_ua = self.counted(f"settling at {volts(vdd)}", settle, folder, text, vdd)
             except bench.BenchError as error:
                 for row in rows:
                     row.failed(f"settling run at {volts(vdd)}: {error}")

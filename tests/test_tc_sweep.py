@@ -224,3 +224,27 @@ def test_corner_that_cannot_trim_keeps_every_row(tmp_path, monkeypatch):
                for row in run.rows)
     assert any("not trimmed" in message for message in messages)
     assert "not trimmed" in sweep.trim_line(run)
+
+
+# Settled output
+
+
+def write_settle(folder, currents_ua):
+    lines = [" time vout#branch"]
+    lines += [f"{index * 1e-7:.6e} {-1e-6 * current:.9e}" for index, current in enumerate(currents_ua)]
+    (folder / "settle.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_settled_output_is_the_mean_of_a_ringing_tail(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "settle", lambda folder, text, vdd: (text + "* seeded\n", 8.27))
+    write_settle(tmp_path, [8.27 if index % 2 else 8.46 for index in range(401)])
+    seeded, settled_ua = sweep.settle(tmp_path, "* deck\n", 3.0)
+    assert seeded == "* deck\n* seeded\n"
+    assert settled_ua == pytest.approx(8.365, rel=1e-9)
+
+
+def test_garbled_settling_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "settle", lambda folder, text, vdd: (text, 8.27))
+    (tmp_path / "settle.txt").write_text((CASES / "garbled.txt").read_text())
+    with pytest.raises(bench.BenchError, match="settling run"):
+        sweep.settle(tmp_path, "* deck\n", 3.0)
