@@ -285,9 +285,8 @@ class Summary:
         line_at, line_worst = worst(self.line)
         tc_text = ", ".join(f"{volts(vdd)} {figure.text('ppm/C')}" for vdd, figure in self.box_tc.items())
         line_text = ", ".join(f"{temp:g} C {figure.text('%', 3)}" for temp, figure in self.line.items())
-        tc_tail = f"worst {tc_worst.text('ppm/C')} at {volts(tc_at)}" if tc_at is not None else f"worst {tc_worst.text('')}"
-        line_tail = f"worst {line_worst.text('%', 3)} at {line_at:g} C" if line_at is not None \
-            else f"worst {line_worst.text('')}"
+        tc_tail = f"worst {tc_worst.text('ppm/C')}" + (f" at {volts(tc_at)}" if tc_at is not None else "")
+        line_tail = f"worst {line_worst.text('%', 3)}" + (f" at {line_at:g} C" if line_at is not None else "")
         return [f"{self.corner} box TC after trim, -40 to 125 C: {tc_text}; {tc_tail}",
                 f"{self.corner} line after trim, 3.0 to 5.5 V: {line_text}; {line_tail}",
                 f"{self.corner} output after trim, {ROOM_C} C, {volts(TESTER_VDD)}: {self.magnitude.text('uA', 5)}"]
@@ -496,7 +495,8 @@ class CornerRun:
         room = [row for row in rows if _same(row.temp_c, ROOM_C)]
         fill([row for row in rows if not _same(row.temp_c, ROOM_C)], points["trimmed_sweep"], reason)
         fill(room, points["trimmed_room"], reason)
-        self.progress(f"trimmed sweep at {volts(vdd)}", f"{sum(not row.ok for row in rows)} of {len(rows)} points failed")
+        self.progress(f"trimmed sweep at {volts(vdd)}",
+                      f"{sum(not row.ok for row in rows)} of {len(rows)} points failed")
 
     def codes(self, tester: Tester) -> None:
         """Every TC code at the trimmed magnitude code and every magnitude code at the trimmed TC code."""
