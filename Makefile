@@ -6,7 +6,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 3.3
 
-.PHONY: sim mc trim test netlists layout layout-png drc lvs pex model tc-sweep
+.PHONY: sim mc trim test netlists layout layout-png drc lvs pex model tc-sweep plots
 
 GDS = build/gds/iref_core.gds
 CORE = signoff/core.toml
@@ -69,6 +69,12 @@ tc-sweep: layout
 	@$(PYTHON) benches/tc_sweep.py; status=$$?; \
 	if [ $$status -eq 0 ] || [ $$status -eq 3 ]; then $(PYTHON) doc/plots.py || exit 1; fi; exit $$status
 
-# not built yet: stands in signoff/pending and fails here
-model:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+# the blocks alone at one corner, the model's fit from them, and the model against the macro;
+# the fitted card is left in build/model/spec/model/$(CORNER)/iref_fit.model
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model
+
+# the datasheet's plots: the long sweep's record, a fresh start-up run and the layout
+plots: layout-png
+	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plot_startup.py

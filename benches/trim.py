@@ -272,8 +272,8 @@ def point(name: str, temp_c: float, tc_code: int, mag_code: int) -> Analysis:
     return Analysis(name, tc_code, mag_code, temp_c, temp_c, 1)
 
 
-def control_text(analyses: list[Analysis], vdd: float, probes: tuple[str, ...]) -> str:
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", DC_OPTIONS,
+def control_text(analyses: list[Analysis], vdd: float, probes: tuple[str, ...], options: str = DC_OPTIONS) -> str:
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", options,
              "save " + " ".join((IOUT, NIN, SUPPLY) + probes)]
     for analysis in analyses:
         lines += alter_lines(analysis.tc_code, analysis.mag_code, vdd)
