@@ -26,6 +26,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import common, mc  # noqa: E402
+from benches import model as model_bench  # noqa: E402
 from benches import trim as bench  # noqa: E402
 from benches.trimbench_measure import (  # noqa: E402
     MeasureError,
@@ -51,7 +52,9 @@ TESTER_VDD = 3.3
 SUPPLIES = (3.0, 3.3, 4.5, 5.5)
 LINE_TEMPS_C = (-40, 27, 125)
 ROOM_C = bench.ROOM_C
-SWEEP_LOW_C, SWEEP_HIGH_C, _ = bench.SWEEP_C
+SWEEP_LOW_C, SWEEP_HIGH_C, SWEEP_STEP_C = bench.SWEEP_C
+# up to 500 Newton iterations a point: at ss_lowres and 3.0 V the default 50 ran out near -40 C
+SWEEP_OPTIONS = bench.DC_OPTIONS + " itl2=500"
 SWEEP_TEMPS = bench.Analysis("trimmed_sweep", *bench.UNTRIMMED, *bench.SWEEP_C).temps
 
 # 27 C is off the 5 C grid, so each supply's temperature rows add it from its own point
@@ -63,7 +66,7 @@ OK, FAILED = "ok", "failed"
 NOT_RUN = "not run"
 
 # every corner's runs: four settling runs, the tester rows, four trimmed sweeps and two code sweeps
-RUNS_PER_CORNER = 2 * len(SUPPLIES) + 3
+RUNS_PER_CORNER = 4 * len(SUPPLIES) + 3
 
 
 class SweepError(RuntimeError):
@@ -333,6 +336,15 @@ def read_points(folder: Path, analysis: bench.Analysis, vdd: float) -> list[tupl
     return points
 
 
+def on_sweep_grid(points: list) -> list:
+    """The points that lie on the 5 C grid, in its order; a grid temperature with no point fails."""
+    picked = []
+    for temp in SWEEP_TEMPS:
+        found = [point for point in points if _same(point[0], temp)]
+        picked.append(found[0] if found else (temp, None, f"no point at {temp:g} C in the trimmed sweep"))
+    return picked
+
+
 def run_points(folder: Path, name: str, text: str, analyses: list[bench.Analysis],
                vdd: float) -> dict[str, list[tuple[float, float | None, str]]]:
     """One ngspice run of several analyses; a failed run fails every point in it.
@@ -341,7 +353,7 @@ def run_points(folder: Path, name: str, text: str, analyses: list[bench.Analysis
     writes the vectors of the analysis before it.
     """
     try:
-        bench.run_ngspice(folder, name, text + bench.control_text(analyses, vdd, ()))
+        bench.run_ngspice(folder, name, text + bench.control_text(analyses, vdd, (), SWEEP_OPTIONS))
     except bench.BenchError as error:
         return {analysis.name: [(temp, None, str(error)) for temp in analysis.temps] for analysis in analyses}
     return {analysis.name: read_points(folder, analysis, vdd) for analysis in analyses}
@@ -390,6 +402,7 @@ def settle(folder: Path, text: str, vdd: float) -> tuple[str, float]:
 @dataclass
 class Tester:
     folder: Path
+    text: str
     seeded: str
     settled_ua: float
     reference_ua: float
@@ -468,13 +481,13 @@ class CornerRun:
                 row.tc_code = self.result.tc_code
             if row.kind != "mag_code":
                 row.mag_code = self.result.mag_code
-        return Tester(folder, seeded, settled_ua, reference_ua)
+        return Tester(folder, text, seeded, settled_ua, reference_ua)
 
     def supply(self, vdd: float, tester: Tester) -> None:
         """The trimmed output over temperature at one supply, powered up at that supply."""
         rows = self.select("temp", vdd)
         if _same(vdd, TESTER_VDD):
-            folder, seeded, settled_ua = tester.folder, tester.seeded, tester.settled_ua
+            folder, text, seeded, settled_ua = tester.folder, tester.text, tester.seeded, tester.settled_ua
         else:
             try:
                 folder, text = self.deck(vdd)
@@ -485,7 +498,8 @@ class CornerRun:
                 return
 
         self.runs += 1
-        analyses = bench.trimmed_analyses(self.result.tc_code, self.result.mag_code)
+        codes = (self.result.tc_code, self.result.mag_code)
+        analyses = [bench.point("trimmed_reference", ROOM_C, *bench.UNTRIMMED), bench.point("trimmed_room", ROOM_C, *codes)]
         points = run_points(folder, "trimmed", seeded, analyses, vdd)
         reason = reference_check(points["trimmed_reference"], settled_ua, bench.SEED_AGREES,
                                  f"settled at {volts(vdd)}")
@@ -493,10 +507,30 @@ class CornerRun:
             reason = reference_check(points["trimmed_reference"], tester.reference_ua, bench.SAME_SAMPLE,
                                      "in the tester rows")
         room = [row for row in rows if _same(row.temp_c, ROOM_C)]
-        fill([row for row in rows if not _same(row.temp_c, ROOM_C)], points["trimmed_sweep"], reason)
         fill(room, points["trimmed_room"], reason)
+        fill([row for row in rows if not _same(row.temp_c, ROOM_C)], self.cold_sweep(folder, text, codes, vdd), reason)
         self.progress(f"trimmed sweep at {volts(vdd)}",
                       f"{sum(not row.ok for row in rows)} of {len(rows)} points failed")
+
+    def cold_sweep(self, folder: Path, text: str, codes: tuple[int, int], vdd: float) -> list:
+        """The trimmed output on the 5 C grid, powered up at -40 C with its codes and swept up in 1 C steps.
+
+        A sweep seeded at 27 C with other codes ran out of Newton iterations near -40 C at
+        ss_lowres and 3.0 V, and ngspice's transient fallback landed on a state with the loop off.
+        """
+        self.runs += 1
+        try:
+            cold, started_ua = self.counted(f"power-up at {SWEEP_LOW_C} C, {volts(vdd)}", model_bench.cold_start,
+                                            folder, text, "trimmed_sweep", *codes, vdd)
+        except model_bench.BenchError as error:
+            return [(temp, None, plain(str(error))) for temp in SWEEP_TEMPS]
+        sweep = bench.Analysis("trimmed_sweep", *codes, SWEEP_LOW_C, SWEEP_HIGH_C, 1)
+        points = run_points(folder, "trimmed_sweep", cold, [sweep], vdd)["trimmed_sweep"]
+        if points and points[0][1] is not None and not same_point(points[0][1], started_ua, bench.SEED_AGREES):
+            reason = (f"operating point {points[0][1]:.6g} uA and power-up {started_ua:.6g} uA disagree "
+                      f"at {SWEEP_LOW_C} C")
+            points = [(temp, None, reason) for temp, _, _ in points]
+        return on_sweep_grid(points)
 
     def codes(self, tester: Tester) -> None:
         """Every TC code at the trimmed magnitude code and every magnitude code at the trimmed TC code."""
@@ -590,7 +624,8 @@ def record_comments(runs: list[CornerRun], summaries: list[Summary], command: st
         f"ngspice: {version}",
         "circuit: extracted iref_core with schematic trim arrays and output, output held at 1.5 V, no mismatch",
         f"trim: tester rows at {ROOM_C} and {trim.HOT_C} C, {volts(TESTER_VDD)}, codes from iref.trim",
-        f"temp rows: -40 to 125 C in 5 C steps and {ROOM_C} C at each supply, trimmed codes; "
+        f"temp rows: -40 to 125 C every 5 C (powered up at -40 C, swept up in 1 C steps) and {ROOM_C} C "
+        f"at each supply, trimmed codes; "
         f"box TC (max - min) / (mean x 165 C) over the 34 steps",
         f"code rows: {ROOM_C} C, {volts(TESTER_VDD)}, each code with the other trim at its trimmed code",
         f"points: {total - failed} of {total} ok, {failed} failed",

@@ -248,3 +248,12 @@ def test_garbled_settling_file_fails(tmp_path, monkeypatch):
     (tmp_path / "settle.txt").write_text((CASES / "garbled.txt").read_text())
     with pytest.raises(bench.BenchError, match="settling run"):
         sweep.settle(tmp_path, "* deck\n", 3.0)
+
+
+def test_sweep_grid_takes_every_fifth_degree_and_fails_a_missing_one():
+    points = [(float(temp), 10.0 + temp / 1000, "") for temp in range(-40, 126) if temp != 60]
+    picked = sweep.on_sweep_grid(points)
+    assert [point[0] for point in picked] == list(sweep.SWEEP_TEMPS)
+    assert picked[0] == (-40.0, 10.0 - 0.04, "")
+    missing = [point for point in picked if point[1] is None]
+    assert len(missing) == 1 and missing[0][0] == 60 and "no point at 60 C" in missing[0][2]
