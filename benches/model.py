@@ -3,7 +3,6 @@
 
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
 import sys
@@ -19,6 +18,7 @@ if str(ROOT) not in sys.path:
 from benches import common  # noqa: E402
 from benches import trim as trimbench  # noqa: E402
 from benches.trimbench_measure import (  # noqa: E402
+    NIN_MIN_V,
     MeasureError,
     check_running,
     read_wrdata,
@@ -36,7 +36,6 @@ OTHER_SUPPLY = {True: 5.5, False: 3.0}
 GATE_STEP_V = 0.002
 GATE_MARGIN_V = 0.03
 OUTPUT_STEP_V = 0.05
-NGSPICE_TIMEOUT_S = 900
 OPENVAF_TIMEOUT_S = 120
 # The macro's sweeps start from a power-up at -40 C with their own codes and step up by 5 C. At
 # ss_lowres and 3.0 V, sweeps seeded at 27 C with other codes ran out of Newton iterations
@@ -160,21 +159,10 @@ def core_probes(netlist_text: str, path: str = "xcore") -> CoreProbes:
 
 
 def run(folder: Path, name: str, deck: str) -> None:
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
     try:
-        with open(log, "w") as stream:
-            process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
-                                     stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} run took longer than {NGSPICE_TIMEOUT_S} s, see {log}") from None
-    failure = common.log_failure(log.read_text(errors="replace"))
-    if failure:
-        raise BenchError(f"{name} run failed ({failure}), see {log}")
-    if process.returncode != 0:
-        raise BenchError(f"{name} run failed (exit status {process.returncode}), see {log}")
+        trimbench.run_ngspice(folder, name, deck)
+    except trimbench.BenchError as error:
+        raise BenchError(str(error)) from None
 
 
 def compile_model(folder: Path) -> Path:
@@ -246,7 +234,16 @@ def loop_run(folder: Path, vdd: float, name: str, probes: CoreProbes) -> tuple[m
             fixed=total(probes.fixed), m7=total(probes.m7), supply=-data[SUPPLY_CURRENT])
     except FitError as error:
         raise BenchError(str(error)) from None
+    check_loop(loop)
     return loop, data
+
+
+def check_loop(loop: model_fit.LoopRun) -> None:
+    """Refuse a core that stayed off: its leakage would pass for a loop current in the fit."""
+    if np.any(loop.nin < NIN_MIN_V):
+        index = int(np.argmin(loop.nin))
+        raise BenchError(f"loop run at {loop.vdd:g} V: loop not running at {loop.temp_c[index]:g} C "
+                         f"(NIN {loop.nin[index]:.4g} V, needs above {NIN_MIN_V:g} V)")
 
 
 def pin_sources(pins, prefix: str = "") -> str:
@@ -311,20 +308,10 @@ def model_deck(osdi: Path, card: str, vdd: float) -> str:
 
 
 def environment() -> tuple[Path, Path, Path, float]:
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; run the bench through signoff sim")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    folder, header, netlist = (Path(os.environ[name]).resolve() for name in names[:3])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} does not exist")
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder, header, netlist, vdd
+        return trimbench.environment()
+    except trimbench.BenchError as error:
+        raise BenchError(str(error)) from None
 
 
 def at_room(data: dict, column: str) -> float:

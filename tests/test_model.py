@@ -224,6 +224,15 @@ def test_loop_run_refuses_a_loop_that_is_off_or_garbled(change, match):
         LoopRun(**{**loop.__dict__, **change})
 
 
+def test_bench_refuses_a_core_that_stayed_off():
+    loop = loop_of(PART, 3.3)
+    bench.check_loop(loop)
+    off = LoopRun(**{**loop.__dict__, "nin": loop.nin - loop.ngf + 0.002, "ngf": np.full(len(TEMPS), 0.001),
+                     "ngt": loop.ngt - loop.ngf + 0.001})
+    with pytest.raises(bench.BenchError, match="loop not running at -40 C"):
+        bench.check_loop(off)
+
+
 # Comparison with the transistors
 
 
