@@ -122,9 +122,11 @@ Findings on the plan
      - At the extreme codes the output is small against the branch currents,
        so the model must be very accurate there.
      - low
-     - The agreement figure will be the error against the transistors' own
-       output. No model yet.
-     - agreement row (pending).
+     - The agreement figure is the error against the transistors' own
+       output at the same code, temperature and corner, never rescaled.
+       The worst case sits at magnitude code 63, not at the small outputs
+       (model bench, design note 21).
+     - agreement row.
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -694,3 +696,66 @@ fails, DRC passes, as design note 20 says). It did not rerun the crossings.
      - The figures now name the final CI run, or the revision-2 plan's
        loop sweep where they come from it.
      - Not covered (documents).
+
+Model and long sweep
+--------------------
+
+The model, its bench, the trim reader and the long sweep were built after the
+drawn core. No part of the circuit or the layout changed, so the plan had no
+new review. These are the faults that the work itself turned up, with the
+runs that showed them (``signoff sim signoff/iref.toml model --corner ...``
+and ``make tc-sweep``, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - MD-1
+     - First fit at tt: 0.87 % against the 1 % row, with the same wavy
+       error at every code. A 0.1 mV residual in dV12 came back through
+       the subtrahend's exponential as 0.37 % of the output, and M7 is
+       13.94 DAC units, not 14.
+     - major
+     - dV12 cubic, n read at the subtrahend unit's own gate, M7's count
+       from the block runs (design note 21). Worst error 0.25 % at tt.
+     - agreement row at five corners.
+   * - MD-2
+     - ss_lowres at 3.0 V: the macro's DC sweeps lost their operating point
+       between -39 and -40 C when seeded at 27 C with other codes, in 5 C
+       and in 1 C steps and with up to 500 Newton iterations a point.
+       ngspice's transient fallback then landed on a state with NIN at
+       1.7 mV and the output at -0.28 uA. The long sweep's trimmed run at
+       that corner and supply failed the same way.
+     - major
+     - Each code pair is powered up at -40 C by a transient with its own
+       codes and swept upward from that state. The operating point at
+       -40 C must agree with the power-up's settled output within 0.2 %.
+       The log check that voids a run with a transient operating point is
+       kept.
+     - agreement row at ss_lowres; the long sweep's record.
+   * - MD-3
+     - At ss_lowres, 3.0 V and 27 C the DC operating point of the untrimmed
+       macro (11.636 uA) and the end of a 40 us power-up (11.650 uA) differ
+       by 0.13 %, and two DC runs that reached 25 C by different paths gave
+       11.639 and 11.653 uA. Both ends of each pair converged.
+     - low
+     - Not resolved. The difference sits at ND and NGD (0.26 mV) and at the
+       TC3 leg's drain (0.6 mV). It is under a fifth of the agreement
+       limit, and no row's figure at that corner is near its limit.
+     - Not covered.
+   * - MD-4
+     - The trim bench takes the last sample of its settling run as the
+       settled output. At ss and 3.0 V the held output's current rings
+       between 8.27 and 8.46 uA from step to step under trapezoidal
+       integration, so its check against the operating point (0.2 %) fails
+       there.
+     - low
+     - The long sweep and the model bench take the last window's mean. The
+       trim bench is left as it is, because its rows run at 3.3 V, where
+       the check holds.
+     - Not covered for the trim bench.

@@ -68,3 +68,9 @@ source stepping failed) for one of the tester rows. The bench treats that as a
 failed simulation, as it must. The trim rows of the specification run at
 3.3 V, where the same corner converges, so no row is affected. It stays on
 the pending list as an open item until the bench's DC runs converge there.
+
+*Later.* The long sweep (``make tc-sweep`` at commit 12d107e, doc/tc_sweep.csv)
+trims ss_lowres at 3.3 V and then runs it from -40 to 125 C at 3.0 V among the
+other supplies. Powered up at -40 C and swept upward, every point converged:
+98 ppm/C at 3.0 V, 9.945 uA at 27 C and 3.3 V. The trim bench's own tester rows
+at 3.0 V were not rerun, so the item stays open.

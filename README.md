@@ -37,7 +37,9 @@ its review in doc/design_review.rst, and each design failure in doc/notes.
 ```
 
 The core (loop, start-up and subtraction) is drawn by layout/iref_core.py and every bench
-simulates its extraction. The trim arrays and the output stay schematic.
+simulates its extraction. The trim arrays and the output stay schematic. model/iref_macro.va is
+a Verilog-A model of the whole macro whose parameters are fitted per corner from the blocks run
+alone, and doc/datasheet.md is the datasheet.
 
 ![Drawn core](doc/layout.png)
 
@@ -63,14 +65,16 @@ Untrimmed means TC code 8 and magnitude code 32.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 2a9b75c on 2026-12-25
-(its reports stayed in that clone's build/signoff and are not committed). Every bench of that run
-simulated the extracted core (C only) with the trim arrays and the output from their schematics;
-signoff's own table calls such a mixed run "schematic", and its netlists folder shows the core as
-Magic's extraction. No figure comes from a model. signoff/core.toml ended SIGNOFF PASS (DRC and
-LVS clean, the core's own rows met, the layout fault caught). signoff/iref.toml ended SIGNOFF
-OPEN: the model's agreement row is not built and is on the pending list with the model, one
-planted fault, the long sweep and the datasheet, so nothing is signed off.
+The figures below, except the model's, come from one run of `.ci/run` on a clean clone of commit
+2a9b75c on 2026-12-25 (its reports stayed in that clone's build/signoff and are not committed).
+The circuit, the layout and the benches behind them have not changed since. Every bench of that
+run simulated the extracted core (C only) with the trim arrays and the output from their
+schematics; signoff's own table calls such a mixed run "schematic", and its netlists folder
+shows the core as Magic's extraction. signoff/core.toml ended SIGNOFF PASS (DRC and LVS clean,
+the core's own rows met, the layout fault caught). The model's agreement comes from the model
+bench run at each corner on commit 12d107e (`signoff sim signoff/iref.toml model --corner
+CORNER`), which compares the model with that same mixed circuit. No other figure comes from the
+model.
 
 | Row | Limit | Figure | Trim | Status |
 |---|---|---|---|---|
@@ -94,7 +98,7 @@ planted fault, the long sweep and the datasheet, so nothing is signed off.
 | Output compliance, IOUT 1.0 V to VDD (project row) | 1 % | 0.01 to 0.09 % | before | met |
 | Supply current, tt | 120 uA | 14.6 uA | before | met |
 | Drawn core area | none | 50,102 um2 | | measured |
-| Model agreement | 1 % | no model yet | | open |
+| Model agreement, -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63 | 1 % of the output | 0.22 to 0.32 % | before | met |
 
 The core alone (signoff/core.toml, extracted, same run) starts from a forced off state within
 4.8 to 10.0 us at the five corners at -40 and 125 C, with M1's drain NGF at 0.48 to 0.81 V at the
@@ -112,6 +116,28 @@ at 27 C and 3.3 V (same run).
 | ss_lowres | 2.02 | 1.25 | 11.65 | 9.7 | 10, 20 |
 | ff_highres | 2.44 | 1.56 | 9.37 | 4.8 | 5, 36 |
 
+The model bench (commit 12d107e, each corner, before trim) fits the model and then compares it
+with the macro at the nine code pairs over -40 to 125 C in 5 C steps:
+
+| Corner | Worst error (%) | Where (TC, MAG, temperature) | R (kohm, 27 C) | n (27 C) | M7 in DAC units |
+|---|---|---|---|---|---|
+| tt | 0.245 | 0, 63, -40 C | 42.02 | 2.196 | 13.94 |
+| ss | 0.224 | 0, 63, -40 C | 47.29 | 2.198 | 13.95 |
+| ff | 0.320 | 0, 63, 100 C | 36.26 | 2.194 | 13.93 |
+| ss_lowres | 0.310 | 0, 63, -40 C | 35.48 | 2.182 | 13.93 |
+| ff_highres | 0.248 | 0, 63, 110 C | 48.33 | 2.209 | 13.95 |
+
+The worst error is at the largest output, from the DAC's legs, rather than at the small outputs
+where the two branch currents nearly cancel. The tap fault (tests/faults/tap_segment.patch, M2's
+gate one segment higher) gave a worst error of 58 % at tt in a run of the bench on a patched copy
+while the bench was being built; CI runs it at every corner.
+
+The long sweep (`make tc-sweep` at commit 12d107e, after trim, doc/tc_sweep.csv) trims each
+corner at 3.3 V and then holds 55 to 150 ppm/C from -40 to 125 C at every supply of 3.0, 3.3, 4.5
+and 5.5 V, with a line of 0.21 to 0.47 % over 3.0 to 5.5 V. One TC code moves the output by 0.59
+to 0.93 % and one magnitude code by 0.82 to 1.71 %. All 1,100 points ran. The datasheet shows
+its plots.
+
 Over the 30 samples at tt the untrimmed output has a sigma of 3.5 %, the slope ratio runs from 2.07
 to 2.31 and the untrimmed TC code from 4.6 to 8.9. The slope ratio is at its limit of 2 at the slow
 corners, and the bow at ss (2.1 %) sets the worst drift. With the extracted core the corners' DC
@@ -121,17 +147,22 @@ schematic. Outside CI and on the schematic (design note 18), the sf and fs corne
 crossings of slow MOS with low resistance and fast MOS with high resistance also trim to within 1 %
 and 250 ppm/C, with fs the weakest at 185 ppm/C; the one exception is slow MOS with low resistance
 at 3.0 V, where the trim bench refused its run for a convergence fallback and which stands on the
-pending list. The core alone starts at the crossings too (design note 20).
+pending list. Trimmed at 3.3 V, that corner holds 98 ppm/C at 3.0 V in the long sweep. The core
+alone starts at the crossings too (design note 20).
 
 ## Using it
 
-The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under $PDK_ROOT, Python 3
-with numpy, pytest and klayout, and `signoff`, the sign-off command that judges every figure
-against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice 45, OpenVAF, Magic, Netgen and KLayout, the sky130A PDK under
+$PDK_ROOT, Python 3 with numpy, pytest and klayout (matplotlib too for the plots), and `signoff`,
+the sign-off command that judges every figure against the specification's limits. Only a run
+whose last line is SIGNOFF PASS is signed off.
 
 ```
 make sim CORNER=ss TEMP=-40 VDD=3.0   # the untrimmed macro at one corner
 make layout && make drc lvs pex       # draw the core, check it, extract it and simulate its row
+make trim MEAS=part.csv               # trim codes from a tester's file
+make model CORNER=ss                  # fit the model at one corner and compare it with the macro
+make tc-sweep                         # the long sweep at five corners, into doc/tc_sweep.csv
 make test                             # unit tests, the drawn core, then both sign-off runs
 ```
 
@@ -154,7 +185,15 @@ extracted core in place of its schematic. `make layout-png` redraws doc/layout.p
 prints the untrimmed output. `make mc` runs the untrimmed output over 30 fixed mismatch seeds at
 tt, and `make trim MEAS=file.csv` prints the TC and magnitude codes for the eleven tester rows in a
 file. `python3 benches/characterise_loop.py` prints the loop pair's slopes over the five corners
-(design note 6). The model and long-sweep targets are not built yet and fail with a message.
+(design note 6).
+
+`make model CORNER=...` runs the model bench at one corner. It simulates the drawn core alone at
+the corner's supply and at the other end of the range, the TC legs alone with their gate swept,
+and the DAC with the output alone, fits the model's parameters from those runs, and compares the
+model with the macro on transistors. The fitted card stays in build/model. `make tc-sweep` (about
+15 minutes, outside CI) trims the part at each corner and records its output over -40 to 125 C at
+3.0, 3.3, 4.5 and 5.5 V and at every TC and magnitude code, failures included, in
+doc/tc_sweep.csv. `make plots` redraws the datasheet's plots.
 
 ## Trim
 
@@ -164,8 +203,12 @@ at 27 C with TC code 8 at magnitude code 0 and with each magnitude bit on its ow
 straight line in the untrimmed room current, fitted once over the five corners by
 `python3 -m iref.tau_fit` from the trim bench's runs. The magnitude code comes from the product
 form of the output, with the measured bit weights and the room current interpolated at the chosen
-TC code. The procedure (iref/trim.py) refuses missing, repeated or garbled rows, currents outside
-4 to 25 uA, bit weights that are not positive, and codes outside the pins' range.
+TC code. The procedure (iref/trim.py) reads the tester's CSV with its columns in any order and
+any case, blank lines, Windows line ends and a byte-order mark. It refuses, with one line naming
+the file, the line and the fault, missing, repeated or non-numeric rows, currents outside 4 to
+25 uA, temperatures other than 27 and 125 C, other columns, empty files and files that are not
+text, and also bit weights that are not positive and codes outside the pins' range. The
+datasheet gives the procedure for a tester.
 
 ## Layout of the repository
 
@@ -173,8 +216,9 @@ TC code. The procedure (iref/trim.py) refuses missing, repeated or garbled rows,
 |---|---|
 | spice | one subcircuit a block; arrays.py types out the five arrayed blocks |
 | benches | ngspice decks and command benches with their measurement code |
-| iref | the trim procedure and the tau fit |
+| iref | the trim procedure, the tau fit and the model's fit |
+| model | the Verilog-A model |
 | layout | the core's layout script (klayout.db), one file a block, and the plot script |
 | signoff | configuration, locked limits and the pending list |
-| doc | design review and design notes |
+| doc | datasheet, design review, design notes, the long sweep's record and the plots with their scripts |
 | tests | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |

@@ -1,0 +1,198 @@
+# lic-nagata-iref datasheet
+
+lic-nagata-iref is a 10 uA current sink for SKY130 sensor-interface chips that need a bias current
+held within 250 ppm/C from -40 to 125 C on a 3.0 to 5.5 V supply. It is a hard macro built from
+g5v0d10v5 MOS devices and res_high_po resistors, with no bipolar device, no op-amp and no logic.
+Ten static pins trim it once at test: four set the temperature coefficient and six set the
+magnitude.
+
+A self-biased loop around an NMOS Nagata peaking mirror (after *Self-biasing Reference Current
+Source with Two Nagata Current Mirrors Insensitive to Temperature and Supply Voltage*, sections 2
+and 3) makes two currents whose temperature slopes differ by a factor of about two. The flatter
+one (the minuend, about twice the output) is mirrored into a cascoded diode, and the steeper one
+is taken from it in a weight set by the TC pins. The difference is copied to the output by a
+binary mirror DAC set by the MAG pins, through two stacked NMOS cascodes. The README explains the
+design, and doc/notes its failures on the way.
+
+## Pins
+
+| Pin | Type | Range | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 5.5 V | |
+| VSS | ground | 0 V | substrate and every NMOS body |
+| IOUT | current sink | 1.0 V to VDD | 10.0 uA into the pin after trim |
+| TC3..TC0 | static input | VSS or VDD | TC code, 0 to 15; each 1 adds subtrahend units (TC3 is the MSB) |
+| MAG5..MAG0 | static input | VSS or VDD | magnitude code, 0 to 63; each 1 adds DAC units (MAG5 is the MSB) |
+
+The trim pins draw no DC current. They must sit at a rail, because a pin between the rails leaves
+its leg half on. The untrimmed codes are TC 8 and MAG 32.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply, VDD | 3.0 | 3.3 | 5.5 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Output voltage, IOUT to VSS | 1.0 | 1.5 | VDD | V |
+| Supply ramp | | | 100 | us |
+
+## Characteristics
+
+Every figure is on transistors: the drawn core as extracted (capacitance only) with the trim
+arrays and the output from their schematics. "Corners" are the five of the specification: tt at
+3.3 V and 27 C; ss with high resistance at 3.0 V and -40 C; ff with low resistance at 5.5 V and
+125 C; ss with low resistance at 3.0 V and 125 C; ff with high resistance at 5.5 V and -40 C. Rows
+at 27 C and 3.3 V are taken at each corner's process at that temperature and supply. The runs are
+named under the table.
+
+| Parameter | Conditions | Limit | Figure | Trim | Run |
+|---|---|---|---|---|---|
+| Output, typical | tt, 27 C, 3.3 V | 9.5 to 10.5 uA | 10.29 uA | before | A |
+| Output, each corner | corner's own supply and temperature | 5 to 20 uA | 8.48 to 12.93 uA | before | A |
+| Output | 27 C, 3.3 V, corners | 9.9 to 10.1 uA | 9.945 to 10.031 uA | after | A |
+| Output | 27 C, 3.3 V, 30 mismatch samples at tt | 9.9 to 10.1 uA | 9.947 to 10.052 uA | after | A |
+| Box TC | -40 to 125 C, 3.3 V, corners | 250 ppm/C (stretch 100) | 55 to 149 ppm/C | after | A |
+| Box TC | -40 to 125 C, 3.3 V, 30 samples | 250 ppm/C | 79 to 106 ppm/C | after | A |
+| Box TC | -40 to 125 C, 3.0 to 5.5 V, corners | | 55 to 150 ppm/C | after | C |
+| Line | 3.0 to 5.5 V, at -40, 27 and 125 C, corners | 2 % (stretch 0.5 %) | 0.22 to 0.45 % | before | A |
+| Line | 3.0 to 5.5 V, at -40, 27 and 125 C, corners | | 0.21 to 0.47 % | after | C |
+| Spare TC codes | untrimmed part, nearer end of 0 to 15 | 2 LSB | 4.76 (4.64 over 30 samples) | before | A |
+| Spare magnitude codes | untrimmed part, nearer end of 0 to 63 | 2 LSB | 10.2 (23.1 over 30 samples) | before | A |
+| TC step | 27 C, 3.3 V, one TC code | | 0.59 to 0.93 % of IOUT | after | C |
+| Magnitude step | 27 C, 3.3 V, one magnitude code | | 0.82 to 1.71 % of IOUT | after | C |
+| Start-up settling | 1 us and 100 us ramps, -40 and 125 C, to 1 % | 20 us after the ramp | 10.3 us at most | before | A |
+| Start-up from a forced off state | -40 and 125 C, to 1 % | 20 us | 5.6 to 11.3 us | before | A |
+| Output after start-up | same runs | 5 uA at least | 8.48 uA at least | before | A |
+| Peak output during start-up | same runs | | 4.8 times the final output | before | A |
+| Loop gain at DC | operating point, corners | below 0 | -0.54 to -0.83 | | A |
+| Gain margin of the loop | operating point, corners | 6 dB (project's own) | 8.8 to 13.4 dB | | A |
+| Output compliance | IOUT from 1.0 V to VDD against 1.5 V, 3.0 and 5.5 V | 1 % (project's own) | 0.09 % at most | before | A |
+| Supply current | tt, 27 C, 3.3 V | 120 uA | 14.6 uA | before | A |
+| Model against transistors | -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63, corners | 1 % of the output | 0.22 to 0.32 % | before | B |
+| Core area | drawn core | | 50,102 um2 | | A |
+
+Runs:
+
+- A: `.ci/run` on a clean clone of commit 2a9b75c, 2026-12-25. The netlists and the layout are
+  unchanged since then. The trim procedure and the trim bench changed only in how they read a
+  file and take their simulator options, not in what they compute.
+- B: the model bench, `signoff sim signoff/iref.toml model --corner CORNER` for each corner, at
+  commit 12d107e, 2026-12-25.
+- C: `make tc-sweep` at commit 12d107e, 2026-12-25, recorded in doc/tc_sweep.csv. The part
+  is trimmed at 27 and 125 C, 3.3 V, at each corner and then swept. All 1,100 points ran.
+
+The ss corner sets the worst drift, because its slope ratio sits at 2.01 and the bow left by the
+subtraction is largest there (2.1 %). No row is missed. At 3.3 V the stretch TC of 100 ppm/C is
+met at every corner but ss (149 ppm/C). Over the whole supply range ss_lowres and ff_highres reach
+100.4 and 100.1 ppm/C (run C).
+
+## Trim procedure
+
+The part is trimmed once at test with the output held at 1.5 V and VDD at 3.3 V. The tester
+measures eleven rows:
+
+| Temperature | TC code | Magnitude code |
+|---|---|---|
+| 27 C | 4 | 32 |
+| 27 C | 12 | 32 |
+| 125 C | 4 | 32 |
+| 125 C | 12 | 32 |
+| 27 C | 8 | 0 |
+| 27 C | 8 | 1, 2, 4, 8, 16 and 32, one row each |
+
+The rows go into a CSV file with the columns temp_c, tc_code, mag_code and iout_ua (in uA), one
+row each, in any order. This example holds the tester rows that run C simulated for the tt part
+(build/tc_sweep/tt/vdd_3v3/tester_rows.csv, rounded here to five digits):
+
+```
+temp_c,tc_code,mag_code,iout_ua
+27,4,32,10.590
+27,12,32,9.9891
+125,4,32,10.765
+125,12,32,9.9617
+27,8,0,6.6558
+27,8,1,6.7697
+27,8,2,6.8836
+27,8,4,7.1112
+27,8,8,7.5663
+27,8,16,8.4754
+27,8,32,10.290
+```
+
+`make trim MEAS=part.csv` (or `python3 -m iref.trim part.csv`) prints the codes to program. For
+the file above:
+
+```
+tc_code = 7
+mag_code = 29
+tc_unrounded = 6.593023
+mag_unrounded = 28.760881
+tc_window_lsb = 6.593023
+mag_window_lsb = 28.760881
+```
+
+The unrounded codes show where the part sits between codes and how far it is from either end of
+the range. With the rows at full precision the TC code comes out at 6.572, the same code.
+
+The TC code is where the hot and room lines (each straight in the TC code between 4 and 12) meet
+after the room line is scaled by 1 + tau, a small correction fitted over the corners. The
+magnitude code then brings the room current at that TC code to 10.0 uA with the measured bit
+weights. The columns may come in any order and in any case, with blank lines, Windows line ends
+or a UTF-8 byte-order mark. A file is refused with one line naming the file, the line and the
+fault, and a non-zero exit, for: a repeated, missing or non-numeric row; a current outside 4 to
+25 uA; a temperature other than 27 or 125 C; codes that are not a trim row's; an extra or
+missing column; an empty file; a file that is not UTF-8 text. A part whose codes fall outside the
+pins' range is refused with its unrounded codes.
+
+## Model
+
+model/iref_macro.va is a DC model of the macro in Verilog-A with the macro's pins in the same
+order. OpenVAF compiles it and ngspice loads it:
+
+```
+openvaf model/iref_macro.va -o iref_macro.osdi
+
+* in the deck
+.include iref_fit.model
+nref vdd 0 iout tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_fit
+.control
+pre_osdi iref_macro.osdi
+...
+```
+
+It computes the loop current from k I_R R = dV12 + n UT ln(J1/J2), with the tap k = 6/8 of the
+resistor, the subtrahend units from the whole resistor drop, the difference into M7, and the
+DAC's copy of it, with the output's Early slope and triode knee and the supply's effect on the
+mirrors. Its parameters are physical: the resistor's value and tc1 and tc2, dV12 and its
+temperature terms, the slope factor n, the mirror ratios, the TC legs and the DAC as unit counts.
+`make model CORNER=tt` fits them from that corner's block runs (the drawn core alone, the TC legs
+alone, and the DAC with the output alone) and compares the model with the macro on transistors.
+The fitted card is left in build/model/spec/model/tt/iref_fit.model.
+
+The model covers the DC output over temperature, codes, supply and output voltage. It does not
+model start-up, the loop's dynamics, noise or mismatch, and its supply current is a two-term
+estimate.
+
+## Plots
+
+After trim, from run C (extracted core, schematic trim arrays and output):
+
+![Output after trim over temperature](plots/tc_sweep_temperature.png)
+
+![Output against supply after trim](plots/tc_sweep_line.png)
+
+![Output against TC code](plots/tc_sweep_tc_code.png)
+
+![Output against magnitude code](plots/tc_sweep_mag_code.png)
+
+Start-up before trim at tt, 27 C, and at ff_highres, -40 C (the largest peak), after a 1 us
+ramp and from a forced off state: the start-up bench at commit 12d107e, through `signoff sim`.
+
+![Start-up](plots/startup.png)
+
+The drawn core (doc/layout.png, from layout/plot.py):
+
+![Drawn core](layout.png)
+
+The plots are made by `make plots` (doc/plots.py from the sweep's record, doc/plot_startup.py from
+a fresh run of the start-up bench, and layout/plot.py).
