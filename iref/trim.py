@@ -162,11 +162,15 @@ def _index(rows: Iterable) -> dict[tuple, float]:
         seen[key] = where
         currents[key] = measurement.iout_ua
 
-    missing = [key for key in TRIM_ROWS if key not in currents]
+    missing = _missing_rows(currents)
     if missing:
-        names = ", ".join(f"({t} C, tc {tc}, mag {mag})" for t, tc, mag in missing)
-        raise TrimError(f"missing row(s): {names}")
+        raise TrimError(f"missing row(s): {missing}")
     return currents
+
+
+def _missing_rows(found) -> str:
+    """The trim rows not in found, listed in trim-row order, or an empty string."""
+    return ", ".join(f"({t} C, tc {tc}, mag {mag})" for t, tc, mag in TRIM_ROWS if (t, tc, mag) not in found)
 
 
 def read_csv(path) -> list[Measurement]:
@@ -216,10 +220,9 @@ def read_csv(path) -> list[Measurement]:
         seen[key] = number
         measurements.append(Measurement(temp_c, key[1], key[2], values["iout_ua"]))
 
-    missing = [key for key in TRIM_ROWS if key not in seen]
+    missing = _missing_rows(seen)
     if missing:
-        listed = ", ".join(f"({t} C, tc {tc}, mag {mag})" for t, tc, mag in missing)
-        raise TrimError(f"{path}: missing row(s): {listed}")
+        raise TrimError(f"{path}: missing row(s): {missing}")
     return measurements
 
 
