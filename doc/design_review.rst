@@ -759,3 +759,16 @@ and ``make tc-sweep``, 2026-12-25).
        trim bench is left as it is, because its rows run at 3.3 V, where
        the check holds.
      - Not covered for the trim bench.
+   * - MD-5
+     - The first tap fault took M2's gate one segment higher (5/8 of the
+       drop). At ff and ff_highres, 5.5 V, the faulted core alone then sat
+       with NIN at 5.0 V and NGF at 20 mV, where the subtrahend unit is off
+       and its slope cannot be read. The model bench stopped there with no
+       figure, so the fault gave no value at two corners and the CI run of
+       30386f4 did not count it as caught.
+     - major
+     - The fault takes M2's gate one segment lower (7/8 of the drop), also
+       a slip that keeps DRC and LVS clean. The model then misses the
+       transistors by 102 to 184 % at the five corners (runs on a patched
+       clone of 30386f4). The bench still refuses a fit it cannot make.
+     - the tap fault in CI.

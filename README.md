@@ -129,8 +129,8 @@ with the macro at the nine code pairs over -40 to 125 C in 5 C steps:
 
 The worst error is at the largest output, from the DAC's legs, rather than at the small outputs
 where the two branch currents nearly cancel. The tap fault (tests/faults/tap_segment.patch, M2's
-gate one segment higher) gave a worst error of 58 % at tt in a run of the bench on a patched copy
-while the bench was being built; CI runs it at every corner.
+gate one segment lower) moves the worst error to 102 to 184 % at the five corners, in runs of the
+bench on a patched clone of commit 30386f4; CI runs it at every corner.
 
 The long sweep (`make tc-sweep` at commit 12d107e, after trim, doc/tc_sweep.csv) trims each
 corner at 3.3 V and then holds 55 to 150 ppm/C from -40 to 125 C at every supply of 3.0, 3.3, 4.5
