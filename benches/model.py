@@ -295,7 +295,7 @@ def model_deck(osdi: Path, card: str, vdd: float) -> str:
     pins = trimbench.TC_PINS + trimbench.MAG_PINS
     lines = [f"pre_osdi {osdi}"]
     for tc, mag in CODES:
-        lines += set_pins(trimbench.TC_PINS, tc, vdd) + set_pins(trimbench.MAG_PINS, mag, vdd)
+        lines += trimbench.alter_lines(tc, mag, vdd)
         lines += [temperature_sweep(), f"wrdata model_tc{tc}_mag{mag}.txt i(vout)"]
     return ("* model bench, the Verilog-A model with the fitted parameters\n"
             f"{card}vsupply vsup 0 dc {vdd:g}\nrsupply vsup vdd 10\n{pin_sources(pins)}"

@@ -65,7 +65,8 @@ COLUMNS = ("corner", "kind", "temp_c", "vdd", "tc_code", "mag_code", "iout_ua", 
 OK, FAILED = "ok", "failed"
 NOT_RUN = "not run"
 
-# every corner's runs: four settling runs, the tester rows, four trimmed sweeps and two code sweeps
+# every corner's runs: a settling run at each supply, the tester rows, and at each supply the
+# 27 C points, a power-up at -40 C and the sweep from it; then the two code sweeps
 RUNS_PER_CORNER = 4 * len(SUPPLIES) + 3
 
 
@@ -440,7 +441,7 @@ class CornerRun:
         self.runs += 1
         try:
             value = step(*args)
-        except bench.BenchError as error:
+        except (bench.BenchError, model_bench.BenchError) as error:
             self.progress(what, f"failed, {error}")
             raise
         self.progress(what, "done")
