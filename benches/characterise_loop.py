@@ -91,8 +91,8 @@ def probe_deck(arrays, tap_w: float, tap_l: float) -> str:
              '.include "header.spice"', '.include "iref_loop.spice"',
              f'.include "{ROOT / "spice" / "iref_startup.spice"}"',
              "vsupply vsup 0 {vdd}", "rsupply vsup vdd 10",
-             "xloop vdd 0 pg pc ngf ngt nin iref_loop",
-             "xstartup vdd 0 pg nin iref_startup", "",
+             "xloop vdd 0 pg pc ngf ngt nin 0 vdd iref_loop",
+             "xstartup vdd 0 pg nin 0 vdd iref_startup", "",
              "* minuend units with their cascodes, ND held"]
     for index in range(MINUEND_UNITS):
         lines.append(arrays.pmos(f"mm_{index}", f"pm{index}", "pg", "vdd", arrays.P_W, arrays.P_L))

@@ -6,7 +6,8 @@
 vsupply vsup 0 pwl(0 0 10u {vdd})
 rsupply vsup vdd 10
 
-* untrimmed codes, TC 8 and MAG 32, each pin tied through 1 kohm
+* enabled, untrimmed codes TC 8 and MAG 32, each pin tied through 1 kohm
+ren en vdd 1k
 rtc3 tc3 vdd 1k
 rtc2 tc2 0 1k
 rtc1 tc1 0 1k
@@ -31,7 +32,7 @@ vout vo 0 pwl(0 1.5 100u 1.5 102u 1.0
 + 262u {vdd} 280u {vdd})
 rout vo iout 100
 
-xdut vdd 0 iout tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_macro
+xdut vdd 0 iout en tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_macro
 
 * Gear integration: with the default trapezoidal rule the current of the ideal source
 * holding IOUT rings from step to step by a few percent, which reads as a swing

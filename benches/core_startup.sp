@@ -4,10 +4,11 @@
 .include spice/iref_subtract.spice
 .include spice/iref_core.spice
 
-* the subtraction node carries M7's diode inside the core; the trim arrays and the output are absent
+* the subtraction node carries M7's diode inside the core; the trim arrays and the output are absent,
+* and the power-down rails sit at their running levels
 vsupply vsup 0 {vdd}
 rsupply vsup vdd 10
-xcore vdd 0 pg pc ngf ngt nd ngd ncas iref_core
+xcore vdd 0 pg pc ngf ngt nd ngd ncas 0 vdd iref_core
 
 * off state, applied through uic; every other node starts at 0 V
 .ic v(vdd)={vdd} v(pg)={vdd} v(pc)={vdd}

@@ -213,7 +213,7 @@ def loop_deck(header: Path, netlist: Path, vdd: float, other: float, probes: Cor
     saved = list(LOOP_VOLTAGES) + [SUPPLY_CURRENT] + list(probes.vectors)
     return (f"* model bench, loop alone: the core with nothing on its outputs\n{includes(header, netlist)}"
             f"vsupply vsup 0 dc {vdd:g}\nrsupply vsup vdd 10\n"
-            "xcore vdd 0 pg pc ngf ngt nd ngd ncas iref_core\n"
+            "xcore vdd 0 pg pc ngf ngt nd ngd ncas 0 vdd iref_core\n"
             + control([temperature_sweep(), "wrdata loop_reference.txt " + " ".join(saved),
                        f"dc temp {model_fit.TNOM_C:g} {model_fit.TNOM_C:g} 1", "wrdata loop_room.txt " + " ".join(saved),
                        f"alter vsupply dc = {other:g}", temperature_sweep(),
@@ -287,7 +287,7 @@ def dac_deck(header: Path, netlist: Path, vdd: float, bias: dict) -> str:
             f"vngd ngd 0 dc {bias['ngd']:.6f}\nvncas ncas 0 dc {bias['ncas']:.6f}\n"
             f"vout iout 0 dc {model_fit.VOUT_REF:g}\n{pin_sources(trimbench.MAG_PINS)}"
             "xmagdac 0 ngd nsum mag5 mag4 mag3 mag2 mag1 mag0 iref_magdac\n"
-            "xout vdd 0 nsum ncas iout iref_out\n"
+            "xout vdd 0 nsum ncas iout vdd iref_out\n"
             + control(lines, ["i(vout)", "i(vsupply)"]))
 
 
@@ -299,8 +299,8 @@ def model_deck(osdi: Path, card: str, vdd: float) -> str:
         lines += [temperature_sweep(), f"wrdata model_tc{tc}_mag{mag}.txt i(vout)"]
     return ("* model bench, the Verilog-A model with the fitted parameters\n"
             f"{card}vsupply vsup 0 dc {vdd:g}\nrsupply vsup vdd 10\n{pin_sources(pins)}"
-            f"vout iout 0 dc {model_fit.VOUT_REF:g}\n"
-            f"nmacro vdd 0 iout {' '.join(pins)} iref_fit\n"
+            f"vout iout 0 dc {model_fit.VOUT_REF:g}\nren en vdd 1k\n"
+            f"nmacro vdd 0 iout en {' '.join(pins)} iref_fit\n"
             + control(lines, ["i(vout)", "i(vsupply)"]))
 
 

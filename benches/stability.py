@@ -272,6 +272,7 @@ def gain_margin_db(frequency, ratio):
 def bench_top(supply):
     return f"""{supply}
 rsupply vsup vdd 10
+ren en vdd 1k
 rtc3 tc3 vdd 1k
 rtc2 tc2 0 1k
 rtc1 tc1 0 1k
@@ -283,7 +284,7 @@ rmag2 mag2 0 1k
 rmag1 mag1 0 1k
 rmag0 mag0 0 1k
 vout iout 0 1.5
-xdut vdd 0 iout tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_macro
+xdut vdd 0 iout en tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_macro
 """
 
 

@@ -9,6 +9,7 @@
 vsupply vsup 0 pwl(0 0 {ramp_us*1e-6} {vdd})
 rsupply vsup vdd 10
 
+ren en vdd 1k
 rtc3 tc3 vdd 1k
 rtc2 tc2 0 1k
 rtc1 tc1 0 1k
@@ -22,7 +23,7 @@ rmag0 mag0 0 1k
 
 vout iout 0 1.5
 
-xdut vdd 0 iout tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_macro
+xdut vdd 0 iout en tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_macro
 
 * forced copy: supply at vdd from the start, loop and start-up nodes held off
 * A supply ramp can start the loop by displacement current alone, so this copy
@@ -30,6 +31,7 @@ xdut vdd 0 iout tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_macro
 vforced fsup 0 {vdd}
 rforced fsup fvdd 10
 
+rfen fen fvdd 1k
 rftc3 ftc3 fvdd 1k
 rftc2 ftc2 0 1k
 rftc1 ftc1 0 1k
@@ -43,13 +45,14 @@ rfmag0 fmag0 0 1k
 
 vfout fiout 0 1.5
 
-xforced fvdd 0 fiout ftc3 ftc2 ftc1 ftc0 fmag5 fmag4 fmag3 fmag2 fmag1 fmag0 iref_macro
+xforced fvdd 0 fiout fen ftc3 ftc2 ftc1 ftc0 fmag5 fmag4 fmag3 fmag2 fmag1 fmag0 iref_macro
 
 * off state of the forced copy, applied through uic
 * the ramped copy starts at 0 V everywhere, as its supply does. Nodes inside the core
 * (NIN, the start-up's SU) are not named: an extracted core renames them, and under uic
 * every node not listed starts at 0 V.
-.ic v(fvdd)={vdd} v(ftc3)={vdd} v(fmag5)={vdd}
+.ic v(fvdd)={vdd} v(fen)={vdd} v(ftc3)={vdd} v(fmag5)={vdd}
++ v(xforced.pd)=0 v(xforced.run)={vdd}
 + v(xforced.pg)={vdd} v(xforced.pc)={vdd}
 + v(xforced.ngf)=0 v(xforced.ngt)=0 v(xforced.nd)=0
 + v(xforced.ngd)=0 v(xforced.ncas)=0 v(xforced.nsum)=0

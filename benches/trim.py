@@ -77,12 +77,13 @@ CIRCUIT = """\
 vsupply vsup 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
 rsupply vsup vdd 10
 
-* trim pins at the untrimmed codes, each through 1 kohm
+* enabled; trim pins at the untrimmed codes, each through 1 kohm
+ren en vdd 1k
 {pins}
 * output held at {iout_v} V
 vout iout 0 {iout_v}
 
-xdut vdd 0 iout {pin_nodes} iref_macro
+xdut vdd 0 iout en {pin_nodes} iref_macro
 """
 
 

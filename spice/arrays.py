@@ -70,7 +70,7 @@ def header(text):
 
 def loop():
     out = header("iref_loop: NMOS Nagata peaking mirror closed by a cascoded PMOS mirror")
-    out.append(".subckt iref_loop VDD VSS PG PC NGF NGT NIN")
+    out.append(".subckt iref_loop VDD VSS PG PC NGF NGT NIN PD RUN")
 
     out += ["", f"* peaking resistor, equal res_high_po segments, M2's gate NGT {R_TAP_BELOW} segments above NGF",
             f"* {R_SEGMENT_L:g} um x {R_SEGMENT_W:g} um segments: 128 mV across all eight at tt, 27 C"]
@@ -130,9 +130,17 @@ def loop():
     out += ["", "* VB2, upper M2 cascode gate at 0.654 of VDD, 1.96 V to 3.6 V",
             "* lower share set by M2's lower cascode at 3.0 V, -40 C, upper by 2.2 V across each cascode at 5.5 V",
             "* 2.1 Mohm in eight segments, 2.6 uA at 5.5 V"]
-    chain = ["VDD", "v1", "v2", "VB2", "v4", "v5", "v6", "v7", "VSS"]
+    chain = ["VDD", "v1", "v2", "VB2", "v4", "v5", "v6", "v7", "v8"]
     for index in range(8):
         out.append(res(f"rv{index + 1}", chain[index], chain[index + 1], 0.35, 238 if index < 3 else 270))
+    out += ["* foot switch opens the divider in power-down; a few kohm against 270 kohm segments",
+            nmos("mvsw", "v8", "RUN", "VSS", 1, 1)]
+
+    out += ["", "* power-down: PG to VDD and NIN to VSS, so that no branch of the loop conducts",
+            "* long and narrow, so its leakage into PG stays far under the loop current while RUN is high",
+            pmos("mpdpg", "PG", "RUN", "VDD", 0.42, 20),
+            "* NIN carries about 3 pF of M1 and shut-off gates; L = 2 um for low leakage at 125 C",
+            nmos("mpdnin", "NIN", "PD", "VSS", 1, 2)]
     out.append(".ends iref_loop")
     return out
 
@@ -156,7 +164,7 @@ def cascode_width(current_ua):
 
 def subtract():
     out = header("iref_subtract: minuend and fixed subtrahend into ND, cascoded diode M7")
-    out.append(".subckt iref_subtract VDD VSS PG PC NGF NGT ND NGD NCAS")
+    out.append(".subckt iref_subtract VDD VSS PG PC NGF NGT ND NGD NCAS PD")
 
     out += ["", f"* minuend, {MINUEND_UNITS} PMOS units of the loop mirror, cascoded into ND",
             "* M2's current at the tap, the flatter one, about twice the difference"]
@@ -194,7 +202,11 @@ def subtract():
             pmos("mpn_b", "pn", "PG", "VDD", P_W, P_L),
             pmos("mpnc", "NCAS", "PC", "pn", 2 * P_W, PC_L),
             nmos("mnn", "NCAS", "NCAS", "rn", cascode_width(SUB_NCAS_UA), SUB_CASCODE_L),
-            res("rn", "rn", "VSS", 1, SUB_NCAS_R_L),
+            res("rn", "rn", "VSS", 1, SUB_NCAS_R_L)]
+
+    out += ["", "* power-down: the DAC gate line to VSS, so no leg conducts and IOUT falls to leakage",
+            "* L = 2 um keeps its leakage at 125 C far under M7's 1.6 uA",
+            nmos("mpdngd", "NGD", "PD", "VSS", 1, 2),
             ".ends iref_subtract"]
     return out
 
@@ -240,12 +252,16 @@ def magdac():
 
 def startup():
     out = header("iref_startup: diode-and-resistor start-up with a shut-off on NIN")
-    out.append(".subckt iref_startup VDD VSS PG NIN")
+    out.append(".subckt iref_startup VDD VSS PG NIN PD RUN")
 
     out += ["", "* bias resistor, about 2 Mohm: 1.0 uA at 3.0 V and 2.3 uA at 5.5 V after shut-off"]
-    chain = ["VDD", "s1", "s2", "s3", "SU"]
+    chain = ["VDD", "s1", "s2", "s3", "s4"]
     for index in range(4):
         out.append(res(f"rs{index + 1}", chain[index], chain[index + 1], 0.35, 540))
+    out += ["* series switch opens the resistor in power-down; a few kohm against 2 Mohm",
+            nmos("mssw", "s4", "RUN", "SU", 1, 1),
+            "* holds the injector gate at VSS in power-down",
+            nmos("mpdsu", "SU", "PD", "VSS", 1, 2)]
 
     out += ["", "* diode sets the injector gate, SU near 1.0 V with the loop off",
             nmos("ms1", "SU", "SU", "VSS", 2, 4),

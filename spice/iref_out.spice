@@ -1,5 +1,5 @@
 * iref_out: two stacked NMOS cascodes from NSUM to IOUT
-.subckt iref_out VDD VSS NSUM NCAS IOUT
+.subckt iref_out VDD VSS NSUM NCAS IOUT RUN
 
 * lower cascode on NCAS
 * 80 um x 1 um in all, 8 um per uA at code 32 as M7's cascode, so NSUM sits at M7's bottom drain
@@ -33,5 +33,7 @@ xrb14 b13 b14 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrb15 b14 b15 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrb16 b15 b16 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrb17 b16 b17 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-xrb18 b17 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrb18 b17 b18 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+* foot switch opens the divider in power-down; a few kohm against 230 kohm segments
+xmbsw b18 RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 .ends iref_out

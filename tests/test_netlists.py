@@ -6,7 +6,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SPICE = ROOT / "spice"
 GENERATED = ["iref_loop", "iref_startup", "iref_subtract", "iref_tcdac", "iref_magdac"]
-OWN_CELLS = ["iref_loop", "iref_startup", "iref_subtract", "iref_tcdac", "iref_magdac", "iref_out",
+OWN_CELLS = ["iref_loop", "iref_startup", "iref_subtract", "iref_tcdac", "iref_magdac", "iref_out", "iref_enable",
              "iref_core", "iref_macro"]
 KIT_DEVICES = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__res_high_po"}
 
