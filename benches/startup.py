@@ -115,6 +115,8 @@ def report(folder):
         peak = float(np.max(data[column]))
         lines += [f"{prefix}final_ua = {final:.6g}", f"{prefix}settle_us = {settle * 1e6:.6g}",
                   f"{prefix}drift_pct = {drift * 100:.6g}", f"{prefix}peak_ua = {peak:.6g}"]
+        if final > 0:
+            lines.append(f"{prefix}peak_ratio = {peak / final:.6g}")
     return lines
 
 

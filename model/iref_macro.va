@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module iref_macro(VDD, VSS, IOUT, TC3, TC2, TC1, TC0, MAG5, MAG4, MAG3, MAG2, MAG1, MAG0);
+module iref_macro(VDD, VSS, IOUT, EN, TC3, TC2, TC1, TC0, MAG5, MAG4, MAG3, MAG2, MAG1, MAG0);
     inout VDD, VSS, IOUT;
-    input TC3, TC2, TC1, TC0, MAG5, MAG4, MAG3, MAG2, MAG1, MAG0;
-    electrical VDD, VSS, IOUT, TC3, TC2, TC1, TC0, MAG5, MAG4, MAG3, MAG2, MAG1, MAG0;
+    input EN, TC3, TC2, TC1, TC0, MAG5, MAG4, MAG3, MAG2, MAG1, MAG0;
+    electrical VDD, VSS, IOUT, EN, TC3, TC2, TC1, TC0, MAG5, MAG4, MAG3, MAG2, MAG1, MAG0;
 
     parameter real tnom = 27;
 
@@ -73,10 +73,14 @@ module iref_macro(VDD, VSS, IOUT, TC3, TC2, TC1, TC0, MAG5, MAG4, MAG3, MAG2, MA
     parameter real idd_units = 15 from [0:inf);
     parameter real r_bias = 2e6 from (0:inf);
 
-    // trim pins, read against half the supply
+    // trim pins and EN, read against half the supply
     parameter real pin_edge = 0.05 from (0:inf);
 
-    real ut, dt, supply, on, r, tap_share, mirror_now, minuend_now, slope;
+    // leakage with EN low
+    parameter real i_standby = 0 from [0:inf);
+    parameter real i_standby_out = 0 from [0:inf);
+
+    real ut, dt, supply, on, enabled, r, tap_share, mirror_now, minuend_now, slope;
     real density, gate_difference, i2, i_r, j1, js, offset;
     real tc_units, mag_units, i_sub, i_min, i_diff, i_sum, vout, i_out;
 
@@ -91,6 +95,7 @@ module iref_macro(VDD, VSS, IOUT, TC3, TC2, TC1, TC0, MAG5, MAG4, MAG3, MAG2, MA
         dt = $temperature - (tnom + `P_CELSIUS0);
         supply = V(VDD, VSS);
         on = 0.5 * (1 + tanh((supply - vdd_on) / vdd_edge));
+        enabled = high(V(EN, VSS), supply / 2, pin_edge);
 
         // loop: k I_R R = dV12 + n UT ln(J1 / J2)
         r = r0 * (1 + tc1 * dt + tc2 * dt * dt);
@@ -124,7 +129,8 @@ module iref_macro(VDD, VSS, IOUT, TC3, TC2, TC1, TC0, MAG5, MAG4, MAG3, MAG2, MA
         vout = V(IOUT, VSS);
         i_out = i_sum * (1 + (vout - vout_ref) / va_out) * tanh(vout / vsat_out) / tanh(vout_ref / vsat_out);
 
-        I(IOUT, VSS) <+ on * i_out;
-        I(VDD, VSS) <+ on * idd_units * i2 + supply / r_bias;
+        // power-down: the loop, the bias dividers and the output off, leakage left
+        I(IOUT, VSS) <+ on * (enabled * i_out + (1 - enabled) * i_standby_out * tanh(vout / vsat_out));
+        I(VDD, VSS) <+ on * (enabled * (idd_units * i2 + supply / r_bias) + (1 - enabled) * i_standby);
     end
 endmodule

@@ -43,6 +43,7 @@ R_TAP_BELOW = 2
 
 # Start-up
 SHUTOFF_UNITS = 120
+INJECTOR_R_L = 108
 
 # Subtraction
 MINUEND_UNITS = 4
@@ -266,7 +267,10 @@ def startup():
     out += ["", "* diode sets the injector gate, SU near 1.0 V with the loop off",
             nmos("ms1", "SU", "SU", "VSS", 2, 4),
             "* injector; kept weak on purpose, a W 2 L 1 injector overshot the output 18 times",
-            nmos("ms2", "PG", "SU", "VSS", 1.5, 4)]
+            nmos("ms2", "PG", "SU", "sd", 1.5, 4),
+            f"* source degeneration, {INJECTOR_R_L / 0.35:.0f} squares, about {INJECTOR_R_L / 0.35 * 0.325:.0f} kohm:",
+            "* it caps the injected current as the loop comes up, which halves the output's peak",
+            res("rsd", "sd", "VSS", 0.35, INJECTOR_R_L)]
 
     out += ["", f"* shut-off, {SHUTOFF_UNITS} of M1's units on NIN",
             "* It tracks M1, so the injector stays on until the loop is near its own current. With 90 units",

@@ -346,22 +346,23 @@ def test_garbled_block_output_fails_the_bench(tmp_path):
 # The Verilog-A model against its own equations
 
 
-def run_model(tmp_path, params, vdd, codes, vout=1.5):
+def run_model(tmp_path, params, vdd, codes, vout=1.5, en=None, extra=None):
     openvaf = shutil.which("openvaf")
     assert openvaf, "openvaf is not on the path, so the model cannot be compiled"
     osdi = tmp_path / "iref_macro.osdi"
     subprocess.run([openvaf, str(ROOT / "model" / "iref_macro.va"), "-o", str(osdi)], check=True,
                    capture_output=True, timeout=120)
     pins = ("tc3", "tc2", "tc1", "tc0", "mag5", "mag4", "mag3", "mag2", "mag1", "mag0")
-    lines = ["* model against its equations", fit.model_card("part", params),
-             f"vsupply vdd 0 dc {vdd}", f"vout iout 0 dc {vout}"]
+    card = fit.model_card("part", params) + "".join(f"+ {key}={value}\n" for key, value in (extra or {}).items())
+    lines = ["* model against its equations", card,
+             f"vsupply vdd 0 dc {vdd}", f"vout iout 0 dc {vout}", f"ven en 0 dc {vdd if en is None else en}"]
     lines += [f"v{pin} {pin} 0 dc 0" for pin in pins]
-    lines += [f"nmacro vdd 0 iout {' '.join(pins)} part", ".control", f"pre_osdi {osdi}",
+    lines += [f"nmacro vdd 0 iout en {' '.join(pins)} part", ".control", f"pre_osdi {osdi}",
               "set wr_singlescale", "set wr_vecnames"]
     for index, (tc, mag) in enumerate(codes):
         bits = [(tc >> (3 - k)) & 1 for k in range(4)] + [(mag >> (5 - k)) & 1 for k in range(6)]
         lines += [f"alter v{pin} dc = {vdd * bit}" for pin, bit in zip(pins, bits)]
-        lines += ["dc temp -40 125 55", f"wrdata out_{index}.txt i(vout)"]
+        lines += ["dc temp -40 125 55", f"wrdata out_{index}.txt i(vout) i(vsupply)"]
     lines += [".endc", ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
@@ -375,6 +376,18 @@ def test_verilog_a_model_computes_its_equations(tmp_path):
             expected = forward(PART, data[:, 0], vdd, tc, mag)["iout"]
             # wrdata keeps nine digits, and constants.vams's k/q differs from CODATA's in the eighth
             assert -data[:, 1] == pytest.approx(expected, rel=1e-5), (vdd, tc, mag)
+
+
+@pytest.mark.parametrize("vdd", [3.0, 5.5])
+def test_model_with_en_low_leaves_only_its_leakage(tmp_path, vdd):
+    # the standby leakage is no fitted parameter, so it is added to the card here
+    leakage = {"i_standby": 2e-9, "i_standby_out": 3e-9}
+    (low,) = run_model(tmp_path, PART, vdd, [(8, 32)], en=0, extra=leakage)
+    assert -low[:, 1] == pytest.approx(3e-9 * math.tanh(1.5 / PART["vsat_out"]), rel=1e-4)
+    assert -low[:, 2] == pytest.approx(2e-9, rel=1e-4)
+    (high,) = run_model(tmp_path, PART, vdd, [(8, 32)], en=vdd - 0.5, extra=leakage)
+    expected = forward(PART, high[:, 0], vdd, 8, 32)["iout"]
+    assert -high[:, 1] == pytest.approx(expected, rel=1e-5)
 
 
 def test_the_tap_is_a_design_count_that_no_fit_sets():

@@ -174,6 +174,8 @@ def test_script_prints_the_peak_of_each_copy(tmp_path):
     found = figures(done.stdout)
     assert found["peak_ua"] == pytest.approx(31.5)
     assert found["forced_peak_ua"] == pytest.approx(12.0, rel=1e-6)
+    assert found["peak_ratio"] == pytest.approx(3.15, rel=1e-3)
+    assert found["forced_peak_ratio"] == pytest.approx(1.5, rel=1e-3)
 
 
 @pytest.mark.parametrize("case, says", [
