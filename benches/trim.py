@@ -25,6 +25,7 @@ from benches.trimbench_measure import (  # noqa: E402
     same_point,
     settling_change,
     slope_ppm,
+    window_mean,
 )
 from benches import common  # noqa: E402
 from iref import trim  # noqa: E402
@@ -385,23 +386,34 @@ def environment() -> tuple[Path, Path, Path, float]:
     return folder, header, netlist, vdd
 
 
-def settle(folder: Path, text: str, vdd: float) -> tuple[str, float]:
-    """Power the untrimmed macro up at 27 C, and return the deck text seeded with its final state."""
-    run_ngspice(folder, "settle", text + settle_control(vdd))
+def settled_output(path: Path) -> float:
+    """Output of the settling run in uA: the mean of its last window, once the loop runs and has stopped moving.
+
+    The mean, because the last sample can ride on trapezoidal ringing (ss, 3.0 V).
+    """
     try:
-        data = read_wrdata(folder / "settle.txt", ("time", IOUT, NIN))
+        data = read_wrdata(path, ("time", IOUT, NIN))
         iout = -1e6 * data[IOUT]
         check_running(data["time"][-1:], data[NIN][-1:], iout[-1:], "settling run")
         change = settling_change(data["time"], iout, SETTLE_WINDOW_S)
+        stop = float(data["time"][-1])
+        settled_ua = window_mean(data["time"], iout, stop - SETTLE_WINDOW_S, stop)
     except MeasureError as error:
         raise BenchError(str(error)) from None
     if change > SETTLED:
-        raise BenchError(f"settling run: output still moving by {100 * change:.3g}% at {SETTLE_STOP_S * 1e6:g} us")
+        raise BenchError(f"settling run: output still moving by {100 * change:.3g}% at {stop * 1e6:g} us")
+    return settled_ua
+
+
+def settle(folder: Path, text: str, vdd: float) -> tuple[str, float]:
+    """Power the untrimmed macro up at 27 C, and return the deck text seeded with its final state."""
+    run_ngspice(folder, "settle", text + settle_control(vdd))
+    settled_ua = settled_output(folder / "settle.txt")
     state = folder / "settled_state.txt"
     if not state.is_file():
         raise BenchError("settling run wrote no state")
     (folder / "nodeset.spice").write_text(nodeset_text(state.read_text()))
-    return text + ".include nodeset.spice\n", float(iout[-1])
+    return text + ".include nodeset.spice\n", settled_ua
 
 
 def check_seed(settled_ua: float, reference_ua: float) -> None:

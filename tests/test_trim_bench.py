@@ -241,6 +241,37 @@ def test_settling_refuses_bad_input():
         settling_change(["a", "b"], [1.0, 1.0], 5e-6)
 
 
+def write_settle(path, iout_ua, nin_v=0.8):
+    time = np.linspace(0, 40e-6, len(iout_ua))
+    rows = [f" time {bench.IOUT} {bench.NIN}"]
+    rows += [f" {t:.10e} {-i * 1e-6:.10e} {nin_v:.10e}" for t, i in zip(time, iout_ua)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("last", [10.4, 9.6])
+def test_settled_output_is_the_window_mean_not_a_ringing_last_sample(tmp_path, last):
+    # 10.0 uA with the last sample thrown 4 % either way, as trapezoidal ringing does
+    values = np.full(401, 10.0)
+    values[-1] = last
+    write_settle(tmp_path / "settle.txt", values)
+    # the trapezoid gives the thrown sample half a step of the 50-step window
+    assert bench.settled_output(tmp_path / "settle.txt") == pytest.approx(10.0 + (last - 10.0) / 100, rel=1e-6)
+
+
+def test_settled_output_refuses_a_moving_or_dead_run(tmp_path):
+    write_settle(tmp_path / "moving.txt", np.linspace(8.0, 10.0, 401))
+    with pytest.raises(bench.BenchError, match="still moving"):
+        bench.settled_output(tmp_path / "moving.txt")
+    write_settle(tmp_path / "dead.txt", np.full(401, 10.0), nin_v=0.0)
+    with pytest.raises(bench.BenchError):
+        bench.settled_output(tmp_path / "dead.txt")
+    (tmp_path / "garbled.txt").write_text(f" time {bench.IOUT} {bench.NIN}\n 0 x 1\n")
+    with pytest.raises(bench.BenchError):
+        bench.settled_output(tmp_path / "garbled.txt")
+    with pytest.raises(bench.BenchError):
+        bench.settled_output(tmp_path / "missing.txt")
+
+
 # Spread of the mismatch samples
 
 
