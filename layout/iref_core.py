@@ -156,7 +156,7 @@ def draw_array(layout):
 
 CHANNEL_PITCH = 0.8
 BLOCK_GAP = 2.0
-PORTS = ["VDD", "VSS", "PG", "PC", "NGF", "NGT", "ND", "NGD", "NCAS"]
+PORTS = ["VDD", "VSS", "PG", "PC", "NGF", "NGT", "ND", "NGD", "NCAS", "PD", "RUN"]
 
 
 def draw_core(layout, blocks):
@@ -210,7 +210,9 @@ def draw_core(layout, blocks):
         top.via2(xm, yt)
     for net in nets:
         xs = [(x0 + x1) / 2 for n, x0, x1, _ in up + down if n == net]
-        top.box("met3", min(xs) - 0.3, track[net] - 0.15, max(xs) + 0.3, track[net] + 0.15)
+        # a port with a single stub (PD) still needs met3's minimum area
+        x_end = max(max(xs) + 0.3, min(xs) + 0.6)
+        top.box("met3", min(xs) - 0.3, track[net] - 0.15, x_end, track[net] + 0.15)
         if net in PORTS:
             top.label("met3", net, min(xs), track[net])
     return top

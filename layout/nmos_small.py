@@ -1,8 +1,9 @@
 """The core's small NMOS devices on SKY130 (nfet_g5v0d10v5, body VSS), as the cell iref_core_nmos.
 
 The M7 units fill a stack of rows along the bottom, and M2's cascodes, the bias devices, the
-subtraction cascodes and the start-up pair stand in one band above. Every external net comes out
-on metal 2 at the top edge. M2 itself sits in the middle of the common-centroid array.
+power-down switches, the subtraction cascodes and the start-up pair stand in one band above. Every
+external net comes out on metal 2 at the top edge. M2 itself sits in the middle of the
+common-centroid array.
 
 M7 is drawn as seven rows of two units, each row between two dummies: one row of fourteen L=20
 units would run 325 um, four times the width of everything else.
@@ -148,10 +149,18 @@ def draw(layout):
     ms2 = Row(c, "n", ms1.x0 + ms1.width + ROW_GAP, BAND_Y + 0.5, 1.5, 4, ["SU"], ["VSS", "PG"])
     assert ms2.x0 + ms2.width <= stack_right
 
+    # power-down switches between nb3 and the cascodes; the strip order keeps the risers of
+    # v8, RUN, s4, PD and NIN at least a pin pitch apart
+    mvsw = Row(c, "n", nb3.x0 + nb3.width + ROW_GAP, BAND_Y, 1, 1, ["RUN"], ["v8", "VSS"])
+    mssw = Row(c, "n", mvsw.x0 + mvsw.width + ROW_GAP, BAND_Y, 1, 1, ["RUN"], ["SU", "s4"])
+    mpd = Row(c, "n", mssw.x0 + mssw.width + ROW_GAP, BAND_Y, 1, 2, ["PD", "PD"], ["SU", "VSS", "NIN"])
+    mpdngd = Row(c, "n", mpd.x0 + mpd.width + ROW_GAP, BAND_Y, 1, 2, ["PD"], ["VSS", "NGD"])
+    assert mpdngd.x0 + mpdngd.width <= msc.x0 - ROW_GAP
+
     tap_strip(c, "p", STACK_X - 0.9, BAND_TAP_Y, stack_right)
 
     # VSS: sources and dummies down to the band tap
-    for row in (nb1, nb2, ms1, ms2):
+    for row in (nb1, nb2, ms1, ms2, mvsw, mpd, mpdngd):
         for i, net in enumerate(row.sd):
             if net == "VSS":
                 _drop_to(c, row, i, BAND_TAP_Y)
@@ -220,16 +229,29 @@ def draw(layout):
     risers["SU"] = [_gate_pad(c, ms1, ms1.gate_x[0] + ms1.l / 2)]
     risers["PG"].append(_strip_via(c, ms2, 1, ms2.y0 + 0.75))
 
+    # power-down switches: RUN and PD gates each bridged, SU joined under s4
+    _bridge(c, mvsw, mssw)
+    _bridge(c, mpd, mpdngd)
+    _bus(c, mssw, (0,), mpd, (0,))
+    risers["v8"] = [_strip_via(c, mvsw, 0, BAND_Y + 0.5)]
+    risers["RUN"] = [_gate_pad(c, mvsw, (mvsw.x0 + mvsw.width + mssw.x0) / 2)]
+    risers["s4"] = [_strip_via(c, mssw, 1, BAND_Y + 0.5)]
+    risers["SU"].append(_strip_via(c, mpd, 0, BAND_Y + 0.5))
+    risers["PD"] = [_gate_pad(c, mpd, mpd.gate_x[0] + mpd.l / 2)]
+    risers["NIN"] = [_strip_via(c, mpd, 2, BAND_Y + 0.5)]
+    risers["NGD"].append(_strip_via(c, mpdngd, 1, BAND_Y + 0.5))
+
     # top channel: nets with two risers meet on a metal 1 track; one riser goes on to the pin
     band_top = max(r.top for r in (mc2, nb3, msc, m7c, nn))
     first_track = band_top + 0.75
-    pin_riser = {"VB1": 1, "VB2": 0, "PG": 1}
+    pin_riser = {"VB1": 1, "VB2": 0, "PG": 1, "SU": 0, "NGD": 0}
+    tracked = ("VB1", "VB2", "PG", "SU", "NGD")
     track_y = {}
-    for k, net in enumerate(("VB1", "VB2", "PG")):
+    for k, net in enumerate(tracked):
         track_y[net] = first_track + k * TRACK_PITCH
         _track(c, track_y[net], risers[net][0][0], risers[net][1][0])
     via1_pad_half = 0.16
-    height = first_track + 2 * TRACK_PITCH + via1_pad_half + KEEP_OUT
+    height = first_track + (len(tracked) - 1) * TRACK_PITCH + via1_pad_half + KEEP_OUT
     height = math.ceil(height * 10 - 1e-6) / 10
     width = math.ceil((stack_right + HVI_ENCLOSURE + KEEP_OUT) * 10 - 1e-6) / 10
 

@@ -3,7 +3,8 @@
 Each unit is a vertical stack on one diffusion strip, from the bottom: drain, PC gate (L 4),
 p node, PG gate (L 8), VDD. The gates run across the strips as two poly lines, so every
 cascode sits directly below its own mirror unit. Drains leave downwards in metal 2 to metal 1
-buses below the well; the pins are on the bottom edge.
+buses below the well; the pins are on the bottom edge. The power-down pull-up on PG stands past
+the right dummy, inside the same ring.
 """
 
 import sys
@@ -32,6 +33,8 @@ PIN_H = 1.0
 
 MPB2_W = 1.5
 MPB2_L = 8.0
+PULLUP_W = 0.42
+PULLUP_L = 20.0
 
 # the mirror row in its matching order: name, p node, drain; mpb1 has no cascode
 UNITS = [
@@ -107,7 +110,8 @@ def draw(layout):
     well_x0 = MARGIN
     tap_x0 = well_x0 + WELL_ENCLOSURE
     unit_x = [tap_x0 + TAP + SIDE + i * (UNIT_W + GAP) for i in range(n)]
-    tap_x1 = unit_x[-1] + UNIT_W + SIDE + TAP
+    pullup_x = unit_x[-1] + UNIT_W + SIDE
+    tap_x1 = pullup_x + PULLUP_L + 2 * SD + RING_GAP + TAP
     well_x1 = tap_x1 + WELL_ENCLOSURE
     width = well_x1 + MARGIN
 
@@ -164,8 +168,17 @@ def draw(layout):
     pg_strap = (y_p + 4.0, y_p + 5.0)
     # high in the PC line so that it passes over mpb2
     pc_strap = (y_drain + 2.9, y_drain + 3.7)
-    c.box("met1", gap_x[1] - 0.115, pg_strap[0], gap_x[-2] + 0.115, pg_strap[1])
     c.box("met1", gap_x[1] - 0.115, pc_strap[0], gap_x[-2] + 0.115, pc_strap[1])
+
+    # PG pull-up above the PG strap, which runs on past the right dummy to its drain
+    pullup = Row(c, "p", pullup_x, pg_strap[1] + 0.5, PULLUP_W, PULLUP_L, ["RUN"], ["PG", "VDD"])
+    pg_x, vdd_x = pullup.sd_x
+    c.box("met1", gap_x[1] - 0.115, pg_strap[0], pg_x + 0.115, pg_strap[1])
+    c.box("met1", pg_x - 0.115, pg_strap[0], pg_x + 0.115, pullup.y0)
+    c.box("met1", vdd_x - 0.115, pullup.y0, vdd_x + 0.115, tap_y1 - TAP / 2)
+    run_x = pullup.gate_x[0] + PULLUP_L / 2
+    run_y = sum(pullup.gate_li_y) / 2
+    c.li_to_met1(run_x - 0.3, pullup.gate_li_y[0], run_x + 0.3, pullup.gate_li_y[1])
 
     # dummies: gates, p node and drain to VDD through an li column beside the outer edge
     left, right = unit_x[0], unit_x[-1] + UNIT_W
@@ -199,6 +212,7 @@ def draw(layout):
     pin_x = {
         "VDD": gap_x[2], "NCAS": gap_x[3], "ND": gap_x[4], "NIN": gap_x[5],
         "VB1": centre_x[6], "PG": centre_x[CENTRE], "b1": centre_x[SHORT], "PC": gap_x[SHORT],
+        "RUN": run_x,
     }
     bus_x = {net: {pin_x[net]} for net in BUSES}
 
@@ -217,6 +231,7 @@ def draw(layout):
     drop(pin_x["b1"], y_p + SD / 2, 0)
     drop(pin_x["PC"], sum(pc_strap) / 2, 0)
     drop(pin_x["VDD"], tap_y0 + TAP / 2, 0)
+    drop(pin_x["RUN"], run_y, 0)
 
     # PG gate line down beside mp1, under the p2 bus
     pg_via = y_p + 0.6

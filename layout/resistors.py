@@ -1,7 +1,7 @@
 """The core's res_high_po resistors as one block, cell iref_core_res, with every pin on its top edge.
 
 Columns from the left: the cascode-bias resistor xrn, one serpentine of the start-up bias and the
-VB2 divider, then the peaking array with its two dummies. The damping resistor stands on the
+VB2 divider (both opened in power-down by switches in the NMOS block), then the peaking array with its two dummies. The damping resistor stands on the
 peaking array's NGF end and the diode link sits above the array's left half. A p-tap ring on VSS
 surrounds the field.
 """
@@ -130,13 +130,15 @@ def draw(layout):
     to_tap(cascode[-1], index)
     x = cascode[-1].x + 1.0 + GROUP_GAP
 
-    # start-up bias and VB2 divider: SU, VDD and VB2 at the top
+    # start-up bias and VB2 divider: s4, VDD and VB2 at the top; the divider's foot v8 goes up
+    # beside the chain to its power-down switch in the NMOS block
     chain = row(x, 0.35, STARTUP_LENGTHS + DIVIDER_HIGH_LENGTHS + DIVIDER_LOW_LENGTHS)
     joints, index = serpentine(canvas, chain, 1)
-    riser("SU", end(chain[0], 1))
+    riser("s4", end(chain[0], 1))
     riser("VDD", joints[len(STARTUP_LENGTHS) - 1])
     riser("VB2", joints[len(STARTUP_LENGTHS) + len(DIVIDER_HIGH_LENGTHS) - 1])
-    to_tap(chain[-1], index)
+    foot = end(chain[-1], index)
+    riser("v8", foot, foot[0] - PIN_PITCH)
     vss_x = chain[-1].x + 0.35 + GROUP_GAP / 2
     x = chain[-1].x + 0.35 + GROUP_GAP
 

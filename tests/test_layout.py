@@ -7,7 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import iref_core  # noqa: E402
+import nmos_small  # noqa: E402
 import pmos  # noqa: E402
+import resistors  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -16,6 +18,19 @@ def array_rows():
     layout.dbu = 0.001
     canvas, _ = iref_core.draw_array(layout)
     return canvas.rows
+
+
+@pytest.fixture(scope="module")
+def core():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    blocks = [iref_core.draw_array(layout), nmos_small.draw(layout), resistors.draw(layout), pmos.draw(layout)]
+    return layout, iref_core.draw_core(layout, blocks)
+
+
+def schematic_ports():
+    lines = (ROOT / "spice" / "iref_core.spice").read_text().splitlines()
+    return next(line for line in lines if line.startswith(".subckt")).split()[2:]
 
 
 def centroids(rows):
@@ -56,3 +71,14 @@ def test_pmos_mirror_copies_centre_on_the_diode_unit():
     for prefix in ("mp2_", "mm_", "mpn_"):
         places = [k for k, name in enumerate(names) if name.startswith(prefix)]
         assert sum(places) / len(places) == pmos.CENTRE, prefix
+
+
+def test_core_ports_are_the_schematic_ports():
+    assert sorted(iref_core.PORTS) == sorted(schematic_ports())
+
+
+def test_every_port_is_labelled_once_on_the_channel(core):
+    layout, top = core
+    texts = top.cell.shapes(top.index["met3.label"]).each()
+    labels = sorted(shape.text.string for shape in texts)
+    assert labels == sorted(schematic_ports())
