@@ -108,3 +108,36 @@ The planted layout fault takes one drain of the M1 units (the two units that
 share it, in the M1 row just above M2) to M2's drain trunk over a short
 metal 2 jog instead of to M1's own drain bus. LVS refuses the faulty core
 and DRC stays clean.
+
+Power-down switches
+-------------------
+
+The power-down switches are drawn next to the nets they switch. The five
+NMOS switches stand in the NMOS block's band, in the free stretch between
+nb3 and the subtraction cascodes. The divider's foot switch and the
+start-up series switch (L = 1 um) share a RUN gate strap, and the
+pull-downs on SU, NIN and NGD (L = 2 um) share a PD strap. Their strips are
+ordered so that the risers of v8, RUN, s4, PD and NIN stand at least a pin
+pitch apart. The new SU and NGD risers meet the old ones on two more
+metal 1 tracks at the top of the block, which grew 1.6 um downwards beside
+the array. The PG pull-up (W 0.42 um, L 20 um) is placed past the right
+dummy of the PMOS row inside a widened n-tap ring. Its drain sits on the PG
+gate strap, which now runs on to it. In the resistor block the start-up
+resistor's top leaves as s4, and the divider's foot, which went to the tap
+before, rises on metal 2 beside the chain as v8. The channel carries four
+more tracks (v8, s4, PD and RUN), with PD and RUN labelled like the other
+ports, so the core grew from 50,102 to 51,236 um2.
+
+The first DRC run failed on met3's minimum area (m3.6 in KLayout's deck,
+met3.6 in Magic's). PD reaches only the NMOS block, so its channel track
+was a single via stub 0.6 um long. Every track is now at least 0.9 um long.
+LVS matched at the first attempt, with 59 devices and 33 nets on each side.
+
+``signoff run signoff/core.toml`` on the layout of commit 664d447 ended
+SIGNOFF PASS. DRC and LVS were clean, the extraction holds 2,838 fF of
+wiring, and the layout fault was caught. From the forced off state the
+extracted core settled within 4.8 to 10.0 us at the five corners at -40
+and 125 C, before trim, with NGF at 0.48 to 0.81 V at the end. On the same
+extraction, ``signoff sim signoff/iref.toml op --corner tt`` gives
+10.29 uA before trim and 14.58 uA of supply current, as before the
+switches. The power-down state was not simulated on the extraction.
