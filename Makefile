@@ -6,7 +6,20 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 3.3
 
-.PHONY: sim mc trim test netlists layout layout-png drc lvs pex model tc-sweep plots
+.PHONY: setup tools sim mc trim test netlists layout layout-png drc lvs pex model tc-sweep plots
+
+# the tools every simulating target needs, each named on one line when missing
+TOOLS = ngspice openvaf signoff magic netgen
+
+# the Python packages, from the one list that .ci/run installs too
+setup:
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt || \
+	  { echo "make: could not install requirements.txt into $(PYTHON)" >&2; exit 1; }
+
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "make: $$tool is not on the path" >&2; exit 1; }; \
+	done
 
 GDS = build/gds/iref_core.gds
 CORE = signoff/core.toml
@@ -17,61 +30,61 @@ SIM_OUT = build/sim
 # signoff's own status is not used: away from tt it also reports the typical-only
 # rows as missed. The op bench prints iout_ua only for a settled, running loop,
 # and the folder is cleared first so that no earlier run is read.
-sim:
+sim: setup tools
 	@rm -rf $(SIM_OUT)
 	@$(PYTHON) layout/iref_core.py $(GDS)
 	@$(SIGNOFF) sim $(CONFIG) op --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --out $(SIM_OUT) || true
 	@$(PYTHON) benches/sim_status.py $(SIM_OUT) "$(CORNER), $(TEMP) C, $(VDD) V"
 
 # untrimmed output over 30 fixed mismatch seeds at tt
-mc: layout
+mc: setup tools layout
 	$(SIGNOFF) extract $(CORE) iref_core
 	$(PYTHON) benches/mc.py
 
 # the codes alone on stdout, or the reader's one-line error
-trim:
+trim: setup
 	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=file.csv" >&2; exit 2; }
 	@$(PYTHON) -m iref.trim "$(MEAS)"
 
 # unit tests, the drawn core, then the whole sign-off run of each configuration
-test:
+test: setup tools
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/iref_core.py $(GDS)
 	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
 # the drawn core, its checks and its extraction; pex also simulates the core's own row on it
-layout:
+layout: setup
 	$(PYTHON) layout/iref_core.py $(GDS)
 
 layout-png: layout
 	$(PYTHON) layout/plot.py $(GDS) doc/layout.png
 
-drc:
+drc: setup tools
 	$(SIGNOFF) run $(CORE) --only drc
 
-lvs:
+lvs: setup tools
 	$(SIGNOFF) run $(CORE) --only lvs
 
-pex:
+pex: setup tools
 	$(SIGNOFF) extract $(CORE) iref_core
 	$(SIGNOFF) run $(CORE) --only pex,spec
 
 # retypes the arrayed netlists from their script
-netlists:
+netlists: setup
 	$(PYTHON) spice/arrays.py
 
 # the trimmed macro over temperature, supply and code at the five corners, outside CI
 # The script exits with 3 when it wrote the record but some points failed. The plots are
 # drawn from that record too, and the target still fails.
-tc-sweep: layout
+tc-sweep: setup tools layout
 	$(SIGNOFF) extract $(CORE) iref_core
 	@$(PYTHON) benches/tc_sweep.py; status=$$?; \
 	if [ $$status -eq 0 ] || [ $$status -eq 3 ]; then $(PYTHON) doc/plots.py || exit 1; fi; exit $$status
 
 # the blocks alone at one corner, the model's fit from them, and the model against the macro;
 # the fitted card is left in build/model/spec/model/$(CORNER)/iref_fit.model
-model: layout
+model: setup tools layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model
 
 # the datasheet's plots: the long sweep's record, a fresh start-up run and the layout
