@@ -51,6 +51,7 @@ SUB_W, SUB_L = 5, 8
 SUB_FIXED_UNITS = 116
 TC_LSB_UNITS = 1
 M7_UNITS = 14
+NGD_FILTER_L = 270
 DAC_W, DAC_L = 0.5, 20
 
 # NMOS cascodes on NCAS, width per uA at the output cascodes' density at code 32
@@ -191,10 +192,13 @@ def subtract():
             "* about 0.1 uA a unit, which keeps it in strong inversion, 0.26 V over threshold at ss, -40 C,",
             "* so a threshold draw moves the ratio by 2 dVt / Vov; L = 20 um is the longest bin"]
     for index in unit_ids(M7_UNITS):
-        out.append(nmos(f"m7_{index}", "n7", "NGD", "VSS", DAC_W, DAC_L))
+        out.append(nmos(f"m7_{index}", "n7", "ND", "VSS", DAC_W, DAC_L))
     out.append(nmos("m7c", "ND", "NCAS", "n7", cascode_width(SUB_M7_UA), SUB_CASCODE_L))
-    out.append("* diode connection through one poly square keeps NGD, the DAC gate line, a net of its own")
-    out.append(res("rgd", "ND", "NGD", 1, 1))
+    out.append(f"* DAC gate line NGD fed from M7's diode through {NGD_FILTER_L / 0.35:.0f} squares, about "
+               f"{NGD_FILTER_L / 0.35 * 0.325:.0f} kohm:")
+    out.append("* with the DAC's gates a pole near 120 kHz, so the output no longer follows ND's spike while the")
+    out.append("* subtrahend's gate line lags the loop at start-up; no DC current, so the DAC still copies M7")
+    out.append(res("rgd", "ND", "NGD", 0.35, NGD_FILTER_L))
 
     out += ["", "* NCAS, cascode gate: a diode at the cascodes' density over a resistor, so each protected drain",
             "* sits at the resistor drop, which rises with temperature as M7's saturation voltage does;",
@@ -267,10 +271,7 @@ def startup():
     out += ["", "* diode sets the injector gate, SU near 1.0 V with the loop off",
             nmos("ms1", "SU", "SU", "VSS", 2, 4),
             "* injector; kept weak on purpose, a W 2 L 1 injector overshot the output 18 times",
-            nmos("ms2", "PG", "SU", "sd", 1.5, 4),
-            f"* source degeneration, {INJECTOR_R_L / 0.35:.0f} squares, about {INJECTOR_R_L / 0.35 * 0.325:.0f} kohm:",
-            "* it caps the injected current as the loop comes up, which halves the output's peak",
-            res("rsd", "sd", "VSS", 0.35, INJECTOR_R_L)]
+            nmos("ms2", "PG", "SU", "VSS", 1.5, 4)]
 
     out += ["", f"* shut-off, {SHUTOFF_UNITS} of M1's units on NIN",
             "* It tracks M1, so the injector stays on until the loop is near its own current. With 90 units",
