@@ -131,7 +131,7 @@ def core_probes(netlist_text: str, path: str = "xcore") -> CoreProbes:
 
     Top-level nets are the core's ports. M1 holds NGF with its gate on NIN, the VB1 replica is
     the diode standing on NGF, M2 has its gate on NGT, and the two NCAS cascodes on ND lead to
-    the fixed subtrahend and to M7 (whose bottom units have their gates on NGD).
+    the fixed subtrahend and to M7 (whose bottom units have their gates on ND, its diode).
     """
     blocks = subcircuits(netlist_text)
     if "iref_core" not in blocks:
@@ -140,7 +140,7 @@ def core_probes(netlist_text: str, path: str = "xcore") -> CoreProbes:
     devices = [device for device in flatten(blocks, "iref_core", path, {port: port for port in ports})
                if "nfet" in device.model]
     nin = f"{path}.nin"
-    m7_nets = {net for device in devices if device.gate == "ngd" for net in (device.drain, device.source)}
+    m7_nets = {net for device in devices if device.gate == "nd" for net in (device.drain, device.source)}
     groups = {
         "m1": [d for d in devices if d.gate == nin and d.touches("ngf") and d.other("ngf") == "vss"],
         "replica": [d for d in devices if d.touches("ngf") and d.gate == d.other("ngf")],

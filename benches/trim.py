@@ -181,11 +181,11 @@ def _extracted_probes(core: list[list[str]], legs: list[tuple[str, str]]) -> Pro
 
     The minuend is read at its cascodes, the PMOS devices on PC with a side on ND (the units'
     own nets may lose their names where the units are interchangeable). The fixed subtrahend is
-    read at its cascode, the NMOS device on NCAS from ND to a net that no M7 unit (gate NGD)
+    read at its cascode, the NMOS device on NCAS from ND to a net that no M7 unit (gate ND)
     touches. Extraction may write either diffusion first, and such a device's drain current is
     counted with its sign turned.
     """
-    m7_nets = {net.lower() for fields in core if fields[2].lower() == "ngd" for net in (fields[1], fields[3])}
+    m7_nets = {net.lower() for fields in core if fields[2].lower() == "nd" for net in (fields[1], fields[3])}
     minuend, fixed, reversed_ = [], [], set()
     for fields in core:
         name, drain, gate, source, model = (fields[0].lower(), fields[1].lower(), fields[2].lower(),

@@ -291,7 +291,7 @@ def test_probes_of_the_schematic_core_follow_its_hierarchy():
 
 def flat_core(m2_units=5) -> str:
     """A flat core as the extraction writes it, renumbered, some devices with source first."""
-    lines = [".subckt iref_core VDD VSS PG PC NGF NGT ND NGD NCAS"]
+    lines = [".subckt iref_core VDD VSS PG PC NGF NGT ND NGD NCAS PD RUN"]
     count = 0
 
     def device(drain, gate, source, kind="n", w=1.2, l=8):
@@ -310,7 +310,7 @@ def flat_core(m2_units=5) -> str:
         device("xloop_vb1", "xloop_vb1", "NGF", w=10, l=1)
     device("ND", "NCAS", "xsubtract_ds", w=10.86, l=1)
     device("ND", "NCAS", "xsubtract_n7", w=12.8, l=1)
-    device("xsubtract_n7", "NGD", "VSS", w=0.5, l=20)
+    device("xsubtract_n7", "ND", "VSS", w=0.5, l=20)
     device("xsubtract_ds", "xsubtract_ngs", "VSS", w=5, l=8)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
