@@ -98,8 +98,11 @@ def insert_probe(netlist):
 # Raw files
 
 
-def read_raw(path):
-    """(names, values) of an ASCII raw file; values is points x variables, complex for an AC plot."""
+def read_raw(path, finite=True):
+    """(names, values) of an ASCII raw file; values is points x variables, complex for an AC plot.
+
+    With finite, a value that is not finite is refused.
+    """
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -135,7 +138,7 @@ def read_raw(path):
                     values[point, index] = float(word)
     except ValueError:
         raise StabilityError(f"{path}: point {point} is garbled") from None
-    if not np.isfinite(values).all():
+    if finite and not np.isfinite(values).all():
         raise StabilityError(f"{path}: a value is not finite")
     return names, values
 
@@ -294,8 +297,8 @@ def includes(header, cells):
     return "\n".join(f'.include "{path}"' for path in [header, cells, *levels])
 
 
-def settle_deck(header, cells):
-    return f"""* stability: power-up to the loop's operating point
+def settle_deck(header, cells, bench="stability"):
+    return f"""* {bench}: power-up to the loop's operating point
 {includes(header, cells)}
 {bench_top("vsupply vsup 0 pwl(0 0 10u {vdd})")}
 .control
