@@ -74,7 +74,8 @@ tc-sweep: layout
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model
 
-# the datasheet's plots: the long sweep's record, a fresh start-up run and the layout
+# the datasheet's plots: the long sweep's record, fresh start-up and small-signal runs and the layout
 plots: layout-png
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/plot_startup.py
+	$(PYTHON) doc/plot_smallsignal.py

@@ -44,6 +44,7 @@ HALVES_MAX_DB = 0.1
 TRAN_AC_MAX_DB = 1.5
 
 CURVES = "smallsignal.csv"
+CURVE_NAMES = ("psrr_db", "zout_mohm", "noise_pa_rthz")
 
 
 class SmallSignalError(stability.StabilityError):
@@ -294,6 +295,31 @@ def write_curves(path, curves):
     for name, (frequency, values) in curves.items():
         lines += [f"{name},{hz:.9g},{value:.9g}" for hz, value in zip(frequency, values)]
     path.write_text("\n".join(lines) + "\n")
+
+
+def read_curves(path):
+    """{curve: (frequencies, values)} from a curves file; every curve must be there."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise SmallSignalError(f"can't read {path}: {error.strerror}") from None
+    if lines[0].strip() != "curve,frequency_hz,value":
+        raise SmallSignalError(f"{path}: unexpected header {lines[0].strip() or 'none'}")
+    points = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.strip().split(",")
+        if len(fields) != 3:
+            raise SmallSignalError(f"{path}, line {number}: {len(fields)} fields, not 3")
+        try:
+            points.setdefault(fields[0], []).append((float(fields[1]), float(fields[2])))
+        except ValueError:
+            raise SmallSignalError(f"{path}, line {number}: a field is not a number") from None
+    missing = [name for name in CURVE_NAMES if name not in points]
+    if missing:
+        raise SmallSignalError(f"{path}: no {', '.join(missing)}")
+    return {name: tuple(np.array(column) for column in zip(*sorted(points[name]))) for name in CURVE_NAMES}
 
 
 def measure(folder, header, netlist):

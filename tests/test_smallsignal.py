@@ -1,4 +1,4 @@
-"""Tests for the small-signal bench, benches/smallsignal.py, and the kit's noise check."""
+"""Tests for the small-signal bench, benches/smallsignal.py, its curves file and the kit's noise check."""
 
 import math
 import os
@@ -328,6 +328,27 @@ def test_curves_file(tmp_path):
                                                        "noise_pa_rthz": ([0.1], [3.0])})
     lines = (tmp_path / "curves.csv").read_text().split("\n")
     assert lines[:4] == ["curve,frequency_hz,value", "psrr_db,10,40", "psrr_db,100,39.5", "noise_pa_rthz,0.1,3"]
+
+
+def test_curves_file_reads_back_for_the_plots(tmp_path):
+    curves = {"psrr_db": ([10.0, 100.0], [40.0, 39.5]), "zout_mohm": ([10.0], [600.0]),
+              "noise_pa_rthz": ([0.1, 1.0], [300.0, 90.0])}
+    smallsignal.write_curves(tmp_path / "curves.csv", curves)
+    read = smallsignal.read_curves(tmp_path / "curves.csv")
+    for name, (frequency, values) in curves.items():
+        assert list(read[name][0]) == frequency and list(read[name][1]) == values
+
+
+@pytest.mark.parametrize("text, says", [
+    ("curve,frequency_hz,value\npsrr_db,10,40\nzout_mohm,10,600\n", "no noise_pa_rthz"),
+    ("curve,frequency_hz,value\npsrr_db,10,forty\n", "not a number"),
+    ("curve,frequency,value\n", "unexpected header"),
+    ("", "unexpected header"),
+])
+def test_garbled_curves_file_is_refused(tmp_path, text, says):
+    (tmp_path / "curves.csv").write_text(text)
+    with pytest.raises(Error, match=says):
+        smallsignal.read_curves(tmp_path / "curves.csv")
 
 
 # Deck
