@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import argparse
 import io
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -47,11 +48,15 @@ def commit() -> str:
 
 def run(corner: str) -> dict[str, tuple[np.ndarray, np.ndarray]]:
     out = WORK / corner
+    shutil.rmtree(out, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, "smallsignal", "--corner", corner, "--out", str(out)]
     process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (WORK / f"{corner}.log").write_text(process.stdout + process.stderr)
+
+    # signoff sim exits non-zero for a missed row too, so the bench's own curves file, written
+    # only after every check of the bench passed, tells whether the run counts
     found = sorted(out.glob("spec/smallsignal/*/smallsignal.csv"))
-    if process.returncode != 0 or len(found) != 1:
+    if len(found) != 1:
         raise PlotError(f"smallsignal run at {corner} gave {len(found)} curve files, see {WORK / f'{corner}.log'}")
     try:
         return read_curves(found[0])
