@@ -139,9 +139,10 @@ def check(folder):
     lines.append(f"entries = {len(found)}")
     lines += [f"not_finite = {name}" for name in flagged]
     lines += [f"unaccounted_power_share_{hz:g}hz = {value:.3e}" for hz, value in zip(frequency, share)]
-    # the output density without the flagged entries, against the total
-    change = np.abs(np.sqrt(np.abs(1 - share)) - 1)
-    lines.append(f"largest_density_change_pct = {100 * change.max():.3e}")
+    # the output density with the flagged entries left out, and with their sign turned
+    for label, factor in (("without", 1), ("turned", 2)):
+        change = np.abs(np.sqrt(np.abs(1 - factor * share)) - 1)
+        lines.append(f"density_change_pct_{label} = {100 * change.max():.3e}")
     return lines
 
 
