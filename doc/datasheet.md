@@ -82,9 +82,75 @@ Runs:
   is trimmed at 27 and 125 C, 3.3 V, at each corner and then swept. All 1,100 points ran.
 
 The ss corner sets the worst drift, because its slope ratio sits at 2.01 and the bow left by the
-subtraction is largest there (2.1 %). No row is missed. At 3.3 V the stretch TC of 100 ppm/C is
+subtraction is largest there (2.1 %). No row above is missed. At 3.3 V the stretch TC of 100 ppm/C is
 met at every corner but ss (149 ppm/C). Over the whole supply range ss_lowres and ff_highres reach
 100.4 and 100.1 ppm/C (run C).
+
+## Small-signal
+
+These figures are taken on the untrimmed part (TC 8, MAG 32) with IOUT held at 1.5 V, at each
+corner's own supply and temperature, on the extracted core with the trim arrays and the output
+from their schematics. They come from run D: `signoff sim signoff/iref.toml smallsignal --corner
+CORNER` for each corner at commit ff4bfea, 2026-12-25, made through doc/plot_smallsignal.py. The
+five corners took 102 s of CPU time in all, about 20 s each.
+
+The bench powers the part up, lets it settle and solves the operating point from the settled
+state, because a plain operating point from zero can land in the loop's zero-current state. The
+supply rejection is relative, the output's fractional change over the supply's, given as an
+attenuation, -20 log10((|i_out| / IOUT) / (|v_dd| / VDD)) with i_out and v_dd the AC output
+current and supply pin voltage. At 40 dB a 1 % supply ripple moves the output by 0.01 %. The output impedance is seen at IOUT against VSS with the
+supply held, and the noise is that of the output current into a held IOUT.
+
+| Figure | tt | ss | ff | ss_lowres | ff_highres |
+|---|---|---|---|---|---|
+| Output (uA) | 10.29 | 8.48 | 12.93 | 11.79 | 9.54 |
+| Rejection, worst from 10 Hz to 1 MHz (dB) | 3.0 | -3.0 | 1.7 | 6.7 | -2.8 |
+| Where the worst lies (kHz) | 891 | 794 | 1000 | 398 | 1000 |
+| Rejection at 10 Hz (dB) | 53.7 | 41.4 | 28.7 | 52.7 | 30.3 |
+| Rejection at 1 kHz (dB) | 50.0 | 40.3 | 28.7 | 49.6 | 30.3 |
+| Rejection at 100 kHz (dB) | 13.0 | 7.3 | 11.0 | 13.0 | 14.6 |
+| Rejection at 1 MHz (dB) | 3.0 | -2.3 | 1.7 | 7.6 | -2.8 |
+| Rejection at 10 MHz (dB) | -5.0 | -5.5 | -8.3 | -2.7 | -10.5 |
+| Rejection at 10 kHz, transient and AC (dB) | 32.37, 32.38 | 26.47, 26.49 | 26.52, 26.52 | 32.38, 32.38 | 29.43, 29.42 |
+| Rejection at 1 MHz, transient and AC (dB) | 3.04, 3.05 | -2.32, -2.31 | 1.66, 1.66 | 7.60, 7.61 | -2.83, -2.82 |
+| Output impedance at 10 Hz (Mohm) | 634 | 54,030 | 157 | 4,474 | 201 |
+| Output impedance at 1 kHz (Mohm) | 452 | 2,266 | 146 | 1,120 | 180 |
+| Output impedance at 100 kHz (Mohm) | 6.49 | 22.7 | 4.03 | 11.6 | 4.08 |
+| Output impedance at 1 MHz (Mohm) | 0.698 | 2.24 | 0.481 | 1.19 | 0.477 |
+| Output impedance at 10 MHz (Mohm) | 0.077 | 0.179 | 0.066 | 0.106 | 0.064 |
+| Noise density at 10 Hz (pA/rtHz) | 282 | 234 | 345 | 377 | 211 |
+| Noise density at 1 kHz (pA/rtHz) | 39.3 | 32.5 | 48.2 | 52.6 | 29.4 |
+| Noise density at 100 kHz (pA/rtHz) | 14.8 | 11.9 | 18.6 | 19.7 | 11.4 |
+| Noise, 0.1 to 10 Hz (pA rms) | 1,693 | 1,402 | 2,068 | 2,263 | 1,265 |
+| Noise, 10 Hz to 100 kHz (pA rms) | 5,847 | 4,777 | 7,265 | 7,827 | 4,415 |
+
+The rejection holds 41 to 54 dB at low frequency at the 3.0 and 3.3 V corners and 29 to 30 dB
+at the 5.5 V corners, then falls by about 20 dB a decade from 1 to 10 kHz on. Near 1 MHz the output
+follows the supply at ss and ff_highres (rejection below 0 dB). The project's own row, 40 dB from
+10 Hz to 1 MHz, is therefore missed at every corner and stands on the pending list. At 5.5 V the
+low-frequency figure is set by the output rising faster near the top of the supply range than
+below it. The line bench at ff and 125 C (`signoff sim signoff/iref.toml line --corner ff` at
+commit ff4bfea) gathers nearly two thirds of its 0.30 % between 5.0 and 5.5 V.
+
+The bench checks its AC against a transient. The supply carries a 30 mV sine at 10 kHz and at
+1 MHz from the operating point on, and the fundamental of the output and of the supply pin are
+fitted by least squares over whole periods once the start has died out. The bench fails when the
+two rejections differ by more than 1.5 dB. In run D they agree within 0.03 dB.
+
+Below about 10 kHz the output noise is flicker noise. Two properties of the kit were checked
+outside CI, by `python3 benches/noise_kit_check.py` (commit 420e072) on each corner's folder of
+run D. A lone res_high_po of 45 kohm gives 4kT/R in ngspice's noise analysis, to 3e-7, at each
+corner's temperature. The kit gives a fully-on nfet_g5v0d10v5 negative channel thermal noise,
+which ngspice lists as nan, and here that is the MAG5 switch at four corners and the TC3 switch as
+well at ff and ff_highres. With that term's sign turned, the output noise density moves by at
+most 1.2e-5 % up to 100 kHz and 9.2e-4 % at 1 MHz (ff_highres), taken as the total noise power
+less every finite device entry.
+
+![Supply rejection](plots/psrr.png)
+
+![Output impedance](plots/zout.png)
+
+![Output noise](plots/noise.png)
 
 ## Trim procedure
 
@@ -194,5 +260,6 @@ The drawn core (doc/layout.png, from layout/plot.py):
 
 ![Drawn core](layout.png)
 
-The plots are made by `make plots` (doc/plots.py from the sweep's record, doc/plot_startup.py from
-a fresh run of the start-up bench, and layout/plot.py).
+The plots are made by `make plots` (doc/plots.py from the sweep's record, doc/plot_startup.py and
+doc/plot_smallsignal.py from fresh runs of the start-up and small-signal benches, and
+layout/plot.py).
