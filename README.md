@@ -195,6 +195,10 @@ model with the macro on transistors. The fitted card stays in build/model. `make
 3.0, 3.3, 4.5 and 5.5 V and at every TC and magnitude code, failures included, in
 doc/tc_sweep.csv. `make plots` redraws the datasheet's plots.
 
+`signoff sim signoff/iref.toml smallsignal --corner CORNER` prints the untrimmed part's relative
+supply rejection, output impedance and output noise, and checks its AC against a transient sine
+on the supply. The datasheet's Small-signal section gives its figures at the five corners.
+
 ## Trim
 
 The tester measures the output at 27 C and 125 C with TC codes 4 and 12 (magnitude code 32), and
