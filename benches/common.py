@@ -17,6 +17,15 @@ NGSPICE_FAILURE = re.compile(
     re.IGNORECASE)
 
 
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+
+
+def fallback_only(text: str) -> bool:
+    """Whether a log's only failing lines are those of ngspice's transient operating point."""
+    failing = [line for line in text.split("\n") if NGSPICE_FAILURE.search(line)]
+    return bool(failing) and all(TRANSIENT_OP.search(line) for line in failing)
+
+
 def log_failure(text: str) -> str | None:
     """The first line of an ngspice log that reports an error or an aborted analysis, or None."""
     for line in text.split("\n"):

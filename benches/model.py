@@ -20,11 +20,8 @@ from benches import trim as trimbench  # noqa: E402
 from benches.trimbench_measure import (  # noqa: E402
     NIN_MIN_V,
     MeasureError,
-    check_running,
     read_wrdata,
     same_point,
-    settling_change,
-    window_mean,
 )
 from iref import model_fit  # noqa: E402
 from iref.model_fit import FitError  # noqa: E402
@@ -377,36 +374,10 @@ def fit(folder: Path, header: Path, netlist: Path, vdd: float) -> tuple[dict, li
 
 def cold_start(folder: Path, text: str, name: str, tc: int, mag: int, vdd: float) -> tuple[str, float]:
     """Power the macro up at the sweep's cold end with its codes; the deck text seeded with that state."""
-    low = SWEEP_C[0]
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"save {trimbench.IOUT} {trimbench.NIN}"]
-    lines += trimbench.alter_lines(tc, mag, vdd)
-    lines += [f"option temp={low}",
-              f"tran {trimbench.SETTLE_STEP} {trimbench.SETTLE_STOP_S * 1e6:g}u 0 {trimbench.SETTLE_STEP} uic",
-              f"wrdata {name}_start.txt {trimbench.IOUT} {trimbench.NIN}", f"wrnodev {name}_state.txt",
-              ".endc", ".end"]
-    run(folder, f"{name}_start", text + "\n".join(lines) + "\n")
-    data = read(folder, f"{name}_start", ("time", trimbench.IOUT, trimbench.NIN))
-    iout = -1e6 * data[trimbench.IOUT]
-    # the held output's current rings from step to step under trapezoidal integration, so the
-    # settled value is the last window's mean
     try:
-        check_running(data["time"][-1:], data[trimbench.NIN][-1:], iout[-1:], f"power-up at {low} C")
-        change = settling_change(data["time"], iout, trimbench.SETTLE_WINDOW_S)
-        stop = float(data["time"][-1])
-        settled_ua = window_mean(data["time"], iout, stop - trimbench.SETTLE_WINDOW_S, stop)
-    except MeasureError as error:
-        raise BenchError(f"{name}: {error}") from None
-    if change > trimbench.SETTLED:
-        raise BenchError(f"{name}: output still moving by {100 * change:.3g}% at the end of the power-up at {low} C")
-    state = folder / f"{name}_state.txt"
-    if not state.is_file():
-        raise BenchError(f"{name}: the power-up wrote no state")
-    try:
-        (folder / f"{name}_nodeset.spice").write_text(trimbench.nodeset_text(state.read_text()))
+        return trimbench.power_up(folder, text, name, tc, mag, SWEEP_C[0], vdd)
     except trimbench.BenchError as error:
-        raise BenchError(f"{name}: {error}") from None
-    return text + f".include {name}_nodeset.spice\n", settled_ua
+        raise BenchError(str(error)) from None
 
 
 def transistors(folder: Path, header: Path, netlist: Path, vdd: float) -> dict:

@@ -65,6 +65,10 @@ class BenchError(RuntimeError):
     """A simulation that failed or gave a point that cannot be used."""
 
 
+class TransientOperatingPoint(BenchError):
+    """A run whose only fault is an operating point that ngspice found by its transient fallback."""
+
+
 # Deck text
 
 TITLE = "* trim bench: iref_macro with its trim pins driven by sources\n"
@@ -284,14 +288,15 @@ def control_text(analyses: list[Analysis], vdd: float, probes: tuple[str, ...], 
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def settle_control(vdd: float) -> str:
+def settle_control(vdd: float, codes: tuple[int, int] = UNTRIMMED, temp_c: float = ROOM_C,
+                   data: str = "settle.txt", state: str = "settled_state.txt", from_zero: bool = False) -> str:
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"save {IOUT} {NIN}"]
-    lines += alter_lines(*UNTRIMMED, vdd)
-    lines += [f"option temp={ROOM_C}",
-              f"tran {SETTLE_STEP} {SETTLE_STOP_S * 1e6:g}u 0 {SETTLE_STEP}",
-              f"wrdata settle.txt {IOUT} {NIN}",
-              "wrnodev settled_state.txt",
+    lines += alter_lines(*codes, vdd)
+    lines += [f"option temp={temp_c:g}",
+              f"tran {SETTLE_STEP} {SETTLE_STOP_S * 1e6:g}u 0 {SETTLE_STEP}" + (" uic" if from_zero else ""),
+              f"wrdata {data} {IOUT} {NIN}",
+              f"wrnodev {state}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -331,7 +336,11 @@ def run_ngspice(folder: Path, name: str, deck: str) -> None:
         raise BenchError("ngspice is not on the path") from None
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name} run took longer than {NGSPICE_TIMEOUT_S} s, see {log}") from None
-    failure = log_failure(log.read_text(errors="replace"))
+    text = log.read_text(errors="replace")
+    failure = log_failure(text)
+    if failure and process.returncode == 0 and common.fallback_only(text):
+        raise TransientOperatingPoint(f"{name} run needed ngspice's transient operating point ({failure}), "
+                                      f"see {log}")
     if failure:
         raise BenchError(f"{name} run failed ({failure}), see {log}")
     if process.returncode != 0:
@@ -386,34 +395,97 @@ def environment() -> tuple[Path, Path, Path, float]:
     return folder, header, netlist, vdd
 
 
-def settled_output(path: Path) -> float:
-    """Output of the settling run in uA: the mean of its last window, once the loop runs and has stopped moving.
+def settled_output(path: Path, where: str = "settling run") -> float:
+    """Output of a power-up in uA: the mean of its last window, once the loop runs and has stopped moving.
 
     The mean, because the last sample can ride on trapezoidal ringing (ss, 3.0 V).
     """
     try:
         data = read_wrdata(path, ("time", IOUT, NIN))
         iout = -1e6 * data[IOUT]
-        check_running(data["time"][-1:], data[NIN][-1:], iout[-1:], "settling run")
+        check_running(data["time"][-1:], data[NIN][-1:], iout[-1:], where)
         change = settling_change(data["time"], iout, SETTLE_WINDOW_S)
         stop = float(data["time"][-1])
         settled_ua = window_mean(data["time"], iout, stop - SETTLE_WINDOW_S, stop)
     except MeasureError as error:
         raise BenchError(str(error)) from None
     if change > SETTLED:
-        raise BenchError(f"settling run: output still moving by {100 * change:.3g}% at {stop * 1e6:g} us")
+        raise BenchError(f"{where}: output still moving by {100 * change:.3g}% at {stop * 1e6:g} us")
     return settled_ua
+
+
+def seeded_text(folder: Path, text: str, data: str, state: str, nodeset: str, where: str) -> tuple[str, float]:
+    """The deck text seeded with a power-up's final state, and that power-up's settled output."""
+    settled_ua = settled_output(folder / data, where)
+    path = folder / state
+    if not path.is_file():
+        raise BenchError(f"{where} wrote no state")
+    try:
+        (folder / nodeset).write_text(nodeset_text(path.read_text()))
+    except BenchError as error:
+        raise BenchError(f"{where}: {error}") from None
+    return text + f".include {nodeset}\n", settled_ua
 
 
 def settle(folder: Path, text: str, vdd: float) -> tuple[str, float]:
     """Power the untrimmed macro up at 27 C, and return the deck text seeded with its final state."""
     run_ngspice(folder, "settle", text + settle_control(vdd))
-    settled_ua = settled_output(folder / "settle.txt")
-    state = folder / "settled_state.txt"
-    if not state.is_file():
-        raise BenchError("settling run wrote no state")
-    (folder / "nodeset.spice").write_text(nodeset_text(state.read_text()))
-    return text + ".include nodeset.spice\n", settled_ua
+    return seeded_text(folder, text, "settle.txt", "settled_state.txt", "nodeset.spice", "settling run")
+
+
+def power_up(folder: Path, text: str, name: str, tc_code: int, mag_code: int, temp_c: float,
+             vdd: float) -> tuple[str, float]:
+    """Power the macro up from zero at temp_c with its codes; the deck text seeded with that state."""
+    data, state = f"{name}_start.txt", f"{name}_state.txt"
+    run_ngspice(folder, f"{name}_start",
+                text + settle_control(vdd, (tc_code, mag_code), temp_c, data, state, from_zero=True))
+    return seeded_text(folder, text, data, state, f"{name}_nodeset.spice", f"{name}: power-up at {temp_c:g} C")
+
+
+def power_up_groups(analyses: list[Analysis]) -> list[list[Analysis]]:
+    """The analyses gathered by codes and first temperature, in order of first appearance."""
+    groups: dict[tuple[int, int, float], list[Analysis]] = {}
+    for analysis in analyses:
+        groups.setdefault((analysis.tc_code, analysis.mag_code, analysis.start_c), []).append(analysis)
+    return list(groups.values())
+
+
+def check_start(analysis: Analysis, data: dict, started_ua: float) -> None:
+    first_ua = float(data["iout_ua"][0])
+    if not same_point(first_ua, started_ua, SEED_AGREES):
+        raise BenchError(f"{analysis.name}: at {analysis.start_c:g} C the operating point gives {first_ua:.6g} uA "
+                         f"and its power-up {started_ua:.6g} uA")
+
+
+def run_settled(folder: Path, name: str, text: str, seeded: str, analyses: list[Analysis], vdd: float,
+                probes: tuple[str, ...]) -> dict[str, dict]:
+    """The analyses in one run seeded by the settling run, or each from a power-up of its own.
+
+    The second way is taken only when the one run needed ngspice's transient operating point,
+    which voids that run (the fallback can land the loop in its zero-current state). Every
+    analysis is then run again from a transient power-up at its own codes and first temperature,
+    one power-up for the analyses that share both, as the long sweep does.
+    """
+    if not analyses:
+        raise BenchError(f"{name}: no analyses to run")
+    try:
+        return run_analyses(folder, name, seeded, analyses, vdd, probes)
+    except TransientOperatingPoint as error:
+        print(f"trim bench: {error}; every analysis of it runs again from its own power-up",
+              file=sys.stderr, flush=True)
+
+    for analysis in analyses:
+        (folder / f"{analysis.name}.txt").unlink(missing_ok=True)
+    results = {}
+    for group in power_up_groups(analyses):
+        first = group[0]
+        stem = f"{name}_{first.name}"
+        own, started_ua = power_up(folder, text, stem, first.tc_code, first.mag_code, first.start_c, vdd)
+        found = run_analyses(folder, stem, own, group, vdd, probes)
+        for analysis in group:
+            check_start(analysis, found[analysis.name], started_ua)
+        results.update(found)
+    return results
 
 
 def check_seed(settled_ua: float, reference_ua: float) -> None:
@@ -437,7 +509,7 @@ def bench() -> list[str]:
     seeded, settled_ua = settle(folder, text, vdd)
 
     # tester rows and untrimmed record
-    rows = run_analyses(folder, "rows", seeded, rows_analyses(probes.vectors), vdd, probes.vectors)
+    rows = run_settled(folder, "rows", text, seeded, rows_analyses(probes.vectors), vdd, probes.vectors)
     reference_ua = float(rows["rows_reference"]["iout_ua"][0])
     check_seed(settled_ua, reference_ua)
 
@@ -499,8 +571,8 @@ def bench() -> list[str]:
         raise BenchError(f"trim procedure refused the part: {error}") from None
 
     # trimmed macro
-    trimmed = run_analyses(folder, "trimmed", seeded, trimmed_analyses(result.tc_code, result.mag_code),
-                           vdd, probes.vectors)
+    trimmed = run_settled(folder, "trimmed", text, seeded, trimmed_analyses(result.tc_code, result.mag_code),
+                          vdd, probes.vectors)
     again_ua = float(trimmed["trimmed_reference"]["iout_ua"][0])
     if not same_point(reference_ua, again_ua, SAME_SAMPLE):
         raise BenchError(f"untrimmed output {reference_ua:.9g} uA in the rows run and {again_ua:.9g} uA "

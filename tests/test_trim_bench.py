@@ -524,3 +524,188 @@ def test_mismatch_run_reads_a_drawn_cell_from_its_extraction(tmp_path):
     assert "* extracted" in text and ".subckt iref_out" in text
     with pytest.raises(SystemExit, match="iref_core.spice is missing"):
         mc.leaf_netlist(config, tmp_path / "none")
+
+
+# Runs that needed ngspice's transient operating point
+
+
+def test_a_transient_operating_point_alone_is_told_from_other_failures():
+    fallback = (CASES / "transient_op_run.log").read_text()
+    assert bench.log_failure(fallback) == "Note: Transient op started"
+    assert bench.common.fallback_only(fallback)
+    assert not bench.common.fallback_only(fallback + "Error: no such vector nonexistent\n")
+    assert not bench.common.fallback_only("Error: no such vector nonexistent\n" + fallback)
+    for name in ("clean_run.log", "failed_run.log", "aborted_run.log"):
+        assert not bench.common.fallback_only((CASES / name).read_text())
+    # gmin stepping that succeeds is no fault
+    assert not bench.common.fallback_only("Note: Starting dynamic gmin stepping\n"
+                                          "Note: Dynamic gmin stepping completed\n")
+
+
+def fake_ngspice(monkeypatch, log_text, returncode=0):
+    def run(arguments, cwd, stdout, stderr, timeout):
+        stdout.write(log_text)
+        return type("Done", (), {"returncode": returncode})()
+    monkeypatch.setattr(bench.subprocess, "run", run)
+
+
+def test_run_ngspice_raises_its_own_error_for_a_transient_operating_point(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, (CASES / "transient_op_run.log").read_text())
+    with pytest.raises(bench.TransientOperatingPoint, match="rows run needed ngspice's transient operating point"):
+        bench.run_ngspice(tmp_path, "rows", "* deck\n")
+
+
+@pytest.mark.parametrize("log, returncode", [
+    ("transient_op_run.log", 1),
+    ("failed_run.log", 0),
+    ("aborted_run.log", 0),
+], ids=["fallback-and-exit-status", "error", "aborted"])
+def test_run_ngspice_keeps_other_failures_fatal(tmp_path, monkeypatch, log, returncode):
+    text = (CASES / log).read_text()
+    fake_ngspice(monkeypatch, text, returncode)
+    with pytest.raises(bench.BenchError) as caught:
+        bench.run_ngspice(tmp_path, "rows", "* deck\n")
+    assert not isinstance(caught.value, bench.TransientOperatingPoint)
+
+
+def test_power_up_groups_of_the_tester_rows():
+    analyses = bench.rows_analyses(())
+    groups = bench.power_up_groups(analyses)
+    starts = [(group[0].tc_code, group[0].mag_code, group[0].start_c) for group in groups]
+    assert len(groups) == 16 and len(set(starts)) == 16
+    assert sum(len(group) for group in groups) == len(analyses) == 17
+    # the untrimmed row at 27 C shares the reference's power-up
+    assert [a.name for a in groups[0]] == ["rows_reference", f"row_{bench.trim.TRIM_ROWS.index((27, 8, 32)) + 1}"]
+    assert starts[-4:] == [(8, 32, -40), (4, 32, -40), (12, 32, -40), (8, 32, 17)]
+
+
+@pytest.mark.parametrize("codes, count", [((8, 32), 2), ((10, 20), 3)])
+def test_power_up_groups_of_the_trimmed_run(codes, count):
+    assert len(bench.power_up_groups(bench.trimmed_analyses(*codes))) == count
+
+
+def test_power_up_is_a_transient_from_zero_at_its_own_codes_and_temperature():
+    deck = bench.settle_control(3.0, (4, 32), -40, "a_start.txt", "a_state.txt", from_zero=True)
+    assert "option temp=-40\ntran 100n 40u 0 100n uic\n" in deck
+    assert "alter vtc2 dc = 3" in deck and "alter vtc3 dc = 0" in deck
+    assert "wrdata a_start.txt" in deck and "wrnodev a_state.txt" in deck
+    settle = bench.settle_control(3.3)
+    assert "option temp=27\ntran 100n 40u 0 100n\n" in settle and "uic" not in settle
+    assert "wrdata settle.txt" in settle and "wrnodev settled_state.txt" in settle
+
+
+def write_power_up(folder, name, iout_ua=10.0, state=True):
+    write_settle(folder / f"{name}_start.txt", np.full(401, iout_ua))
+    if state:
+        (folder / f"{name}_state.txt").write_text((CASES / "settled_state.txt").read_text())
+
+
+def test_power_up_seeds_the_deck_with_its_own_state(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(bench, "run_ngspice", lambda folder, name, deck: decks.append((name, deck)))
+    write_power_up(tmp_path, "rows_tc_low_sweep", 12.0)
+    seeded, started_ua = bench.power_up(tmp_path, "* circuit\n", "rows_tc_low_sweep", 4, 32, -40, 3.0)
+    assert started_ua == pytest.approx(12.0, rel=1e-9)
+    assert seeded == "* circuit\n.include rows_tc_low_sweep_nodeset.spice\n"
+    assert (tmp_path / "rows_tc_low_sweep_nodeset.spice").read_text().startswith(".nodeset v(xdut.xcore.nin)=0.65737")
+    [(name, deck)] = decks
+    assert name == "rows_tc_low_sweep_start" and deck.startswith("* circuit\n.control")
+    assert "option temp=-40" in deck and " uic" in deck
+
+
+def test_power_up_refuses_a_missing_or_garbled_result(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "run_ngspice", lambda folder, name, deck: None)
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.power_up(tmp_path, "", "none", 8, 32, 27, 3.0)
+    write_power_up(tmp_path, "stateless", state=False)
+    with pytest.raises(bench.BenchError, match="stateless: power-up at 125 C wrote no state"):
+        bench.power_up(tmp_path, "", "stateless", 8, 32, 125, 3.0)
+    write_power_up(tmp_path, "garbled")
+    (tmp_path / "garbled_state.txt").write_text((CASES / "garbled_state.txt").read_text())
+    with pytest.raises(bench.BenchError, match="garbled: power-up at 27 C: unreadable"):
+        bench.power_up(tmp_path, "", "garbled", 8, 32, 27, 3.0)
+    write_power_up(tmp_path, "dead", iout_ua=0.0)
+    with pytest.raises(bench.BenchError, match="not running"):
+        bench.power_up(tmp_path, "", "dead", 8, 32, 27, 3.0)
+
+
+class FakeRuns:
+    """run_analyses and power_up stand-ins: the one-deck run ends as told, every power-up settles at its own output."""
+
+    def __init__(self, one_deck=None, started_ua=10.0, first_ua=10.0, rerun=None):
+        self.one_deck, self.started_ua, self.first_ua, self.rerun = one_deck, started_ua, first_ua, rerun
+        self.runs, self.power_ups = [], []
+
+    def run_analyses(self, folder, name, text, analyses, vdd, probes):
+        self.runs.append((name, text, [analysis.name for analysis in analyses]))
+        failure = self.one_deck if len(self.runs) == 1 else self.rerun
+        if failure:
+            raise failure
+        return {analysis.name: {"iout_ua": np.array([self.first_ua] * len(analysis.temps)), "text": text}
+                for analysis in analyses}
+
+    def power_up(self, folder, text, name, tc_code, mag_code, temp_c, vdd):
+        self.power_ups.append((name, tc_code, mag_code, temp_c))
+        return text + f".include {name}_nodeset.spice\n", self.started_ua
+
+
+def run_settled(monkeypatch, tmp_path, fake, analyses=None):
+    monkeypatch.setattr(bench, "run_analyses", fake.run_analyses)
+    monkeypatch.setattr(bench, "power_up", fake.power_up)
+    analyses = bench.rows_analyses(()) if analyses is None else analyses
+    return bench.run_settled(tmp_path, "rows", "* circuit\n", "* circuit\n.include nodeset.spice\n", analyses, 3.0, ())
+
+
+def test_a_converged_run_costs_one_deck(tmp_path, monkeypatch):
+    fake = FakeRuns()
+    results = run_settled(monkeypatch, tmp_path, fake)
+    assert fake.power_ups == [] and len(fake.runs) == 1
+    assert fake.runs[0][1] == "* circuit\n.include nodeset.spice\n"
+    assert len(results) == 17
+
+
+def test_a_transient_operating_point_reruns_every_analysis_from_its_own_power_up(tmp_path, monkeypatch):
+    (tmp_path / "untrimmed_sweep.txt").write_text("left by the voided run\n")
+    fake = FakeRuns(one_deck=bench.TransientOperatingPoint("rows run needed it"))
+    results = run_settled(monkeypatch, tmp_path, fake)
+    assert not (tmp_path / "untrimmed_sweep.txt").exists()
+    assert len(fake.power_ups) == 16 and len(fake.runs) == 17
+    assert ("rows_untrimmed_sweep", 8, 32, -40) in fake.power_ups
+    assert ("rows_row_3", 4, 32, 125) in fake.power_ups
+    assert ("rows_untrimmed_slopes", 8, 32, 17) in fake.power_ups
+    assert set(results) == {analysis.name for analysis in bench.rows_analyses(())}
+    # each analysis is read from the run seeded by its own power-up
+    assert results["tc_high_sweep"]["text"] == "* circuit\n.include rows_tc_high_sweep_nodeset.spice\n"
+    assert results["row_1"]["text"] == "* circuit\n.include rows_row_1_nodeset.spice\n"
+
+
+@pytest.mark.parametrize("started_ua, first_ua", [(10.0, 10.03), (10.03, 10.0)], ids=["low-start", "high-start"])
+def test_a_rerun_must_start_where_its_power_up_settled(tmp_path, monkeypatch, started_ua, first_ua):
+    fake = FakeRuns(one_deck=bench.TransientOperatingPoint("rows"), started_ua=started_ua, first_ua=first_ua)
+    with pytest.raises(bench.BenchError, match="rows_reference: at 27 C the operating point gives"):
+        run_settled(monkeypatch, tmp_path, fake)
+
+
+@pytest.mark.parametrize("started_ua, first_ua", [(10.0, 10.015), (10.015, 10.0)], ids=["low-start", "high-start"])
+def test_a_rerun_within_the_seed_tolerance_passes(tmp_path, monkeypatch, started_ua, first_ua):
+    fake = FakeRuns(one_deck=bench.TransientOperatingPoint("rows"), started_ua=started_ua, first_ua=first_ua)
+    assert len(run_settled(monkeypatch, tmp_path, fake)) == 17
+
+
+def test_a_rerun_that_needs_the_fallback_again_fails(tmp_path, monkeypatch):
+    fake = FakeRuns(one_deck=bench.TransientOperatingPoint("rows"),
+                    rerun=bench.TransientOperatingPoint("rows_rows_reference run needed it"))
+    with pytest.raises(bench.TransientOperatingPoint, match="rows_rows_reference"):
+        run_settled(monkeypatch, tmp_path, fake)
+
+
+def test_other_failures_of_the_one_deck_run_are_not_rerun(tmp_path, monkeypatch):
+    fake = FakeRuns(one_deck=bench.BenchError("rows run failed (Error: singular matrix)"))
+    with pytest.raises(bench.BenchError, match="singular matrix"):
+        run_settled(monkeypatch, tmp_path, fake)
+    assert fake.power_ups == []
+
+
+def test_run_settled_refuses_no_analyses(tmp_path, monkeypatch):
+    with pytest.raises(bench.BenchError, match="no analyses"):
+        run_settled(monkeypatch, tmp_path, FakeRuns(), analyses=[])
