@@ -74,3 +74,51 @@ trims ss_lowres at 3.3 V and then runs it from -40 to 125 C at 3.0 V among the
 other supplies. Powered up at -40 C and swept upward, every point converged:
 98 ppm/C at 3.0 V, 9.945 uA at 27 C and 3.3 V. The trim bench's own tester rows
 at 3.0 V were not rerun, so the item stays open.
+
+*Later.* The analyses that failed were not tester rows. In the refused run
+the eleven rows converged, and the three untrimmed record sweeps (TC codes 8,
+4 and 12 at magnitude code 32, seeded from the 27 C settling run) needed the
+transient fallback at their first point, -40 C. There it left the supply node
+at 0 V and the loop off. The trim bench now takes a second way when its
+one-deck run reports a transient operating point: every analysis of that run
+is run again from a power-up by transient at its own codes and first
+temperature, as the long sweep and the model bench do. A transient operating
+point in one of these reruns still voids it. Where the one deck converges
+nothing changes, and tt at 3.3 V gave the same figures before and after.
+
+Run with ``signoff sim signoff/iref.toml trim --corner ss_lowres --schematic
+--at vdd=3.0 --at temp=27 --samples 0`` at commit 0831b58 (schematic core, no
+mismatch, tester rows and trimmed sweep at 3.0 V), the 16 power-ups and their
+runs all converged, and the trimmed run converged in one deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Trim
+   * - Output, 27 C, codes 8 and 32
+     - 11.65 uA
+     - before
+   * - Slope ratio
+     - 2.02
+     - before
+   * - Bow at code 8
+     - 1.25 %
+     - before
+   * - Codes (TC, magnitude)
+     - 10, 20 (unrounded 9.82, 20.40)
+     - after
+   * - Output, 27 C
+     - 9.946 uA
+     - after
+   * - Box TC, -40 to 125 C
+     - 98 ppm/C
+     - after
+
+The rows of the reruns agree with those of the refused run to within 3e-8.
+The sweeps do not quite: the reruns lie 3.5e-5 above the refused run's
+converged sweep points, and the one-deck sweep from 17 C sat 3.3e-5 below the
+27 C row at 27 C, where the rerun meets it. That is far below any limit, but it
+shows that a DC sweep seeded from another temperature can settle on a slightly
+different point at this corner. The item is closed.

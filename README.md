@@ -145,9 +145,10 @@ figures moved by less than 0.2 % from the schematic's. During start-up the outpu
 4.8 times its final value (ff_highres, -40 C, from the forced off state), up from 4.2 times on the
 schematic. Outside CI and on the schematic (design note 18), the sf and fs corners and the
 crossings of slow MOS with low resistance and fast MOS with high resistance also trim to within 1 %
-and 250 ppm/C, with fs the weakest at 185 ppm/C; the one exception is slow MOS with low resistance
-at 3.0 V, where the trim bench refused its run for a convergence fallback and which stands on the
-pending list. Trimmed at 3.3 V, that corner holds 98 ppm/C at 3.0 V in the long sweep. The core
+and 250 ppm/C, with fs the weakest at 185 ppm/C. Slow MOS with low resistance, trimmed at 3.0 V,
+reaches 9.95 uA and 98 ppm/C. Its record sweeps needed ngspice's transient fallback at -40 C, so the
+trim bench ran that run again with every analysis from its own power-up. Trimmed at 3.3 V, that
+corner also holds 98 ppm/C at 3.0 V in the long sweep. The core
 alone starts at the crossings too (design note 20).
 
 ## Using it
