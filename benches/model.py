@@ -206,15 +206,44 @@ LOOP_VOLTAGES = ("v(xcore.nin)", "v(ngf)", "v(ngt)", "v(nd)", "v(ngd)", "v(ncas)
 SUPPLY_CURRENT = "i(vsupply)"
 
 
-def loop_deck(header: Path, netlist: Path, vdd: float, other: float, probes: CoreProbes) -> str:
-    saved = list(LOOP_VOLTAGES) + [SUPPLY_CURRENT] + list(probes.vectors)
+def loop_circuit(header: Path, netlist: Path, vdd: float) -> str:
     return (f"* model bench, loop alone: the core with nothing on its outputs\n{includes(header, netlist)}"
             f"vsupply vsup 0 dc {vdd:g}\nrsupply vsup vdd 10\n"
-            "xcore vdd 0 pg pc ngf ngt nd ngd ncas 0 vdd iref_core\n"
-            + control([temperature_sweep(), "wrdata loop_reference.txt " + " ".join(saved),
-                       f"dc temp {model_fit.TNOM_C:g} {model_fit.TNOM_C:g} 1", "wrdata loop_room.txt " + " ".join(saved),
-                       f"alter vsupply dc = {other:g}", temperature_sweep(),
-                       "wrdata loop_other.txt " + " ".join(saved)], saved))
+            "xcore vdd 0 pg pc ngf ngt nd ngd ncas 0 vdd iref_core\n")
+
+
+def loop_start(folder: Path, header: Path, netlist: Path, vdd: float, name: str) -> str:
+    """Power the core alone up from zero at the sweep's cold end; the name of the nodeset file it leaves.
+
+    A plain operating point of the core alone needed ngspice's transient fallback once the
+    power-down switches were in, and that fallback can land the loop in its zero-current state.
+    """
+    lines = [f"option temp={SWEEP_C[0]}",
+             f"tran {trimbench.SETTLE_STEP} {trimbench.SETTLE_STOP_S * 1e6:g}u 0 {trimbench.SETTLE_STEP} uic",
+             f"wrdata {name}.txt v(xcore.nin)", f"wrnodev {name}_state.txt"]
+    run(folder, name, loop_circuit(header, netlist, vdd) + control(lines, ["v(xcore.nin)"], options=""))
+    data = read(folder, name, ("time", "v(xcore.nin)"))
+    if data["v(xcore.nin)"][-1] < NIN_MIN_V:
+        raise BenchError(f"{name}: the core alone did not start at {SWEEP_C[0]} C and {vdd:g} V "
+                         f"(NIN {data['v(xcore.nin)'][-1]:.4g} V)")
+    state = folder / f"{name}_state.txt"
+    if not state.is_file():
+        raise BenchError(f"{name}: the power-up wrote no state")
+    try:
+        (folder / f"{name}_nodeset.spice").write_text(trimbench.nodeset_text(state.read_text(), macro=False))
+    except trimbench.BenchError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return f"{name}_nodeset.spice"
+
+
+def loop_deck(header: Path, netlist: Path, vdd: float, probes: CoreProbes, seed: str, name: str,
+              room: bool) -> str:
+    """The core alone swept over temperature from its power-up's state, and at 27 C if room."""
+    saved = list(LOOP_VOLTAGES) + [SUPPLY_CURRENT] + list(probes.vectors)
+    lines = [temperature_sweep(), f"wrdata {name}.txt " + " ".join(saved)]
+    if room:
+        lines += [f"dc temp {model_fit.TNOM_C:g} {model_fit.TNOM_C:g} 1", "wrdata loop_room.txt " + " ".join(saved)]
+    return loop_circuit(header, netlist, vdd) + f".include {seed}\n" + control(lines, saved)
 
 
 def loop_run(folder: Path, vdd: float, name: str, probes: CoreProbes) -> tuple[model_fit.LoopRun, dict]:
@@ -322,7 +351,11 @@ def fit(folder: Path, header: Path, netlist: Path, vdd: float) -> tuple[dict, li
     other = OTHER_SUPPLY[vdd <= 3.3]
 
     # loop alone at the corner's supply and at the other end of the range
-    run(folder, "loop", loop_deck(header, netlist, vdd, other, probes))
+    run(folder, "loop", loop_deck(header, netlist, vdd, probes, loop_start(folder, header, netlist, vdd, "loop_start"),
+                                  "loop_reference", room=True))
+    run(folder, "loop_at_other", loop_deck(header, netlist, other, probes,
+                                           loop_start(folder, header, netlist, other, "loop_other_start"),
+                                           "loop_other", room=False))
     loop, _ = loop_run(folder, vdd, "loop_reference", probes)
     loop_other, _ = loop_run(folder, other, "loop_other", probes)
     room = read(folder, "loop_room", (SCALE,) + LOOP_VOLTAGES + probes.fixed + probes.m7)

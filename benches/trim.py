@@ -131,12 +131,13 @@ def alter_lines(tc_code: int, mag_code: int, vdd: float) -> list[str]:
     return [f"alter v{pin} dc = {bit * vdd:.6g}" for pin, bit in code_bits(tc_code, mag_code).items()]
 
 
-def nodeset_text(state: str) -> str:
+def nodeset_text(state: str, macro: bool = True) -> str:
     """Turn the .ic lines that wrnodev writes into .nodeset lines on the macro's own nets.
 
     The inner nets of the two trim arrays are left out. They move with the
     codes, and seeding them from the untrimmed state sent nearly every point of
-    a sweep at other codes into gmin stepping, five to ten times slower.
+    a sweep at other codes into gmin stepping, five to ten times slower. With
+    macro False every net is kept, for a block run alone.
     """
     lines = []
     pattern = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$")
@@ -151,7 +152,7 @@ def nodeset_text(state: str) -> str:
             float(value)
         except ValueError:
             raise BenchError(f"settled state of {node} is not a number: {value!r}") from None
-        if node.startswith("xdut.") and not node.startswith(CODE_NETS):
+        if not macro or (node.startswith("xdut.") and not node.startswith(CODE_NETS)):
             lines.append(f".nodeset v({node})={value}")
     if not lines:
         raise BenchError("the settled state holds no node of the macro")
