@@ -98,7 +98,7 @@ def _track(canvas, y, xa, xb):
 
 def _m7_stack(canvas):
     """Rows of two M7 units between two dummies, each row over its own VSS tap."""
-    gates = ["VSS"] + ["NGD"] * M7_UNITS_PER_ROW + ["VSS"]
+    gates = ["VSS"] + ["ND"] * M7_UNITS_PER_ROW + ["VSS"]
     sd = ["VSS", "VSS"] + ["n7", "VSS"] * (M7_UNITS_PER_ROW // 2) + ["VSS"]
     rows = []
     for k in range(M7_ROWS):
@@ -141,8 +141,8 @@ def draw(layout):
     m7c = Row(c, "n", m7c_x, cascode_top - 12.8, 12.8, 1, ["NCAS"], ["ND", "n7"])
     nn = Row(c, "n", m7c.x0 + m7c.width + ROW_GAP, cascode_top - 12.16, 12.16, 1, ["NCAS"], ["NCAS", "rn"])
 
-    ngd_x = nn.x0 + nn.width + 2.0
-    nb1 = Row(c, "n", ngd_x + 1.5, BAND_Y, 4, 4, ["b1"], ["VSS", "b1"])
+    m7_gate_x = nn.x0 + nn.width + 2.0
+    nb1 = Row(c, "n", m7_gate_x + 1.5, BAND_Y, 4, 4, ["b1"], ["VSS", "b1"])
     nb2 = Row(c, "n", nb1.x0 + nb1.width + ROW_GAP, BAND_Y, 4, 4, ["b1"], ["VSS", "b2"])
     nb2c = Row(c, "n", nb2.x0 + nb2.width + ROW_GAP, BAND_Y, 4, 1, ["VB2"], ["b2", "PC"])
     ms1 = Row(c, "n", nb2c.x0 + nb2c.width + ROW_GAP, BAND_Y, 2, 4, ["SU"], ["VSS", "SU"])
@@ -210,10 +210,10 @@ def draw(layout):
     _strip_via(c, m7c, 1, n7_top)
     _met2_run(c, n7_x, stack[0].y0 + 0.25, n7_x, n7_top)
 
-    # NGD: stack gates up the gap beside nn
+    # M7's gates up the gap beside nn to ND, M7 being a diode at its cascode's drain
     for row in stack:
-        _gate_pad(c, row, ngd_x)
-    risers["NGD"] = [(ngd_x, stack[0].gate_li_y[0])]
+        _gate_pad(c, row, m7_gate_x)
+    risers["ND"].append((m7_gate_x, stack[0].gate_li_y[0]))
 
     # matched pair nb1, nb2 and the cascode nb2c
     _bridge(c, nb1, nb2)
@@ -239,13 +239,13 @@ def draw(layout):
     risers["SU"].append(_strip_via(c, mpd, 0, BAND_Y + 0.5))
     risers["PD"] = [_gate_pad(c, mpd, mpd.gate_x[0] + mpd.l / 2)]
     risers["NIN"] = [_strip_via(c, mpd, 2, BAND_Y + 0.5)]
-    risers["NGD"].append(_strip_via(c, mpdngd, 1, BAND_Y + 0.5))
+    risers["NGD"] = [_strip_via(c, mpdngd, 1, BAND_Y + 0.5)]
 
     # top channel: nets with two risers meet on a metal 1 track; one riser goes on to the pin
     band_top = max(r.top for r in (mc2, nb3, msc, m7c, nn))
     first_track = band_top + 0.75
-    pin_riser = {"VB1": 1, "VB2": 0, "PG": 1, "SU": 0, "NGD": 0}
-    tracked = ("VB1", "VB2", "PG", "SU", "NGD")
+    pin_riser = {"VB1": 1, "VB2": 0, "PG": 1, "SU": 0, "ND": 0}
+    tracked = ("VB1", "VB2", "PG", "SU", "ND")
     track_y = {}
     for k, net in enumerate(tracked):
         track_y[net] = first_track + k * TRACK_PITCH

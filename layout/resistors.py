@@ -2,7 +2,7 @@
 
 Columns from the left: the cascode-bias resistor xrn, one serpentine of the start-up bias and the
 VB2 divider (both opened in power-down by switches in the NMOS block), then the peaking array with its two dummies. The damping resistor stands on the
-peaking array's NGF end and the diode link sits above the array's left half. A p-tap ring on VSS
+peaking array's NGF end and the DAC gate filter stands above the array's left half. A p-tap ring on VSS
 surrounds the field.
 """
 
@@ -38,7 +38,11 @@ DIVIDER_LOW_LENGTHS = [270.0 / 5] * (5 * 5)
 PEAKING_LENGTH = 15.0
 PEAKING_SEGMENTS = 8
 DAMPING_LENGTH = 45.0
-DIODE_LINK_LENGTH = 1.0
+
+# DAC gate filter, 270 um in strips as tall as the damping resistor, so it fits above the
+# peaking array; the five extra heads add about 2 % to the one-strip device's resistance
+FILTER_LENGTHS = [270.0 / 6] * 6
+FILTER_W = 0.35
 
 FIELD_HEIGHT = max(CASCODE_LENGTHS) + 2 * RES_END
 
@@ -168,10 +172,14 @@ def draw(layout):
     riser("NGF", (centre[PEAKING_SEGMENTS], snap((ngf_y + damping_foot_y) / 2)), pin_x[5])
     riser("ngs", end(damping, 1), pin_x[4])
 
-    # diode link above the third segment
-    diode = column(centre[3] - 0.5, 1.0, DIODE_LINK_LENGTH)
-    riser("ND", end(diode, 1), pin_x[1])
-    riser("NGD", end(diode, 0), pin_x[2])
+    # DAC gate filter between the NIN and NGT risers, ND and NGD both at its top
+    span = len(FILTER_LENGTHS) * (FILTER_W + STRIP_GAP) - STRIP_GAP
+    filter_x = snap((pin_x[1] + pin_x[2] - span) / 2)
+    strips = row(filter_x, FILTER_W, FILTER_LENGTHS)
+    _, index = serpentine(canvas, strips, 1)
+    assert index == 1
+    riser("ND", end(strips[0], 1), pin_x[1])
+    riser("NGD", end(strips[-1], 1), pin_x[2])
 
     # tap ring, VSS pin between the divider and the peaking array
     right = array[-1].x + 1.0 + TAP_GAP

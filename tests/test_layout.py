@@ -82,3 +82,13 @@ def test_every_port_is_labelled_once_on_the_channel(core):
     texts = top.cell.shapes(top.index["met3.label"]).each()
     labels = sorted(shape.text.string for shape in texts)
     assert labels == sorted(schematic_ports())
+
+
+def test_dac_gate_filter_strips_add_up_to_the_schematic_resistor():
+    # LVS does not compare resistor bodies, so the drawn length is checked here
+    lines = (ROOT / "spice" / "iref_subtract.spice").read_text().splitlines()
+    fields = next(line for line in lines if line.startswith("xrgd ")).split()
+    size = dict(field.split("=") for field in fields[5:])
+    assert fields[1:3] == ["ND", "NGD"]
+    assert resistors.FILTER_W == pytest.approx(float(size["w"]))
+    assert sum(resistors.FILTER_LENGTHS) == pytest.approx(float(size["l"]))
