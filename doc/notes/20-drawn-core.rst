@@ -141,3 +141,55 @@ and 125 C, before trim, with NGF at 0.48 to 0.81 V at the end. On the same
 extraction, ``signoff sim signoff/iref.toml op --corner tt`` gives
 10.29 uA before trim and 14.58 uA of supply current, as before the
 switches. The power-down state was not simulated on the extraction.
+
+DAC gate filter
+---------------
+
+The subtraction block now takes M7 as a diode at its cascode's drain ND and
+feeds the DAC's gate line NGD from ND through 270 um of res_high_po
+(w = 0.35 um), which forms a low-pass filter with the DAC's gates. In the
+NMOS block the gate column of the M7 stack, which ran up beside nn as NGD,
+now meets ND's riser from m7c's drain on a metal 1 track at the top of the
+block. NGD keeps only the riser of its power-down pull-down, which goes on
+to the pin.
+
+The filter replaces the one-square diode link above the left half of the
+peaking array. It is drawn as six strips of 45 um, as tall as the damping
+resistor, between the NIN and NGT risers, with both ends at the top under
+the ND and NGD pins. The block kept its size, so the core is still
+51,236 um2. We kept the drawn length at 270 um instead of shortening the
+strips for their five extra heads. By the kit's model the six strips come
+to 274.8 kohm at tt against 270.0 kohm for one 270 um strip, so the
+filter's pole moves down by 1.8 %. No DC current flows in the resistor,
+so no DC figure changes.
+
+The layout of the previous section failed LVS against the new netlist
+(ND lacked one NMOS gate and NGD had one too many, the M7 units counted as
+one device). LVS did not notice that the link had grown from one square to
+270 um, because it does not compare resistor bodies. A layout test now
+checks the filter's drawn width and total length against the schematic.
+The new drawing was clean in DRC and LVS at the first attempt
+(``signoff run signoff/core.toml --only drc,lvs`` on the layout of commit
+03b5d1d, 59 devices and 33 nets on each side).
+
+The whole ``signoff run signoff/core.toml`` on the same layout ended
+SIGNOFF PASS, with 2,842 fF of wiring and the layout fault caught. From
+the forced off state the extracted core settled within 4.8 to 10.0 us at
+the five corners at -40 and 125 C, before trim, with NGF at 0.48 to
+0.81 V at the end. On that extraction, ``signoff sim signoff/iref.toml op
+--corner tt`` gives 10.29 uA before trim and 14.58 uA of supply current.
+``signoff sim signoff/iref.toml startup --corner ss --at ramp_us=1`` gives
+the figures below, before trim, with the extracted core and with the
+schematic core (``--schematic``) for comparison.
+
+==========  ===========  ====================  ====================  ==========
+Start       Temperature  Settling, extracted   Settling, schematic   Peak ratio
+==========  ===========  ====================  ====================  ==========
+1 us ramp   -40 C        14.1 us               13.0 us               1.47
+1 us ramp   125 C        10.1 us               8.6 us                1.14
+forced off  -40 C        14.9 us               13.6 us               1.47
+forced off  125 C        11.1 us               9.4 us                1.13
+==========  ===========  ====================  ====================  ==========
+
+The peak ratio is the extracted core's. Every settling time is within the
+20 us limit. The other benches and corners were not run on this layout.
