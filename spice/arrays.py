@@ -196,7 +196,7 @@ def subtract():
     out.append(nmos("m7c", "ND", "NCAS", "n7", cascode_width(SUB_M7_UA), SUB_CASCODE_L))
     out.append(f"* DAC gate line NGD fed from M7's diode through {NGD_FILTER_L / 0.35:.0f} squares, about "
                f"{NGD_FILTER_L / 0.35 * 0.325:.0f} kohm:")
-    out.append("* with the DAC's gates a pole near 120 kHz, so the output no longer follows ND's spike while the")
+    out.append("* with the DAC's gates a pole near 150 kHz at tt, so the output no longer follows ND's spike while the")
     out.append("* subtrahend's gate line lags the loop at start-up; no DC current, so the DAC still copies M7")
     out.append(res("rgd", "ND", "NGD", 0.35, NGD_FILTER_L))
 
