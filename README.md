@@ -3,7 +3,7 @@
 lic-nagata-iref is a trimmed 10 uA current reference hard macro for SKY130 sensor-interface chips.
 It sinks its output into IOUT from a 3.0 to 5.5 V supply and is built from g5v0d10v5 MOS devices
 and res_high_po resistors alone, with no bipolar device, no op-amp and no logic. The ten trim bits
-are static pins.
+are static pins, and an enable pin EN switches the whole macro off.
 
 The current comes from a self-biased loop around an NMOS Nagata peaking mirror (after *Self-biasing
 Reference Current Source with Two Nagata Current Mirrors Insensitive to Temperature and Supply
@@ -33,8 +33,14 @@ its review in doc/design_review.rst, and each design failure in doc/notes.
                                magdac ◄── MAG[5:0]
                                  │ NSUM
                                  ▼
-                                out ──► IOUT
+  EN ──► enable ──PD, RUN──►    out ──► IOUT
+         (to the core and the output's divider)
 ```
+
+With EN low the enable block's two inverters set PD high and RUN low. PD pulls NIN, the start-up
+node SU and the DAC's gate line NGD to VSS. With RUN low a long PMOS holds PG at VDD, and the
+switches in the start-up resistor and in the two bias dividers open. No branch then conducts but leakage. When EN rises,
+the start-up brings the loop back as it does after a supply ramp.
 
 The core (loop, start-up and subtraction) is drawn by layout/iref_core.py and every bench
 simulates its extraction. The trim arrays and the output stay schematic. model/iref_macro.va is
@@ -58,6 +64,7 @@ what failed on the way.
 | VDD | supply | 3.0 to 5.5 V | |
 | VSS | ground | | substrate and every NMOS body |
 | IOUT | current sink | 1.0 V to VDD (1.5 V in the specification's rows) | 10.0 uA after trim |
+| EN | static input | high VDD - 0.5 V to VDD, low VSS to 0.3 V | high runs the macro, low powers it down |
 | TC3..TC0 | static input | VSS or VDD | subtrahend weight, 1 adds legs |
 | MAG5..MAG0 | static input | VSS or VDD | output magnitude, 1 adds legs |
 
@@ -154,9 +161,24 @@ alone starts at the crossings too (design note 20).
 ## Using it
 
 The project needs ngspice 45, OpenVAF, Magic, Netgen and KLayout, the sky130A PDK under
-$PDK_ROOT, Python 3 with numpy, pytest and klayout (matplotlib too for the plots), and `signoff`,
-the sign-off command that judges every figure against the specification's limits. Only a run
-whose last line is SIGNOFF PASS is signed off.
+$PDK_ROOT, Python 3, and `signoff`, the sign-off command that judges every figure against the
+specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. The Python
+packages (numpy, pytest, klayout, and matplotlib and pillow for the plots) are listed in
+requirements.txt. `make sim`, `make test` and the other targets install them into the Python
+that runs make (`PYTHON`, python3 by default) before they start, and .ci/run installs the same
+list. A tool missing from the path stops make with one line that names it, for example
+`make: ngspice is not on the path`. A Python whose packages are managed by the system refuses the
+install, so use a virtual environment:
+
+```
+python3 -m venv venv && . venv/bin/activate
+make sim && make test
+```
+
+That sequence was tried in a fresh virtual environment without numpy or klayout and with an empty
+HOME, on a clean clone of commit 0349a2d: `make sim` installed the packages and printed the
+untrimmed output. With the tools left off the path, `make sim` and `make test` each stopped with
+`make: ngspice is not on the path`. `make test` itself ran in .ci/run, as the Results name.
 
 ```
 make sim CORNER=ss TEMP=-40 VDD=3.0   # the untrimmed macro at one corner
