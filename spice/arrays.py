@@ -95,10 +95,11 @@ def loop():
 
     out += ["", "* M2 cascodes, two in series to split the supply swing (DR-7, DR-10)",
             "* lower one holds M2's drain at M1's, upper one follows VDD through VB2",
-            "* 40 um x 1 um: weak inversion at the loop current for a small gate drive; the lower one is the",
-            "* size of its replica mnb3, so the two gate-source drops match",
-            nmos("mc2a", "c2", "VB1", "d2", 40, 1),
-            nmos("mc2b", "PG", "VB2", "c2", 40, 1)]
+            "* 4 um x 1 um: small diffusions, because PG and c2 move with VDD and their capacitance to VSS",
+            "* reaches the output about 24 times over (design note 22); the lower one is the size of its",
+            "* replica mnb3, so the two gate-source drops match",
+            nmos("mc2a", "c2", "VB1", "d2", 4, 1),
+            nmos("mc2b", "PG", "VB2", "c2", 4, 1)]
 
     out += ["", f"* PMOS mirror, low-voltage cascoded, 1:{MIRROR_OUT_UNITS}, diode taken at the cascode drain",
             f"* unit {P_W} um x {P_L} um: 80 um2 for 1.3 mV sigma at 12 mV um, L >= 4 um where more than 2 V is seen",
@@ -116,8 +117,9 @@ def loop():
             nmos("mnb2", "b2", "b1", "VSS", 4, 4),
             "* cascode on VB2 keeps the pull-down near 2.3 V at 5.5 V (it sets PC, not a current); L = 1 um for headroom",
             nmos("mnb2c", "PC", "VB2", "b2", 4, 1),
-            "* narrow diode puts PC about 0.4 V below a mirror gate",
-            pmos("mpb2", "PC", "PC", "VDD", 1.5, 8)]
+            "* narrow diode puts PC about 0.65 V below a mirror gate (tt), which takes a share of a 5.5 V supply",
+            "* off the PMOS cascodes, whose drain-to-well current set the line there (design note 22)",
+            pmos("mpb2", "PC", "PC", "VDD", 0.5, 8)]
 
     out += ["", "* VB1, lower M2 cascode gate: replica of that cascode at its current, standing on NGF",
             "* so M2's drain follows M1's drain over temperature and corner",
@@ -125,14 +127,14 @@ def loop():
             "* fed by one PMOS mirror unit and its cascode",
             pmos("mpb3", "pb3", "PG", "VDD", P_W, P_L),
             pmos("mpb3c", "VB1", "PC", "pb3", P_W, PC_L),
-            nmos("mnb3", "VB1", "VB1", "NGF", 40, 1)]
+            nmos("mnb3", "VB1", "VB1", "NGF", 4, 1)]
 
-    out += ["", "* VB2, upper M2 cascode gate at 0.654 of VDD, 1.96 V to 3.6 V",
+    out += ["", "* VB2, upper M2 cascode gate at 0.700 of VDD, 2.10 V to 3.85 V",
             "* lower share set by M2's lower cascode at 3.0 V, -40 C, upper by 2.2 V across each cascode at 5.5 V",
-            "* 2.1 Mohm in eight segments, 2.6 uA at 5.5 V"]
+            "* 1.96 Mohm in eight segments, 2.8 uA at 5.5 V"]
     chain = ["VDD", "v1", "v2", "VB2", "v4", "v5", "v6", "v7", "VSS"]
     for index in range(8):
-        out.append(res(f"rv{index + 1}", chain[index], chain[index + 1], 0.35, 238 if index < 3 else 270))
+        out.append(res(f"rv{index + 1}", chain[index], chain[index + 1], 0.35, 193 if index < 3 else 270))
     out.append(".ends iref_loop")
     return out
 
