@@ -756,9 +756,10 @@ and ``make tc-sweep``, 2026-12-25).
        there.
      - low
      - The long sweep and the model bench take the last window's mean. The
-       trim bench is left as it is, because its rows run at 3.3 V, where
-       the check holds.
-     - Not covered for the trim bench.
+       trim bench was first left as it was, because its rows run at 3.3 V,
+       where the check holds. In revision 3 it takes the mean too (R3-3).
+     - tests of the trim bench's settled output (a thrown last sample in
+       both directions, a moving and a dead run).
    * - MD-5
      - The first tap fault took M2's gate one segment higher (5/8 of the
        drop). At ff and ff_highres, 5.5 V, the faulted core alone then sat
@@ -772,3 +773,120 @@ and ``make tc-sweep``, 2026-12-25).
        transistors by 102 to 184 % at the five corners (runs on a patched
        clone of 30386f4). The bench still refuses a fit it cannot make.
      - the tap fault in CI.
+
+Revision 3: power-down and supply rejection
+-------------------------------------------
+
+Revision 3 adds the enable pin EN and works on the supply rejection. The
+third round of the plan's review worked cases through the enable pin on
+scratch copies of the netlists, at the five corners and both temperature
+ends, with switch sizes of its own. Its three findings are below with what
+covers each now, followed by the faults that the revision's own work turned
+up. Figures are on the schematic core from ``signoff sim`` runs of
+2026-12-25 unless a row names the CI run of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - DR3-1
+     - EN through one inverter and a PG pull-up whose gate is EN itself:
+       at ff, 5.5 V and 125 C, EN at 5.0 V cost 8.3 % of the output, and
+       EN from 3.3 V logic on a 5.5 V supply drew 169 uA through the
+       inverter.
+     - major
+     - EN drives two inverters of W 0.42 um, L 20 um (iref_enable), so
+       every switch sees a rail; the PG pull-up is a W 0.42 um, L 20 um
+       PMOS on RUN. The pin table gives EN's levels: high from VDD - 0.5 V,
+       low up to 0.3 V. The inverters' threshold sits at 1.26 to 1.30 V on
+       3.0 V and 2.15 to 2.24 V on 5.5 V, and with EN swept between the
+       rails they draw at most 4.1 uA (ff, -40 C, 5.5 V).
+     - enable_level row at every corner (EN at VDD - 0.5 V within 0.1 %);
+       standby rows; the enable_input bench's threshold and current,
+       reported.
+   * - DR3-2
+     - The drift stretch at ss: a bow of 2.1 % leaves at least 127 ppm/C
+       whatever line the trim takes.
+     - minor
+     - Not a part of revision 3; revision 4 works on the bow. The smaller
+       M2 cascodes of R3-4 moved the drift after trim at ss to 118 ppm/C
+       on the schematic (design note 22), still over the stretch.
+     - drift_stretch, printed; the trim bench's bow_pct at ss.
+   * - DR3-3
+     - After an EN rise the output peaked at 4.03 times its final value
+       (ff_highres, -40 C), and at 4.8 times after a ramp from the forced
+       off state.
+     - minor
+     - Three attempts (design note 23). Degenerating the injector by 100
+       and 200 kohm left the EN rise at ss, 5.5 V at 2.04 to 2.18 and
+       slowed the start at ss, -40 C to 19.1 us. Kept: the DAC's gate
+       line behind about 250 kohm with M7's gates on ND, a low-pass that
+       the output sees and the loop does not. Peaks 1.00 to 1.57 on the
+       schematic.
+     - startup_peak, startup_forced_peak, wake_peak and enable_ramp_peak
+       rows (2, the project's own), beside the 20 us rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R3-1
+     - With the power-down switches in, the model bench's run of the core
+       alone, a plain DC sweep from zero at tt, needed ngspice's transient
+       operating point. The VB2 divider's foot switch alone caused it;
+       a PMOS at the divider's top and wider switches did the same.
+     - major
+     - The bench powers the core alone up by a transient at -40 C at each
+       supply and sweeps from that state, as the long sweep does for the
+       macro. The log check that voids a transient operating point stays.
+     - agreement row at five corners, and the tap fault.
+   * - R3-2
+     - The trim bench at ss with low resistance and 3.0 V (the crossing
+       item of design note 18): its three record sweeps, seeded at 27 C,
+       needed the transient operating point at -40 C and left the loop off.
+     - medium
+     - When the one-deck run needs it, every analysis runs again from a
+       transient power-up at its own codes and first temperature, and each
+       rerun's first point must agree with its power-up. At the crossing:
+       9.946 uA and 98.0 ppm/C after trim (design note 18). The normal path
+       is unchanged.
+     - tests of the fallback, its grouping and its agreement check; the
+       crossing run, outside CI.
+   * - R3-3
+     - MD-4: the trim bench's settled output was its last sample.
+     - low
+     - The last window's mean.
+     - tests of the trim bench's settled output.
+   * - R3-4
+     - Supply rejection (the project's own aim of 40 dB from DC to 1 MHz):
+       -3.0 to 6.7 dB at the five corners before revision 3 (extracted
+       core), the worst between 0.4 and 1 MHz.
+     - major
+     - Current injected into single nodes found PG and c2, M2's two
+       cascode nodes, reaching the output 24 times over; the W 40 um
+       cascodes' junctions carried VDD's ripple into them. Three attempts
+       (design note 22): kept, the cascodes and the VB1 replica at W 4 um,
+       VB2 at 0.70 of VDD and a narrower PC diode. With the DAC gate filter
+       of DR3-3 too, tt reaches 17 dB at 1 MHz and 29 dB at 100 kHz on the
+       schematic. The aim is out of reach inside the existing blocks: what
+       is left enters through the trim pins' switches, the output cascode
+       and the PMOS cascodes at 5.5 V. A pre-regulated internal rail would
+       be a change of architecture and is not built.
+     - supply_rejection row, on the pending list with its best figure.
+   * - R3-5
+     - The standby rows would pass on a part that never ran.
+     - minor
+     - The toggle bench prints no standby figure unless the output ran
+       before EN fell.
+     - standby rows; the standby divider fault (the VBO divider's switch on
+       VDD) is caught by standby_supply.
