@@ -127,10 +127,11 @@ def draw(layout):
     c.box("met1", STACK_X - 0.9, STACK_TAP_Y, STACK_X - 0.6, BAND_TAP_Y + 0.29)
 
     # band rows, left to right
-    mc2 = Row(c, "n", STACK_X, BAND_Y, 10, 1,
-              ["VB1"] * 4 + ["VB2"] * 4, ["c2", "d2", "c2", "d2", "c2", "PG", "c2", "PG", "c2"])
-    nb3 = Row(c, "n", mc2.x0 + mc2.width + ROW_GAP, BAND_Y, 10, 1,
-              ["VB1"] * 4, ["NGF", "VB1", "NGF", "VB1", "NGF"])
+    # M2's cascode pair as one stack on a shared c2 diffusion, clear of the VSS riser by a pin pitch
+    mc2 = Row(c, "n", STACK_X + 1.2, BAND_Y, 4, 1, ["VB1", "VB2"], ["d2", "c2", "PG"])
+    # nb3 stands 0.2 um further out so that its VB1 pad keeps a pin pitch from VB2's
+    nb3 = Row(c, "n", mc2.x0 + mc2.width + ROW_GAP + 0.2, BAND_Y, 4, 1, ["VB1"], ["VB1", "NGF"])
+    ngf_x = nb3.x0 + nb3.width + 0.6
 
     # the cascode source n7 lands straight above the stack's n7 strips; tops align for one gate run
     cascode_top = BAND_Y + 12.8
@@ -151,7 +152,7 @@ def draw(layout):
 
     # power-down switches between nb3 and the cascodes; the strip order keeps the risers of
     # v8, RUN, s4, PD and NIN at least a pin pitch apart
-    mvsw = Row(c, "n", nb3.x0 + nb3.width + ROW_GAP, BAND_Y, 1, 1, ["RUN"], ["v8", "VSS"])
+    mvsw = Row(c, "n", ngf_x + 2.0, BAND_Y, 1, 1, ["RUN"], ["v8", "VSS"])
     mssw = Row(c, "n", mvsw.x0 + mvsw.width + ROW_GAP, BAND_Y, 1, 1, ["RUN"], ["SU", "s4"])
     mpd = Row(c, "n", mssw.x0 + mssw.width + ROW_GAP, BAND_Y, 1, 2, ["PD", "PD"], ["SU", "VSS", "NIN"])
     mpdngd = Row(c, "n", mpd.x0 + mpd.width + ROW_GAP, BAND_Y, 1, 2, ["PD"], ["VSS", "NGD"])
@@ -168,31 +169,22 @@ def draw(layout):
     risers["VSS"] = [(STACK_X - 0.7, BAND_TAP_Y + 0.145)]
     c.via1(*risers["VSS"][0])
 
-    # d2: the mc2a sources, joined over metal 2, out to M2 in the array
-    d2_y = BAND_Y + 2.0
-    for i in (1, 3):
-        _strip_via(c, mc2, i, d2_y)
-    _met2_run(c, mc2.sd_x[1], d2_y, mc2.sd_x[3], d2_y)
-    risers["d2"] = [(mc2.sd_x[3], d2_y)]
+    # d2 out to M2 in the array, PG to the start-up injector
+    risers["d2"] = [_strip_via(c, mc2, 0, BAND_Y + 2.0)]
+    risers["PG"] = [_strip_via(c, mc2, 2, BAND_Y + 3.2)]
 
-    # c2 and PG in the cascode row
-    _bus(c, mc2, (0, 2, 4, 6, 8))
-    pg_y = BAND_Y + 3.2
-    _strip_via(c, mc2, 5, pg_y)
-    _strip_via(c, mc2, 7, pg_y)
-    _met2_run(c, mc2.sd_x[5], pg_y, mc2.sd_x[7], pg_y)
-    risers["PG"] = [(mc2.sd_x[7], pg_y)]
+    # gates of the cascode pair; the VB2 pad sits right of the gate's centre to keep a pin
+    # pitch from d2
+    gate_centre = [gx + mc2.l / 2 for gx in mc2.gate_x]
+    risers["VB1"] = [_gate_pad(c, mc2, gate_centre[0])]
+    risers["VB2"] = [_gate_pad(c, mc2, gate_centre[1] + 0.1)]
 
-    # gates of the cascode pair
-    risers["VB1"] = [_gate_pad(c, mc2, mc2.sd_x[2])]
-    risers["VB2"] = [_gate_pad(c, mc2, mc2.sd_x[6])]
-
-    # nb3: diode to VB1, NGF sources on a bus
-    _bus(c, nb3, (0, 2, 4))
-    _strip_to_gate(c, nb3, 1, 0)
-    _strip_to_gate(c, nb3, 3, 2)
-    risers["VB1"].append(_gate_pad(c, nb3, nb3.sd_x[2]))
-    risers["NGF"] = [_strip_via(c, nb3, 0, BAND_Y + 9.0)]
+    # nb3: diode to VB1; the NGF source steps right on metal 2 to a pin pitch from the VB1 pad
+    _strip_to_gate(c, nb3, 0, 0)
+    risers["VB1"].append(_gate_pad(c, nb3, nb3.sd_x[0]))
+    ngf = _strip_via(c, nb3, 1, BAND_Y + 0.5)
+    _met2_run(c, *ngf, ngf_x, ngf[1])
+    risers["NGF"] = [(ngf_x, ngf[1])]
 
     # cascodes msc, m7c and the NCAS diode nn
     _bridge(c, msc, nn)

@@ -31,7 +31,7 @@ WIRE = 0.5              # metal 2 drops and the buses below the well
 BUS_PITCH = 1.0
 PIN_H = 1.0
 
-MPB2_W = 1.5
+MPB2_W = 0.5
 MPB2_L = 8.0
 PULLUP_W = 0.42
 PULLUP_L = 20.0

@@ -30,10 +30,15 @@ JOIN_HEIGHT = 0.6
 # 727 um has no equal split on the 5 nm grid that fits the height: ten strips of 66.1 um and one of 66.0 um
 CASCODE_LENGTHS = [66.1] * 10 + [66.0]
 
-# start-up bias 4 x 540 um, divider 3 x 238 um and 5 x 270 um, each device in equal strips
+# start-up bias 4 x 540 um, each device in equal strips, on the same strip width as the divider
+CHAIN_W = 0.35
 STARTUP_LENGTHS = [540.0 / 9] * (4 * 9)
-DIVIDER_HIGH_LENGTHS = [238.0 / 4] * (3 * 4)
-DIVIDER_LOW_LENGTHS = [270.0 / 5] * (5 * 5)
+
+# VB2 divider from VDD down, 3 x 193 um and 5 x 270 um, each segment in equal strips. Strips of
+# unequal length can only be joined at the top, where they are aligned, so the 193 um group
+# holds an even number of strips.
+DIVIDER_SEGMENTS = [[193.0 / 4] * 4] * 3 + [[270.0 / 5] * 5] * 5
+DIVIDER_ABOVE_VB2 = 3       # segments between VDD and VB2
 
 PEAKING_LENGTH = 15.0
 PEAKING_SEGMENTS = 8
@@ -136,15 +141,17 @@ def draw(layout):
 
     # start-up bias and VB2 divider: s4, VDD and VB2 at the top; the divider's foot v8 goes up
     # beside the chain to its power-down switch in the NMOS block
-    chain = row(x, 0.35, STARTUP_LENGTHS + DIVIDER_HIGH_LENGTHS + DIVIDER_LOW_LENGTHS)
+    divider = [length for segment in DIVIDER_SEGMENTS for length in segment]
+    chain = row(x, CHAIN_W, STARTUP_LENGTHS + divider)
     joints, index = serpentine(canvas, chain, 1)
     riser("s4", end(chain[0], 1))
     riser("VDD", joints[len(STARTUP_LENGTHS) - 1])
-    riser("VB2", joints[len(STARTUP_LENGTHS) + len(DIVIDER_HIGH_LENGTHS) - 1])
+    above_vb2 = sum(len(segment) for segment in DIVIDER_SEGMENTS[:DIVIDER_ABOVE_VB2])
+    riser("VB2", joints[len(STARTUP_LENGTHS) + above_vb2 - 1])
     foot = end(chain[-1], index)
     riser("v8", foot, foot[0] - PIN_PITCH)
-    vss_x = chain[-1].x + 0.35 + GROUP_GAP / 2
-    x = chain[-1].x + 0.35 + GROUP_GAP
+    vss_x = chain[-1].x + CHAIN_W + GROUP_GAP / 2
+    x = chain[-1].x + CHAIN_W + GROUP_GAP
 
     # peaking array on the floor of the field, a dummy on each side
     pitch = 1.0 + STRIP_GAP

@@ -92,3 +92,15 @@ def test_dac_gate_filter_strips_add_up_to_the_schematic_resistor():
     assert fields[1:3] == ["ND", "NGD"]
     assert resistors.FILTER_W == pytest.approx(float(size["w"]))
     assert sum(resistors.FILTER_LENGTHS) == pytest.approx(float(size["l"]))
+
+
+def test_divider_strips_add_up_to_each_schematic_segment():
+    lines = (ROOT / "spice" / "iref_loop.spice").read_text().splitlines()
+    segments = [line.split() for line in lines if line.startswith("xrv")]
+    assert [fields[0] for fields in segments] == [f"xrv{k}" for k in range(1, 9)]
+    assert segments[resistors.DIVIDER_ABOVE_VB2 - 1][2] == "VB2"
+    assert len(resistors.DIVIDER_SEGMENTS) == len(segments)
+    for fields, strips in zip(segments, resistors.DIVIDER_SEGMENTS):
+        size = dict(field.split("=") for field in fields[5:])
+        assert resistors.CHAIN_W == pytest.approx(float(size["w"])), fields[0]
+        assert sum(strips) == pytest.approx(float(size["l"])), fields[0]
