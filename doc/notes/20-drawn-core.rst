@@ -193,3 +193,61 @@ forced off  125 C        11.1 us               9.4 us                1.13
 
 The peak ratio is the extracted core's. Every settling time is within the
 20 us limit. The other benches and corners were not run on this layout.
+
+Smaller M2 cascodes
+-------------------
+
+The loop block now sizes M2's two cascodes and their VB1 replica mnb3 at
+W 4 um (40 um before), the PC diode mpb2 at W 0.5 um (1.5 um) and the top
+three segments of the VB2 divider at 193 um (238 um). In the NMOS block the
+cascode pair, which was two groups of four W 10 um fingers with c2 on a
+metal 1 bus, is now one stack of two W 4 um fingers (d2, VB1, c2, VB2 and
+PG from the left), so c2 is a single shared diffusion with no wiring. mnb3
+is one finger beside it. Each device is drawn as one finger of the
+schematic's width, so the extraction lands in the same model bin as the
+schematic. The power-down switches moved 8.8 um to the left into the room
+this freed. The subtraction cascodes, the bias pair, the start-up pair, M7
+and the common-centroid array did not move, and the block kept its size.
+
+The narrow rows crowd their risers, and the pins at the top of the block
+must stand 2 um apart. The stack therefore starts 1.2 um in from the M7
+stack's edge, clear of the VSS riser, VB2's gate pad sits 0.1 um right of
+its gate's centre, mnb3 stands 0.2 um further out than the usual row gap,
+and mnb3's NGF source steps 0.75 um to the right on metal 2 before it
+rises. mpb2 keeps its place below mpb1 in the PMOS block. The divider's
+193 um segments are four strips of 48.25 um each. Strips of unequal length
+meet only at their aligned tops, which needs an even strip count in the
+193 um group. A layout test checks each divider segment's drawn width and
+total length against the schematic.
+
+The layout of the previous section failed LVS against the new netlist.
+signoff named all five changes, the three MOS widths and the divider's
+upper part (579 um in the schematic against 714 um in the layout, the
+three series segments counted as one). The new drawing was clean in DRC
+and LVS at the first attempt (``signoff run signoff/core.toml --only
+drc,lvs`` on the layout of commit 39c8cbe, 59 devices and 33 nets on each
+side).
+
+The whole ``signoff run signoff/core.toml`` on that layout ended SIGNOFF
+PASS, with 2,825 fF of wiring and the layout fault caught. The core is
+still 51,236 um2. From the forced off state the extracted core settled
+within 4.8 to 9.4 us at the five corners at -40 and 125 C, before trim,
+with NGF at 0.48 to 0.81 V at the end. On that extraction, ``signoff sim
+signoff/iref.toml op --corner tt`` gives 10.29 uA before trim and
+14.67 uA of supply current (the shorter divider draws more).
+``signoff sim signoff/iref.toml stability --corner ss`` gives a gain
+margin of 9.3 dB, a loop gain at DC of -0.83 and a phase margin of
+180 degrees. ``signoff sim signoff/iref.toml startup --corner ss --at
+ramp_us=1`` gives the figures below, before trim, with the extracted core.
+
+==========  ===========  ========  ==========
+Start       Temperature  Settling  Peak ratio
+==========  ===========  ========  ==========
+1 us ramp   -40 C        14.0 us   1.47
+1 us ramp   125 C        10.1 us   1.13
+forced off  -40 C        14.8 us   1.47
+forced off  125 C        10.8 us   1.12
+==========  ===========  ========  ==========
+
+Every settling time is within the 20 us limit. The other benches and
+corners were not run on this layout.
