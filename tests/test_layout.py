@@ -85,7 +85,7 @@ def test_every_port_is_labelled_once_on_the_channel(core):
 
 
 def test_dac_gate_filter_strips_add_up_to_the_schematic_resistor():
-    # LVS does not compare resistor bodies, so the drawn length is checked here
+    # LVS did not report the filter's length when it changed, so the drawn length is checked here
     lines = (ROOT / "spice" / "iref_subtract.spice").read_text().splitlines()
     fields = next(line for line in lines if line.startswith("xrgd ")).split()
     size = dict(field.split("=") for field in fields[5:])

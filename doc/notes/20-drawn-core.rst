@@ -165,9 +165,11 @@ so no DC figure changes.
 
 The layout of the previous section failed LVS against the new netlist
 (ND lacked one NMOS gate and NGD had one too many, the M7 units counted as
-one device). LVS did not notice that the link had grown from one square to
-270 um, because it does not compare resistor bodies. A layout test now
-checks the filter's drawn width and total length against the schematic.
+one device). It did not report that the link had grown from one square to
+270 um. In the later divider change it did report a merged strip chain of
+the wrong length, so a resistor's size is compared in some cases and not in
+others. A layout test now checks the filter's drawn width and total length
+against the schematic.
 The new drawing was clean in DRC and LVS at the first attempt
 (``signoff run signoff/core.toml --only drc,lvs`` on the layout of commit
 03b5d1d, 59 devices and 33 nets on each side).
