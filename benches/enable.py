@@ -26,26 +26,7 @@ class EnableError(Exception):
 
 
 def read_columns(path, columns):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise EnableError(f"can't read {path}: {error.strerror}") from None
-    names = lines[0].split()
-    if tuple(names) != columns:
-        raise EnableError(f"{path}: columns {names}, expected {list(columns)}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise EnableError(f"{path}: a row is not {len(columns)} numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(columns) or len(data) < 10:
-        raise EnableError(f"{path}: {len(rows)} rows of {len(columns)} numbers are needed, at least 10")
-    if not np.isfinite(data).all():
-        raise EnableError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise EnableError(f"{path}: time does not rise")
-    return {name: data[:, index] for index, name in enumerate(columns)}
+    return startup.read_data(path, columns, EnableError)
 
 
 def read_times(path, key, count):

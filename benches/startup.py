@@ -63,28 +63,28 @@ def startup_figures(time, values, start):
     return final, settle_time(time, values, final, start), drift
 
 
-def read_data(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_data(path, columns=COLUMNS, error=StartupError):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name; error on a bad file."""
     try:
         lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise StartupError(f"can't read {path}: {error.strerror}") from None
+    except OSError as failure:
+        raise error(f"can't read {path}: {failure.strerror}") from None
     names = lines[0].split()
-    if tuple(names) != COLUMNS:
-        raise StartupError(f"{path}: columns {names}, expected {list(COLUMNS)}")
+    if tuple(names) != tuple(columns):
+        raise error(f"{path}: columns {names}, expected {list(columns)}")
     rows = [line.split() for line in lines[1:] if line.strip()]
     try:
         data = np.array(rows, dtype=float)
     except ValueError:
-        raise StartupError(f"{path}: a row is not {len(COLUMNS)} numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) < 10:
-        raise StartupError(f"{path}: {len(rows)} rows of {len(COLUMNS)} numbers are needed, at least 10")
+        raise error(f"{path}: a row is not {len(columns)} numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(columns) or len(data) < 10:
+        raise error(f"{path}: {len(rows)} rows of {len(columns)} numbers are needed, at least 10")
     if not np.isfinite(data).all():
-        raise StartupError(f"{path}: a value is not finite")
+        raise error(f"{path}: a value is not finite")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
-        raise StartupError(f"{path}: time does not rise")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+        raise error(f"{path}: time does not rise")
+    return {name: data[:, index] for index, name in enumerate(columns)}
 
 
 def read_ramp_end(path):
