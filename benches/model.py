@@ -40,7 +40,10 @@ OPENVAF_TIMEOUT_S = 120
 # fallbacks (gmin and source stepping, then a transient operating point) landed on a state with
 # the loop off.
 DC_OPTIONS = trimbench.DC_OPTIONS
-MACRO_OPTIONS = trimbench.DC_OPTIONS + " itl2=500"
+# At MAG 0 the switched-off DAC legs leave their drains floating, and with the tap fault the
+# operating point at ss_lowres, 3.0 V and -40 C would not converge even from its own power-up.
+# A shunt of 1e12 ohm on every node lets it; it carries 1 pA a volt, under 1e-6 of any branch.
+MACRO_OPTIONS = trimbench.DC_OPTIONS + " itl2=500 rshunt=1e12"
 MACRO_STEP_C = SWEEP_C[2]
 SCALE = "temp-sweep"
 

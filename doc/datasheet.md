@@ -4,7 +4,7 @@ lic-nagata-iref is a 10 uA current sink for SKY130 sensor-interface chips that n
 held within 250 ppm/C from -40 to 125 C on a 3.0 to 5.5 V supply. It is a hard macro built from
 g5v0d10v5 MOS devices and res_high_po resistors, with no bipolar device, no op-amp and no logic.
 Ten static pins trim it once at test: four set the temperature coefficient and six set the
-magnitude.
+magnitude. An enable pin EN powers the macro down to leakage between uses.
 
 A self-biased loop around an NMOS Nagata peaking mirror (after *Self-biasing Reference Current
 Source with Two Nagata Current Mirrors Insensitive to Temperature and Supply Voltage*, sections 2
@@ -23,9 +23,15 @@ design, and doc/notes its failures on the way.
 | IOUT | current sink | 1.0 V to VDD | 10.0 uA into the pin after trim |
 | TC3..TC0 | static input | VSS or VDD | TC code, 0 to 15; each 1 adds subtrahend units (TC3 is the MSB) |
 | MAG5..MAG0 | static input | VSS or VDD | magnitude code, 0 to 63; each 1 adds DAC units (MAG5 is the MSB) |
+| EN | static input | VSS or VDD | high runs the macro, low powers it down |
 
 The trim pins draw no DC current. They must sit at a rail, because a pin between the rails leaves
 its leg half on. The untrimmed codes are TC 8 and MAG 32.
+
+EN drives two long-channel inverters, so it draws no DC current either, and every switch inside
+sees a rail whatever EN's level. EN must still be driven close to the rails. A PMOS of the first
+inverter turns on once EN falls more than about a threshold below VDD, so EN from 3.3 V logic on a
+5.5 V supply is not a valid high level. Drive it from logic on the macro's own supply.
 
 ## Operating conditions
 
@@ -35,6 +41,8 @@ its leg half on. The untrimmed codes are TC 8 and MAG 32.
 | Temperature | -40 | 27 | 125 | C |
 | Output voltage, IOUT to VSS | 1.0 | 1.5 | VDD | V |
 | Supply ramp | | | 100 | us |
+| EN high level | VDD - 0.5 | VDD | VDD | V |
+| EN low level | 0 | 0 | 0.3 | V |
 
 ## Characteristics
 
@@ -220,7 +228,7 @@ openvaf model/iref_macro.va -o iref_macro.osdi
 
 * in the deck
 .include iref_fit.model
-nref vdd 0 iout tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_fit
+nref vdd 0 iout en tc3 tc2 tc1 tc0 mag5 mag4 mag3 mag2 mag1 mag0 iref_fit
 .control
 pre_osdi iref_macro.osdi
 ...
@@ -235,7 +243,9 @@ temperature terms, the slope factor n, the mirror ratios, the TC legs and the DA
 alone, and the DAC with the output alone) and compares the model with the macro on transistors.
 The fitted card is left in build/model/spec/model/tt/iref_fit.model.
 
-The model covers the DC output over temperature, codes, supply and output voltage. It does not
+The model covers the DC output over temperature, codes, supply and output voltage, and EN, read
+against half the supply like the trim pins. With EN low its output and supply current fall to
+i_standby_out and i_standby, which are not fitted and default to 0. It does not
 model start-up, the loop's dynamics, noise or mismatch, and its supply current is a two-term
 estimate.
 
