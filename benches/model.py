@@ -40,10 +40,14 @@ OPENVAF_TIMEOUT_S = 120
 # fallbacks (gmin and source stepping, then a transient operating point) landed on a state with
 # the loop off.
 DC_OPTIONS = trimbench.DC_OPTIONS
-# At MAG 0 the switched-off DAC legs leave their drains floating, and with the tap fault the
-# operating point at ss_lowres, 3.0 V and -40 C would not converge even from its own power-up.
-# A shunt of 1e12 ohm on every node lets it; it carries 1 pA a volt, under 1e-6 of any branch.
-MACRO_OPTIONS = trimbench.DC_OPTIONS + " itl2=500 rshunt=1e12"
+MACRO_OPTIONS = trimbench.DC_OPTIONS + " itl2=500"
+# With the tap fault the operating point at ss_lowres, 3.0 V, -40 C and MAG 0 did not converge
+# even from its own power-up, and ngspice fell back on its transient operating point. Only such a
+# run is repeated with a shunt of 1e12 ohm on every node (1 pA a volt, under 1e-6 of any branch),
+# which converges there. Used on every run, the shunt let the sweep at ff_highres jump at 125 C to
+# a state with NIN at 4.6 V and the output at 318 uA, so every sweep must also stay continuous.
+FALLBACK_OPTIONS = MACRO_OPTIONS + " rshunt=1e12"
+MACRO_STEP_MAX = 0.05
 MACRO_STEP_C = SWEEP_C[2]
 SCALE = "temp-sweep"
 
@@ -416,6 +420,18 @@ def cold_start(folder: Path, text: str, name: str, tc: int, mag: int, vdd: float
         raise BenchError(str(error)) from None
 
 
+def check_continuous(temps, iout_ua, codes) -> None:
+    """Refuse a sweep whose output jumps between neighbouring points: it left its operating point."""
+    iout = np.asarray(iout_ua, dtype=float)
+    if len(iout) < 2:
+        raise BenchError(f"transistors: the sweep at codes {codes} has {len(iout)} point")
+    steps = np.abs(np.diff(iout)) / np.maximum(np.abs(iout[:-1]), 1e-12)
+    index = int(np.argmax(steps))
+    if steps[index] > MACRO_STEP_MAX:
+        raise BenchError(f"transistors: at codes {codes} the output jumps by {100 * steps[index]:.3g} % from "
+                         f"{temps[index]:g} to {temps[index + 1]:g} C, so the sweep left its operating point")
+
+
 def transistors(folder: Path, header: Path, netlist: Path, vdd: float) -> dict:
     """The macro at every code pair over the sweep, each pair powered up at -40 C and swept upward."""
     low, high, step = SWEEP_C
@@ -429,11 +445,18 @@ def transistors(folder: Path, header: Path, netlist: Path, vdd: float) -> dict:
         sweep = trimbench.Analysis(name, tc, mag, low, high, MACRO_STEP_C)
         lines = trimbench.alter_lines(tc, mag, vdd)
         lines += [f"dc temp {low} {high} {MACRO_STEP_C}", f"wrdata {name}.txt " + " ".join(sweep.columns)]
-        run(folder, name, seeded + control(lines, saved, MACRO_OPTIONS))
+        try:
+            trimbench.run_ngspice(folder, name, seeded + control(lines, saved, MACRO_OPTIONS))
+        except trimbench.TransientOperatingPoint as error:
+            print(f"model bench: {error}; run again with every node shunted", file=sys.stderr, flush=True)
+            run(folder, name, seeded + control(lines, saved, FALLBACK_OPTIONS))
+        except trimbench.BenchError as error:
+            raise BenchError(str(error)) from None
         try:
             data = trimbench.read_analysis(folder, sweep)
         except trimbench.BenchError as error:
             raise BenchError(f"transistors: {error}") from None
+        check_continuous(data[SCALE], data["iout_ua"], (tc, mag))
         if np.any(np.abs(data[trimbench.SUPPLY] - vdd) > 1e-6):
             raise BenchError(f"transistors: supply at {data[trimbench.SUPPLY][0]:g} V at codes ({tc}, {mag}), "
                              f"not {vdd:g} V")

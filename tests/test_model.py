@@ -398,3 +398,14 @@ def test_the_tap_is_a_design_count_that_no_fit_sets():
     assert re.search(r"parameter integer tap = 6\b", source)
     assert re.search(r"parameter integer segments = 8\b", source)
     assert (fit.TAP, fit.SEGMENTS) == (6, 8)
+
+
+@pytest.mark.parametrize("jump_at", [3, 30])
+def test_a_sweep_that_jumps_is_refused_wherever_the_jump_is(jump_at):
+    temps = np.arange(-40, 126, 5.0)
+    iout = 10.0 + 0.01 * np.arange(len(temps))
+    bench.check_continuous(temps, iout, (8, 0))
+    iout[jump_at:] *= 1.06
+    with pytest.raises(bench.BenchError, match="jumps by 6"):
+        bench.check_continuous(temps, iout, (8, 0))
+    bench.check_continuous(temps, np.where(np.arange(len(temps)) < jump_at, 10.0, 10.4), (8, 0))
