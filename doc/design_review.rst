@@ -878,7 +878,8 @@ up. Figures are on the schematic core from ``signoff sim`` runs of
        (design note 22): kept, the cascodes and the VB1 replica at W 4 um,
        VB2 at 0.70 of VDD and a narrower PC diode. With the DAC gate filter
        of DR3-3 too, tt reaches 17 dB at 1 MHz and 29 dB at 100 kHz on the
-       schematic. The aim is out of reach inside the existing blocks: what
+       schematic, and 9.5 and 19.3 dB on the extracted core (CI run of
+       6d28c3b, worst corner 3.5 dB). The aim is out of reach inside the existing blocks: what
        is left enters through the trim pins' switches, the output cascode
        and the PMOS cascodes at 5.5 V. A pre-regulated internal rail would
        be a change of architecture and is not built.
@@ -890,3 +891,18 @@ up. Figures are on the schematic core from ``signoff sim`` runs of
        before EN fell.
      - standby rows; the standby divider fault (the VBO divider's switch on
        VDD) is caught by standby_supply.
+   * - R3-6
+     - The tap fault's model bench at ss_lowres: the macro's operating point
+       at -40 C, MAG 0 and TC 15 needed ngspice's transient fallback even
+       from its own power-up, so the fault gave no figure there and CI did
+       not count it as caught (CI run of 47cb600). Shunting every node with
+       1e12 ohm on every run let it converge but moved the sweep at
+       ff_highres to another state at 125 C (NIN 4.6 V, 318 uA; CI run of
+       5b9fcbe, agreement 98 %).
+     - major
+     - The shunt is used only to repeat a run that needed the transient
+       fallback, and every macro sweep must stay continuous (no step over
+       5 % between neighbouring points). The faulted core then misses by
+       182 % at ss_lowres; the unfaulted ff_highres gives 0.30 %.
+     - agreement row and the tap fault in CI; tests of the continuity
+       check with the jump at either end of the sweep.

@@ -72,91 +72,94 @@ Untrimmed means TC code 8 and magnitude code 32.
 
 ## Results
 
-The figures below, except the model's, come from one run of `.ci/run` on a clean clone of commit
-2a9b75c on 2026-12-25 (its reports stayed in that clone's build/signoff and are not committed).
-The circuit, the layout and the benches behind them have not changed since. Every bench of that
-run simulated the extracted core (C only) with the trim arrays and the output from their
-schematics; signoff's own table calls such a mixed run "schematic", and its netlists folder
-shows the core as Magic's extraction. signoff/core.toml ended SIGNOFF PASS (DRC and LVS clean,
-the core's own rows met, the layout fault caught). The model's agreement comes from the model
-bench run at each corner on commit 12d107e (`signoff sim signoff/iref.toml model --corner
-CORNER`), which compares the model with that same mixed circuit. No other figure comes from the
-model.
+The figures below come from one run of `.ci/run` on a clean clone of commit 6d28c3b on
+2026-12-25 with an empty HOME (its reports stayed in that clone's build/signoff and are not
+committed); later commits changed only documents and plots. Every bench of that run simulated
+the extracted core (C only) with the enable block, the trim arrays and the output from their
+schematics. signoff's own table calls such a mixed run "schematic", and its netlists folder shows
+the core as Magic's extraction. signoff/core.toml ended SIGNOFF PASS (DRC and LVS clean, the
+core's own rows met, the layout fault caught). signoff/iref.toml ended SIGNOFF OPEN, with every
+row met but the supply rejection, which stands on the pending list, and its three planted faults
+caught. The model's row compares the model with that same mixed circuit, and no other figure
+comes from the model.
 
 | Row | Limit | Figure | Trim | Status |
 |---|---|---|---|---|
 | Output, typical | 9.5 to 10.5 uA | 10.29 uA | before | met |
-| Output, each corner | 5 to 20 uA | 8.48 to 12.93 uA | before | met |
-| Output, 27 C, 3.3 V | 9.9 to 10.1 uA | 9.94 to 10.03 uA | after | met |
-| Output, 30 samples | 9.9 to 10.1 uA | 9.95 to 10.05 uA | after | met |
-| Box TC, -40 to 125 C, extracted core | 250 ppm/C (stretch 100) | 55 to 149 ppm/C | after | met, stretch missed at ss |
-| Box TC, 30 samples, extracted core | 250 ppm/C | 79 to 106 ppm/C | after | met |
-| TC code spare | 2 LSB | 4.8 | before | met |
-| TC code spare, 30 samples | 2 LSB | 4.6 | before | met |
+| Output, each corner | 5 to 20 uA | 8.48 to 12.90 uA | before | met |
+| Output, 27 C, 3.3 V | 9.9 to 10.1 uA | 9.97 to 10.03 uA | after | met |
+| Output, 30 samples | 9.9 to 10.1 uA | 9.940 to 10.055 uA | after | met |
+| Box TC, -40 to 125 C | 250 ppm/C (stretch 100) | 51 to 126 ppm/C | after | met, stretch missed at ss |
+| Box TC, 30 samples | 250 ppm/C | 72 to 98 ppm/C | after | met |
+| TC code spare | 2 LSB | 4.3 | before | met |
+| TC code spare, 30 samples | 2 LSB | 4.7 | before | met |
 | Magnitude code spare | 2 LSB | 10.2 | before | met |
-| Magnitude code spare, 30 samples | 2 LSB | 23.1 | before | met |
-| Line, 3.0 to 5.5 V | 2 % (stretch 0.5 %) | 0.22 to 0.45 % | before | met, stretch met |
-| Start-up settling after ramps, extracted core, -40 and 125 C | 20 us | 0 to 10.3 us | before | met |
-| Start-up settling from a forced off state, extracted core, -40 and 125 C | 20 us | 5.6 to 11.3 us | before | met |
-| Current after start-up, extracted core | 5 uA | 8.48 uA | before | met |
+| Magnitude code spare, 30 samples | 2 LSB | 22.9 | before | met |
+| Line, 3.0 to 5.5 V | 2 % (stretch 0.5 %) | 0.10 to 0.19 % | before | met, stretch met |
+| Start-up settling after ramps, -40 and 125 C | 20 us | 0 to 14.0 us | before | met |
+| Start-up settling from a forced off state, -40 and 125 C | 20 us | 7.9 to 14.8 us | before | met |
+| Current after start-up | 5 uA | 8.48 uA | before | met |
 | Loop gain at DC | below 0 | -0.54 to -0.83 | | met |
 | Phase margin | 45 degrees | 180 degrees (the loop gain stays under 1) | | met |
-| Gain margin (project row) | 6 dB | 8.8 to 13.4 dB | | met |
+| Gain margin (project row) | 6 dB | 9.3 to 13.3 dB | | met |
 | Output compliance, IOUT 1.0 V to VDD (project row) | 1 % | 0.01 to 0.09 % | before | met |
-| Supply current, tt | 120 uA | 14.6 uA | before | met |
-| Drawn core area | none | 50,102 um2 | | measured |
-| Model agreement, -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63 | 1 % of the output | 0.22 to 0.32 % | before | met |
+| Supply current, tt | 120 uA | 14.7 uA | before | met |
+| Model agreement, -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63 | 1 % of the output | MODEL_RANGE | before | met |
+| Supply current, EN low, 3.0 and 5.5 V, -40 and 125 C (project row) | 100 nA | 0.23 to 1.03 nA | | met |
+| Output current, EN low, same runs (project row) | 10 nA | 0.12 to 3.0 nA | | met |
+| Settling after each EN rise, same runs (project row) | 20 us | 6.1 to 14.6 us | before | met |
+| Current after each EN rise (project row) | 5 uA | 8.48 uA | before | met |
+| Settling after a 100 us ramp, EN raised before it and halfway up it (project row) | 20 us | 0 us | before | met |
+| Output with EN at VDD - 0.5 V against EN at VDD (project row) | 0.1 % | 0 % to the bench's digits | before | met |
+| Peak output over final, after a ramp, from the forced off state, after an EN rise, EN during a ramp (project rows) | 2 | 1.49, 1.47, 1.64, 1.49 | before | met |
+| Relative supply rejection, worst from 10 Hz to 1 MHz (project row) | 40 dB | 3.5 to 14.2 dB | before | missed, pending |
+| EN threshold, inverters alone, 3.0 and 5.5 V (reported) | | 1.26 to 2.24 V | | measured |
+| Largest inverter current as EN sweeps the rails (reported) | | 0.17 to 4.1 uA | | measured |
+| Drawn core area | none | 51,236 um2 | | measured |
 
 The core alone (signoff/core.toml, extracted, same run) starts from a forced off state within
-4.8 to 10.0 us at the five corners at -40 and 125 C, with M1's drain NGF at 0.48 to 0.81 V at the
-end. Its extraction adds 2.7 pF of wiring capacitance, most of it on NIN and on the subtrahend's
-gate line.
+4.85 to 9.39 us at the five corners at -40 and 125 C, with M1's drain NGF at 0.48 to 0.81 V at
+the end. Its extraction adds 2,825 fF of wiring capacitance.
 
 The trim bench also prints the figures that decide whether the architecture holds, before trim,
 at 27 C and 3.3 V (same run).
 
 | Corner | Slope ratio | Bow (%) | Untrimmed output (uA) | Untrimmed TC code | Codes after trim (TC, MAG) |
 |---|---|---|---|---|---|
-| tt | 2.23 | 1.45 | 10.29 | 6.6 | 7, 29 |
-| ss | 2.01 | 2.07 | 8.37 | 9.7 | 10, 52 |
-| ff | 2.46 | 0.89 | 12.92 | 5.2 | 5, 10 |
-| ss_lowres | 2.02 | 1.25 | 11.65 | 9.7 | 10, 20 |
-| ff_highres | 2.44 | 1.56 | 9.37 | 4.8 | 5, 36 |
+| tt | 2.23 | 1.40 | 10.29 | 6.2 | 6, 28 |
+| ss | 2.01 | 2.01 | 8.36 | 9.3 | 9, 51 |
+| ff | 2.46 | 0.85 | 12.92 | 4.9 | 5, 10 |
+| ss_lowres | 2.02 | 1.21 | 11.65 | 9.5 | 9, 20 |
+| ff_highres | 2.44 | 1.50 | 9.37 | 4.3 | 4, 36 |
 
-The model bench (commit 12d107e, each corner, before trim) fits the model and then compares it
-with the macro at the nine code pairs over -40 to 125 C in 5 C steps:
+MODEL_TABLE
 
-| Corner | Worst error (%) | Where (TC, MAG, temperature) | R (kohm, 27 C) | n (27 C) | M7 in DAC units |
-|---|---|---|---|---|---|
-| tt | 0.245 | 0, 63, -40 C | 42.02 | 2.196 | 13.94 |
-| ss | 0.224 | 0, 63, -40 C | 47.29 | 2.198 | 13.95 |
-| ff | 0.320 | 0, 63, 100 C | 36.26 | 2.194 | 13.93 |
-| ss_lowres | 0.310 | 0, 63, -40 C | 35.48 | 2.182 | 13.93 |
-| ff_highres | 0.248 | 0, 63, 110 C | 48.33 | 2.209 | 13.95 |
+The tap fault (tests/faults/tap_segment.patch, M2's gate one segment lower) moves the model's
+worst error to about 100 to 180 % (103 % at ff and ff_highres and 182 % at ss_lowres in runs of the
+bench on a patched copy of 5b9fcbe); CI runs it at every corner. The standby divider fault
+(tests/faults/standby_divider.patch, the VBO divider's foot switch gated from VDD) leaves the
+divider drawing its current with EN low, 0.63 to 0.69 uA at 3.0 V at tt in a run of the enable
+bench on a patched copy of the circuit before commit 06b2359, and standby_supply catches it.
 
-The worst error is at the largest output, from the DAC's legs, rather than at the small outputs
-where the two branch currents nearly cancel. The tap fault (tests/faults/tap_segment.patch, M2's
-gate one segment lower) moves the worst error to 102 to 184 % at the five corners, in runs of the
-bench on a patched clone of commit 30386f4; CI runs it at every corner.
+The output's peak at start-up and wake-up is the subject of design note 23, and the supply
+rejection of design note 22. The supply rejection row is out of reach inside the present blocks: three recorded attempts (design note 22) moved the
+worst corner from -3.0 to 3.5 dB and tt from 3.0 to 9.5 dB, both at 1 MHz, and the rest enters
+through the trim pins' switches, the output cascode and the PMOS cascodes at 5.5 V. A
+pre-regulated internal rail would reach it and is a change of architecture, not built.
 
-The long sweep (`make tc-sweep` at commit 12d107e, after trim, doc/tc_sweep.csv) trims each
-corner at 3.3 V and then holds 55 to 150 ppm/C from -40 to 125 C at every supply of 3.0, 3.3, 4.5
-and 5.5 V, with a line of 0.21 to 0.47 % over 3.0 to 5.5 V. One TC code moves the output by 0.59
-to 0.93 % and one magnitude code by 0.82 to 1.71 %. All 1,100 points ran. The datasheet shows
-its plots.
+The long sweep (`make tc-sweep`, doc/tc_sweep.csv) was recorded at commit 12d107e, on revision 2b
+before the power-down switches, the DAC gate filter and the smaller M2 cascodes, and was not run
+again on revision 3. On that circuit it trimmed each corner at 3.3 V and then held 55 to
+150 ppm/C from -40 to 125 C at every supply of 3.0, 3.3, 4.5 and 5.5 V, with a line of 0.21 to
+0.47 % over 3.0 to 5.5 V. Over the 30 samples at tt the untrimmed output has a sigma of 3.5 %
+(revision 2b, `make mc`, not run again).
 
-Over the 30 samples at tt the untrimmed output has a sigma of 3.5 %, the slope ratio runs from 2.07
-to 2.31 and the untrimmed TC code from 4.6 to 8.9. The slope ratio is at its limit of 2 at the slow
-corners, and the bow at ss (2.1 %) sets the worst drift. With the extracted core the corners' DC
-figures moved by less than 0.2 % from the schematic's. During start-up the output peaks at up to
-4.8 times its final value (ff_highres, -40 C, from the forced off state), up from 4.2 times on the
-schematic. Outside CI and on the schematic (design note 18), the sf and fs corners and the
-crossings of slow MOS with low resistance and fast MOS with high resistance also trim to within 1 %
-and 250 ppm/C, with fs the weakest at 185 ppm/C. Slow MOS with low resistance, trimmed at 3.0 V,
-reaches 9.95 uA and 98 ppm/C. Its record sweeps needed ngspice's transient fallback at -40 C, so the
-trim bench ran that run again with every analysis from its own power-up. Trimmed at 3.3 V, that
-corner also holds 98 ppm/C at 3.0 V in the long sweep. The core
-alone starts at the crossings too (design note 20).
+Outside CI, on the schematic core at commit f2700c8 (design note 23), the skewed corners sf and
+fs wake after an EN rise within 12.7 us and start within 12.1 us, with a peak of at most 1.80.
+On revision 2b (design note 18) the sf and fs corners and the crossings of slow MOS with low
+resistance and fast MOS with high resistance trimmed to within 1 % and 250 ppm/C, fs the weakest
+at 185 ppm/C. The trim bench now runs its tester rows at ss with low resistance and 3.0 V too:
+9.946 uA and 98 ppm/C after trim (schematic core, design note 18).
 
 ## Using it
 

@@ -46,99 +46,126 @@ inverter turns on once EN falls more than about a threshold below VDD, so EN fro
 
 ## Characteristics
 
-Every figure is on transistors: the drawn core as extracted (capacitance only) with the trim
-arrays and the output from their schematics. "Corners" are the five of the specification: tt at
-3.3 V and 27 C; ss with high resistance at 3.0 V and -40 C; ff with low resistance at 5.5 V and
-125 C; ss with low resistance at 3.0 V and 125 C; ff with high resistance at 5.5 V and -40 C. Rows
-at 27 C and 3.3 V are taken at each corner's process at that temperature and supply. The runs are
-named under the table.
+Every figure is on transistors: the drawn core as extracted (capacitance only) with the enable
+block, the trim arrays and the output from their schematics. "Corners" are the five of the
+specification: tt at 3.3 V and 27 C; ss with high resistance at 3.0 V and -40 C; ff with low
+resistance at 5.5 V and 125 C; ss with low resistance at 3.0 V and 125 C; ff with high resistance
+at 5.5 V and -40 C. Rows at 27 C and 3.3 V are taken at each corner's process at that
+temperature and supply. The runs are named under the table; figures of run C come from revision
+2b, before the power-down switches, the DAC gate filter and the smaller M2 cascodes.
 
 | Parameter | Conditions | Limit | Figure | Trim | Run |
 |---|---|---|---|---|---|
 | Output, typical | tt, 27 C, 3.3 V | 9.5 to 10.5 uA | 10.29 uA | before | A |
-| Output, each corner | corner's own supply and temperature | 5 to 20 uA | 8.48 to 12.93 uA | before | A |
-| Output | 27 C, 3.3 V, corners | 9.9 to 10.1 uA | 9.945 to 10.031 uA | after | A |
-| Output | 27 C, 3.3 V, 30 mismatch samples at tt | 9.9 to 10.1 uA | 9.947 to 10.052 uA | after | A |
-| Box TC | -40 to 125 C, 3.3 V, corners | 250 ppm/C (stretch 100) | 55 to 149 ppm/C | after | A |
-| Box TC | -40 to 125 C, 3.3 V, 30 samples | 250 ppm/C | 79 to 106 ppm/C | after | A |
-| Box TC | -40 to 125 C, 3.0 to 5.5 V, corners | | 55 to 150 ppm/C | after | C |
-| Line | 3.0 to 5.5 V, at -40, 27 and 125 C, corners | 2 % (stretch 0.5 %) | 0.22 to 0.45 % | before | A |
-| Line | 3.0 to 5.5 V, at -40, 27 and 125 C, corners | | 0.21 to 0.47 % | after | C |
-| Spare TC codes | untrimmed part, nearer end of 0 to 15 | 2 LSB | 4.76 (4.64 over 30 samples) | before | A |
-| Spare magnitude codes | untrimmed part, nearer end of 0 to 63 | 2 LSB | 10.2 (23.1 over 30 samples) | before | A |
-| TC step | 27 C, 3.3 V, one TC code | | 0.59 to 0.93 % of IOUT | after | C |
-| Magnitude step | 27 C, 3.3 V, one magnitude code | | 0.82 to 1.71 % of IOUT | after | C |
-| Start-up settling | 1 us and 100 us ramps, -40 and 125 C, to 1 % | 20 us after the ramp | 10.3 us at most | before | A |
-| Start-up from a forced off state | -40 and 125 C, to 1 % | 20 us | 5.6 to 11.3 us | before | A |
+| Output, each corner | corner's own supply and temperature | 5 to 20 uA | 8.48 to 12.90 uA | before | A |
+| Output | 27 C, 3.3 V, corners | 9.9 to 10.1 uA | 9.971 to 10.034 uA | after | A |
+| Output | 27 C, 3.3 V, 30 mismatch samples at tt | 9.9 to 10.1 uA | 9.940 to 10.055 uA | after | A |
+| Box TC | -40 to 125 C, 3.3 V, corners | 250 ppm/C (stretch 100) | 51 to 126 ppm/C | after | A |
+| Box TC | -40 to 125 C, 3.3 V, 30 samples | 250 ppm/C | 72 to 98 ppm/C | after | A |
+| Box TC | -40 to 125 C, 3.0 to 5.5 V, corners, revision 2b | | 55 to 150 ppm/C | after | C |
+| Line | 3.0 to 5.5 V, at -40, 27 and 125 C, corners | 2 % (stretch 0.5 %) | 0.10 to 0.19 % | before | A |
+| Line | 3.0 to 5.5 V, at -40, 27 and 125 C, corners, revision 2b | | 0.21 to 0.47 % | after | C |
+| Spare TC codes | untrimmed part, nearer end of 0 to 15 | 2 LSB | 4.34 (4.68 over 30 samples) | before | A |
+| Spare magnitude codes | untrimmed part, nearer end of 0 to 63 | 2 LSB | 10.2 (22.9 over 30 samples) | before | A |
+| TC step | 27 C, 3.3 V, one TC code, revision 2b | | 0.59 to 0.93 % of IOUT | after | C |
+| Magnitude step | 27 C, 3.3 V, one magnitude code, revision 2b | | 0.82 to 1.71 % of IOUT | after | C |
+| Start-up settling | 1 us and 100 us ramps, -40 and 125 C, to 1 % | 20 us after the ramp | 14.0 us at most | before | A |
+| Start-up from a forced off state | -40 and 125 C, to 1 % | 20 us | 7.9 to 14.8 us | before | A |
 | Output after start-up | same runs | 5 uA at least | 8.48 uA at least | before | A |
-| Peak output during start-up | same runs | | 4.8 times the final output | before | A |
+| Peak output during start-up | same runs | 2 (project's own) | 1.49 times the final output (1.47 from the forced state) | before | A |
+| Supply current, EN low | 3.0 and 5.5 V, -40 and 125 C, corners | 100 nA (project's own) | 0.23 to 1.03 nA | | A |
+| Output current, EN low | same runs | 10 nA (project's own) | 0.12 to 3.0 nA | | A |
+| Wake-up settling | each of two EN rises, same runs, to 1 % | 20 us (project's own) | 6.1 to 14.6 us | before | A |
+| Output after wake-up | same runs | 5 uA at least | 8.48 uA at least | before | A |
+| Peak output after an EN rise | same runs | 2 (project's own) | 1.64 times the final output | before | A |
+| EN raised before and halfway up a 100 us ramp | settling after the ramp, -40 and 125 C | 20 us (project's own) | 0 us, peak 1.49 | before | A |
+| Output with EN at VDD - 0.5 V | against EN at VDD, corners | 0.1 % (project's own) | 0 % to the bench's digits | before | A |
+| EN threshold | inverters alone, 3.0 and 5.5 V, -40 and 125 C | | 1.26 to 1.30 V at 3.0 V, 2.15 to 2.24 V at 5.5 V | | A |
+| EN input current | largest, EN swept from VSS to VDD, same runs | | 0.17 to 4.1 uA | | A |
 | Loop gain at DC | operating point, corners | below 0 | -0.54 to -0.83 | | A |
-| Gain margin of the loop | operating point, corners | 6 dB (project's own) | 8.8 to 13.4 dB | | A |
+| Gain margin of the loop | operating point, corners | 6 dB (project's own) | 9.3 to 13.3 dB | | A |
 | Output compliance | IOUT from 1.0 V to VDD against 1.5 V, 3.0 and 5.5 V | 1 % (project's own) | 0.09 % at most | before | A |
-| Supply current | tt, 27 C, 3.3 V | 120 uA | 14.6 uA | before | A |
-| Model against transistors | -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63, corners | 1 % of the output | 0.22 to 0.32 % | before | B |
-| Core area | drawn core | | 50,102 um2 | | A |
+| Supply current | tt, 27 C, 3.3 V | 120 uA | 14.7 uA | before | A |
+| Model against transistors | -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63, corners | 1 % of the output | MODEL_RANGE | before | A |
+| Core area | drawn core | | 51,236 um2 | | A |
 
 Runs:
 
-- A: `.ci/run` on a clean clone of commit 2a9b75c, 2026-12-25. The netlists and the layout are
-  unchanged since then. The trim procedure and the trim bench changed only in how they read a
-  file and take their simulator options, not in what they compute.
-- B: the model bench, `signoff sim signoff/iref.toml model --corner CORNER` for each corner, at
-  commit 12d107e, 2026-12-25.
-- C: `make tc-sweep` at commit 12d107e, 2026-12-25, recorded in doc/tc_sweep.csv. The part
-  is trimmed at 27 and 125 C, 3.3 V, at each corner and then swept. All 1,100 points ran.
+- A: `.ci/run` on a clean clone of commit 6d28c3b, 2026-12-25, with an empty HOME. Later commits
+  changed only documents and plots.
+- C: `make tc-sweep` at commit 12d107e, 2026-12-25, recorded in doc/tc_sweep.csv, on revision 2b.
+  The part is trimmed at 27 and 125 C, 3.3 V, at each corner and then swept. All 1,100 points
+  ran. It was not run again on revision 3.
 
 The ss corner sets the worst drift, because its slope ratio sits at 2.01 and the bow left by the
-subtraction is largest there (2.1 %). No row above is missed. At 3.3 V the stretch TC of 100 ppm/C is
-met at every corner but ss (149 ppm/C). Over the whole supply range ss_lowres and ff_highres reach
-100.4 and 100.1 ppm/C (run C).
+subtraction is largest there (2.0 %). No row above is missed. At 3.3 V the stretch TC of
+100 ppm/C is met at every corner but ss (126 ppm/C).
+
+## Power-down
+
+With EN low the macro draws leakage only: at most 1.03 nA from the supply and 3.0 nA into IOUT
+over the corners, at 3.0 and 5.5 V and at -40 and 125 C (run A, after the part had run). IOUT
+then sinks leakage only, so whatever drives the node on IOUT must hold it.
+
+EN high restarts the loop through its own start-up. The output is within 1 % of its final value
+within 14.6 us of the EN edge at the slowest corner (ss, -40 C, 3.0 V) and never passes through a
+zero-current state. Its peak on the way is at most 1.64 times its final value (ss, -40 C, 5.5 V).
+EN may also be high before the supply ramps, or rise during the ramp: either way the output has
+settled when a 100 us ramp ends.
+
+EN's inverters switch at about 1.3 V on a 3.0 V supply and 2.2 V on 5.5 V. A level within 0.5 V of
+VDD is a valid high and leaves the output unchanged to the bench's digits, and a level under
+0.3 V is a valid low. As EN crosses between the rails the inverters draw up to 4.1 uA, and with
+EN held at a rail nothing but leakage.
 
 ## Small-signal
 
 These figures are taken on the untrimmed part (TC 8, MAG 32) with IOUT held at 1.5 V, at each
-corner's own supply and temperature, on the extracted core with the trim arrays and the output
-from their schematics. They come from run D: `signoff sim signoff/iref.toml smallsignal --corner
-CORNER` for each corner at commit ff4bfea, 2026-12-25, made through doc/plot_smallsignal.py. The
-five corners took 102 s of CPU time in all, about 20 s each.
+corner's own supply and temperature, on the extracted core with the enable block, the trim arrays
+and the output from their schematics. They come from run D: `signoff sim signoff/iref.toml
+smallsignal --corner CORNER` for each corner at commit 5b9fcbe, 2026-12-25, made through
+doc/plot_smallsignal.py, which also drew the plots below. Run A gave the same rejection,
+impedance and noise figures at the five corners. A corner takes about 20 s of CPU time.
 
 The bench powers the part up, lets it settle and solves the operating point from the settled
 state, because a plain operating point from zero can land in the loop's zero-current state. The
 supply rejection is relative, the output's fractional change over the supply's, given as an
 attenuation, -20 log10((|i_out| / IOUT) / (|v_dd| / VDD)) with i_out and v_dd the AC output
-current and supply pin voltage. At 40 dB a 1 % supply ripple moves the output by 0.01 %. The output impedance is seen at IOUT against VSS with the
-supply held, and the noise is that of the output current into a held IOUT.
+current and supply pin voltage. At 40 dB a 1 % supply ripple moves the output by 0.01 %. The
+output impedance is seen at IOUT against VSS with the supply held, and the noise is that of the
+output current into a held IOUT.
 
 | Figure | tt | ss | ff | ss_lowres | ff_highres |
 |---|---|---|---|---|---|
-| Output (uA) | 10.29 | 8.48 | 12.93 | 11.79 | 9.54 |
-| Rejection, worst from 10 Hz to 1 MHz (dB) | 3.0 | -3.0 | 1.7 | 6.7 | -2.8 |
-| Where the worst lies (kHz) | 891 | 794 | 1000 | 398 | 1000 |
-| Rejection at 10 Hz (dB) | 53.7 | 41.4 | 28.7 | 52.7 | 30.3 |
-| Rejection at 1 kHz (dB) | 50.0 | 40.3 | 28.7 | 49.6 | 30.3 |
-| Rejection at 100 kHz (dB) | 13.0 | 7.3 | 11.0 | 13.0 | 14.6 |
-| Rejection at 1 MHz (dB) | 3.0 | -2.3 | 1.7 | 7.6 | -2.8 |
-| Rejection at 10 MHz (dB) | -5.0 | -5.5 | -8.3 | -2.7 | -10.5 |
-| Rejection at 10 kHz, transient and AC (dB) | 32.37, 32.38 | 26.47, 26.49 | 26.52, 26.52 | 32.38, 32.38 | 29.43, 29.42 |
-| Rejection at 1 MHz, transient and AC (dB) | 3.04, 3.05 | -2.32, -2.31 | 1.66, 1.66 | 7.60, 7.61 | -2.83, -2.82 |
-| Output impedance at 10 Hz (Mohm) | 634 | 54,030 | 157 | 4,474 | 201 |
-| Output impedance at 1 kHz (Mohm) | 452 | 2,266 | 146 | 1,120 | 180 |
-| Output impedance at 100 kHz (Mohm) | 6.49 | 22.7 | 4.03 | 11.6 | 4.08 |
-| Output impedance at 1 MHz (Mohm) | 0.698 | 2.24 | 0.481 | 1.19 | 0.477 |
-| Output impedance at 10 MHz (Mohm) | 0.077 | 0.179 | 0.066 | 0.106 | 0.064 |
-| Noise density at 10 Hz (pA/rtHz) | 282 | 234 | 345 | 377 | 211 |
-| Noise density at 1 kHz (pA/rtHz) | 39.3 | 32.5 | 48.2 | 52.6 | 29.4 |
-| Noise density at 100 kHz (pA/rtHz) | 14.8 | 11.9 | 18.6 | 19.7 | 11.4 |
-| Noise, 0.1 to 10 Hz (pA rms) | 1,693 | 1,402 | 2,068 | 2,263 | 1,265 |
-| Noise, 10 Hz to 100 kHz (pA rms) | 5,847 | 4,777 | 7,265 | 7,827 | 4,415 |
+| Output (uA) | 10.29 | 8.48 | 12.90 | 11.78 | 9.52 |
+| Rejection, worst from 10 Hz to 1 MHz (dB) | 9.5 | 3.5 | 7.8 | 14.2 | 4.0 |
+| Where the worst lies (kHz) | 1000 | 1000 | 1000 | 1000 | 1000 |
+| Rejection at 10 Hz (dB) | 56.9 | 46.4 | 38.0 | 53.4 | 34.3 |
+| Rejection at 1 kHz (dB) | 53.7 | 45.7 | 37.9 | 51.6 | 34.3 |
+| Rejection at 100 kHz (dB) | 19.3 | 17.0 | 16.9 | 18.4 | 37.0 |
+| Rejection at 1 MHz (dB) | 9.5 | 3.5 | 7.8 | 14.2 | 4.0 |
+| Rejection at 10 MHz (dB) | -4.0 | -4.3 | -7.5 | -1.6 | -9.5 |
+| Rejection at 10 kHz, transient and AC (dB) | 36.63, 36.63 | 33.59, 33.61 | 33.23, 33.24 | 36.09, 36.09 | 34.29, 34.27 |
+| Rejection at 1 MHz, transient and AC (dB) | 9.53, 9.55 | 3.47, 3.48 | 7.84, 7.84 | 14.14, 14.15 | 3.98, 3.99 |
+| Output impedance at 10 Hz (Mohm) | 631 | 53,940 | 159 | 4,434 | 202 |
+| Output impedance at 1 kHz (Mohm) | 446 | 2,261 | 147 | 1,112 | 178 |
+| Output impedance at 100 kHz (Mohm) | 6.24 | 22.7 | 3.80 | 11.5 | 3.58 |
+| Output impedance at 1 MHz (Mohm) | 0.639 | 2.11 | 0.439 | 1.14 | 0.410 |
+| Output impedance at 10 MHz (Mohm) | 0.081 | 0.184 | 0.069 | 0.109 | 0.068 |
+| Noise density at 10 Hz (pA/rtHz) | 283 | 234 | 346 | 378 | 212 |
+| Noise density at 1 kHz (pA/rtHz) | 39.6 | 32.8 | 48.6 | 52.8 | 29.8 |
+| Noise density at 100 kHz (pA/rtHz) | 12.1 | 9.6 | 15.5 | 16.5 | 9.4 |
+| Noise, 0.1 to 10 Hz (pA rms) | 1,696 | 1,405 | 2,076 | 2,267 | 1,269 |
+| Noise, 10 Hz to 100 kHz (pA rms) | 5,658 | 4,624 | 7,041 | 7,549 | 4,341 |
 
-The rejection holds 41 to 54 dB at low frequency at the 3.0 and 3.3 V corners and 29 to 30 dB
-at the 5.5 V corners, then falls by about 20 dB a decade from 1 to 10 kHz on. Near 1 MHz the output
-follows the supply at ss and ff_highres (rejection below 0 dB). The project's own row, 40 dB from
-10 Hz to 1 MHz, is therefore missed at every corner and stands on the pending list. At 5.5 V the
-low-frequency figure is set by the output rising faster near the top of the supply range than
-below it. The line bench at ff and 125 C (`signoff sim signoff/iref.toml line --corner ff` at
-commit ff4bfea) gathers nearly two thirds of its 0.30 % between 5.0 and 5.5 V.
+The rejection holds 46 to 57 dB at low frequency at the 3.0 and 3.3 V corners and 34 to 38 dB at
+the 5.5 V corners, then falls by about 20 dB a decade from a few kHz on, and near 1 MHz only 3.5
+to 14 dB are left. The project's own row, 40 dB from 10 Hz to 1 MHz, is therefore missed at every
+corner and stands on the pending list. Before revision 3 the worst figures were -3.0 to 6.7 dB
+(the same bench on the extracted core at commit ff4bfea). Design note 22 traces the ripple to M2's
+cascode nodes, whose diffusions were made smaller, and to paths that remain through the trim
+pins' switches, the output cascode and the PMOS cascodes at 5.5 V. The DAC gate filter of design
+note 23 also takes a few dB off at 1 MHz.
 
 The bench checks its AC against a transient. The supply carries a 30 mV sine at 10 kHz and at
 1 MHz from the operating point on, and the fundamental of the output and of the supply pin are
@@ -147,7 +174,8 @@ two rejections differ by more than 1.5 dB. In run D they agree within 0.03 dB.
 
 Below about 10 kHz the output noise is flicker noise. Two properties of the kit were checked
 outside CI, by `python3 benches/noise_kit_check.py` (commit 420e072) on each corner's folder of
-run D. A lone res_high_po of 45 kohm gives 4kT/R in ngspice's noise analysis, to 3e-7, at each
+the same bench's runs at commit ff4bfea, before revision 3, and were not run again on revision
+3. A lone res_high_po of 45 kohm gives 4kT/R in ngspice's noise analysis, to 3e-7, at each
 corner's temperature. The kit gives a fully-on nfet_g5v0d10v5 negative channel thermal noise,
 which ngspice lists as nan, and here that is the MAG5 switch at four corners and the TC3 switch as
 well at ff and ff_highres. With that term's sign turned, the output noise density moves by at
