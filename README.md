@@ -73,8 +73,9 @@ Untrimmed means TC code 8 and magnitude code 32.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 6d28c3b on
-2026-12-25 with an empty HOME (its reports stayed in that clone's build/signoff and are not
-committed); later commits changed only documents and plots. Every bench of that run simulated
+2026-12-25 with an empty HOME, which ended with exit status 0 after 27.6 minutes on 8 cores (738
+tests passed; its reports stayed in that clone's build/signoff and are not committed). Later
+commits changed only documents. Every bench of that run simulated
 the extracted core (C only) with the enable block, the trim arrays and the output from their
 schematics. signoff's own table calls such a mixed run "schematic", and its netlists folder shows
 the core as Magic's extraction. signoff/core.toml ended SIGNOFF PASS (DRC and LVS clean, the
@@ -104,7 +105,7 @@ comes from the model.
 | Gain margin (project row) | 6 dB | 9.3 to 13.3 dB | | met |
 | Output compliance, IOUT 1.0 V to VDD (project row) | 1 % | 0.01 to 0.09 % | before | met |
 | Supply current, tt | 120 uA | 14.7 uA | before | met |
-| Model agreement, -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63 | 1 % of the output | MODEL_RANGE | before | met |
+| Model agreement, -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63 | 1 % of the output | 0.22 to 0.32 % | before | met |
 | Supply current, EN low, 3.0 and 5.5 V, -40 and 125 C (project row) | 100 nA | 0.23 to 1.03 nA | | met |
 | Output current, EN low, same runs (project row) | 10 nA | 0.12 to 3.0 nA | | met |
 | Settling after each EN rise, same runs (project row) | 20 us | 6.1 to 14.6 us | before | met |
@@ -132,14 +133,27 @@ at 27 C and 3.3 V (same run).
 | ss_lowres | 2.02 | 1.21 | 11.65 | 9.5 | 9, 20 |
 | ff_highres | 2.44 | 1.50 | 9.37 | 4.3 | 4, 36 |
 
-MODEL_TABLE
+The model bench (same run, each corner, before trim) fits the model and then compares it with the
+macro at the nine code pairs over -40 to 125 C in 5 C steps:
+
+| Corner | Worst error (%) | Where (TC, MAG, temperature) | R (kohm, 27 C) | n (27 C) | M7 in DAC units |
+|---|---|---|---|---|---|
+| tt | 0.248 | 0, 63, -40 C | 42.02 | 2.196 | 13.94 |
+| ss | 0.223 | 0, 63, -40 C | 47.29 | 2.198 | 13.95 |
+| ff | 0.319 | 0, 63, 125 C | 36.26 | 2.193 | 13.93 |
+| ss_lowres | 0.307 | 0, 63, -40 C | 35.48 | 2.182 | 13.93 |
+| ff_highres | 0.303 | 0, 63, 125 C | 48.33 | 2.208 | 13.95 |
+
+The worst error is at the largest output, from the DAC's legs, rather than at the small outputs
+where the two branch currents nearly cancel. No macro sweep of that run needed the shunted repeat
+(design review R3-6).
 
 The tap fault (tests/faults/tap_segment.patch, M2's gate one segment lower) moves the model's
-worst error to about 100 to 180 % (103 % at ff and ff_highres and 182 % at ss_lowres in runs of the
-bench on a patched copy of 5b9fcbe); CI runs it at every corner. The standby divider fault
+worst error to 102.9 to 184.9 % at the five corners (same run; at ss_lowres the faulted macro's
+sweeps at TC 15 needed the shunted repeat). The standby divider fault
 (tests/faults/standby_divider.patch, the VBO divider's foot switch gated from VDD) leaves the
-divider drawing its current with EN low, 0.63 to 0.69 uA at 3.0 V at tt in a run of the enable
-bench on a patched copy of the circuit before commit 06b2359, and standby_supply catches it.
+divider drawing 0.53 to 1.53 uA with EN low, and standby_supply catches it at every corner. The
+start-up fault still fails the function row.
 
 The output's peak at start-up and wake-up is the subject of design note 23, and the supply
 rejection of design note 22. The supply rejection row is out of reach inside the present blocks: three recorded attempts (design note 22) moved the
@@ -179,7 +193,7 @@ make sim && make test
 ```
 
 That sequence was tried in a fresh virtual environment without numpy or klayout and with an empty
-HOME, on a clean clone of commit 0349a2d: `make sim` installed the packages and printed the
+HOME, on a clean clone of commit 9e10ec3: `make sim` installed the packages and printed the
 untrimmed output. With the tools left off the path, `make sim` and `make test` each stopped with
 `make: ngspice is not on the path`. `make test` itself ran in .ci/run, as the Results name.
 

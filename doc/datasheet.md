@@ -86,7 +86,7 @@ temperature and supply. The runs are named under the table; figures of run C com
 | Gain margin of the loop | operating point, corners | 6 dB (project's own) | 9.3 to 13.3 dB | | A |
 | Output compliance | IOUT from 1.0 V to VDD against 1.5 V, 3.0 and 5.5 V | 1 % (project's own) | 0.09 % at most | before | A |
 | Supply current | tt, 27 C, 3.3 V | 120 uA | 14.7 uA | before | A |
-| Model against transistors | -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63, corners | 1 % of the output | MODEL_RANGE | before | A |
+| Model against transistors | -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63, corners | 1 % of the output | 0.22 to 0.32 % | before | A |
 | Core area | drawn core | | 51,236 um2 | | A |
 
 Runs:
