@@ -100,13 +100,35 @@ def grouped(netlist: str) -> dict[str, int]:
     return counts
 
 
-def shifted(netlist: str, shifts: dict[str, float]) -> str:
-    """The netlist with swx_vth written on every NMOS of each shifted group."""
+def kit_scale(width: float, length: float) -> float:
+    """How far an NMOS of this size moves for a unit corner shift, as the kit's model scales it."""
+    return (0.8 / length + 0.9) * (0.315 / width + 0.955) * (1.0007 - 0.0392 / (length * width))
+
+
+M1_SCALE = kit_scale(1.2, 8.0)
+
+
+def size_of(line: str) -> tuple[float, float]:
+    values = dict(word.split("=", 1) for word in line.split()[6:] if "=" in word)
+    return float(values["w"]), float(values["l"])
+
+
+def shifted(netlist: str, nmos: dict[str, str], shift: float) -> str:
+    """The netlist with swx_vth written on every NMOS of the named groups.
+
+    A group marked "own" moves as the corner moves it, one marked "m1" by M1's shift whatever
+    its size.
+    """
     lines = []
     for line in joined_lines(netlist):
         group = group_of(line)
-        if group in shifts and group != "pmos":
-            line = f"{line.rstrip()} swx_vth={shifts[group]:g}"
+        mode = nmos.get(group) if group != "pmos" else None
+        if mode == "own":
+            line = f"{line.rstrip()} swx_vth={shift:.6g}"
+        elif mode == "m1":
+            line = f"{line.rstrip()} swx_vth={shift * M1_SCALE / kit_scale(*size_of(line)):.6g}"
+        elif mode is not None:
+            raise CornerError(f"unknown shift {mode!r} for {group}")
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -114,17 +136,23 @@ def shifted(netlist: str, shifts: dict[str, float]) -> str:
 # Corners and runs
 
 
-def kit_shifts(pdk_root: Path, process: str) -> dict[str, float]:
-    """Every group's threshold shift at one process corner, from the kit's parameter file."""
+NMOS_GROUPS = GROUPS[:-1]
+EXCESS = ("m2", "subtrahend", "m7", "nmos_other", "pmos")
+
+
+def kit_shifts(pdk_root: Path, process: str) -> tuple[float, float]:
+    """NMOS and PMOS corner shifts of one process corner, from the kit's parameter file."""
     path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "continuous" / f"parameters_fet_{process}.spice"
+    if not path.is_file():
+        raise CornerError(f"the kit has no {path}")
     text = path.read_text()
-    found = {}
+    found = []
     for model in (NMOS, PMOS):
         match = re.search(rf"\.param\s+sw_vth0_{model}\s*=\s*\{{0\.0\+corner_factor\*([-0-9.e]+)\}}", text)
         if not match:
             raise CornerError(f"{path} gives no threshold shift for {model}")
-        found[model] = float(match.group(1))
-    return {group: found[PMOS if group == "pmos" else NMOS] for group in GROUPS}
+        found.append(float(match.group(1)))
+    return found[0], found[1]
 
 
 @dataclass(frozen=True)
@@ -132,7 +160,9 @@ class Run:
     name: str
     process: str
     res: str = "nom"
-    shifts: tuple[tuple[str, float], ...] = ()
+    nmos: tuple[tuple[str, str], ...] = ()
+    nmos_shift: float = 0.0
+    pmos_shift: float | None = None
 
 
 @dataclass
@@ -142,13 +172,27 @@ class Result:
     failure: str = ""
 
 
+def corner_runs(corner: str, nmos_shift: float, pmos_shift: float) -> list[Run]:
+    """From tt to the corner: every NMOS by M1's shift, then each group's excess over it, added alone
+    to that common shift and taken alone from the whole corner."""
+
+    def run(name: str, own: tuple[str, ...], pmos: bool) -> Run:
+        modes = tuple((group, "own" if group in own else "m1") for group in NMOS_GROUPS)
+        return Run(f"{corner}_{name}", "tt", nmos=modes, nmos_shift=nmos_shift,
+                   pmos_shift=pmos_shift if pmos else None)
+
+    runs = [Run(corner, corner), run("common", (), False), run("all", NMOS_GROUPS, True)]
+    for group in EXCESS:
+        others = tuple(name for name in NMOS_GROUPS if name != group)
+        runs.append(run(f"common+{group}", (group,), group == "pmos"))
+        runs.append(run(f"all-{group}", others, group != "pmos"))
+    return runs
+
+
 def plan(corners: list[str], resistors: bool, pdk_root: Path) -> list[Run]:
     runs = [Run("tt", "tt")]
     for corner in corners:
-        shifts = kit_shifts(pdk_root, corner)
-        runs.append(Run(corner, corner))
-        runs.append(Run(f"tt+{corner}_all", "tt", shifts=tuple(shifts.items())))
-        runs += [Run(f"tt+{corner}_{group}", "tt", shifts=((group, shifts[group]),)) for group in GROUPS]
+        runs += corner_runs(corner, *kit_shifts(pdk_root, corner))
     if resistors:
         for res in ("low", "high"):
             runs += [Run(f"{process}_{res}res", process, res) for process in ["tt"] + corners]
@@ -158,10 +202,9 @@ def plan(corners: list[str], resistors: bool, pdk_root: Path) -> list[Run]:
 def header_text(pdk_root: Path, run: Run) -> str:
     text = common.kit_header(pdk_root, run.process, run.res, run.res, seed=None, temp=TEMP_C, vdd=VDD,
                              title=f"* {run.name} temp={TEMP_C} vdd={VDD:g}", missing=CornerError)
-    pmos = dict(run.shifts).get("pmos")
-    if pmos is not None:
+    if run.pmos_shift is not None:
         # a later .param overrides the corner file's value for every PMOS
-        text += f".param {PMOS_SHIFT}={pmos:g}\n"
+        text += f".param {PMOS_SHIFT}={run.pmos_shift:g}\n"
     return text
 
 
@@ -177,7 +220,7 @@ def read_figures(output: str) -> dict[str, float]:
 def simulate(run: Run, netlist: str, pdk_root: Path, folder: Path) -> Result:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text(pdk_root, run))
-    (folder / "cells.spice").write_text(shifted(netlist, dict(run.shifts)))
+    (folder / "cells.spice").write_text(shifted(netlist, dict(run.nmos), run.nmos_shift))
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD=f"{VDD:g}")
     try:
@@ -196,43 +239,58 @@ def simulate(run: Run, netlist: str, pdk_root: Path, folder: Path) -> Result:
 # Separation
 
 
-DELTAS = (("untrimmed_ua", "output %", lambda value, base: 100 * (value / base - 1)),
-          ("slope_ratio", "ratio", lambda value, base: value - base),
-          ("bow_pct", "bow %", lambda value, base: value - base))
+SHOWN = ("untrimmed_ua", "slope_ratio", "bow_pct")
+HEADINGS = ("output %", "ratio", "bow %")
 
 
-def deltas(result: Result, base: Result) -> list[float | None]:
+def change(result: Result, base: Result, tt: Result) -> list[float | None]:
+    """Figures of result less those of base; the output in percent of tt's output."""
     out = []
-    for name, _, change in DELTAS:
-        if result.failure or name not in result.figures or name not in base.figures:
+    for name in SHOWN:
+        if any(name not in run.figures for run in (result, base, tt)):
             out.append(None)
-        else:
-            out.append(change(result.figures[name], base.figures[name]))
+            continue
+        delta = result.figures[name] - base.figures[name]
+        out.append(100 * delta / tt.figures["untrimmed_ua"] if name == "untrimmed_ua" else delta)
     return out
 
 
-def separation(corner: str, results: dict[str, Result]) -> list[tuple[str, list[float | None]]]:
-    """Change from tt of each group shifted alone, their sum, the whole shift and the corner itself."""
-    base = results["tt"]
-    rows = [(group, deltas(results[f"tt+{corner}_{group}"], base)) for group in GROUPS]
-    parts = [values for _, values in rows]
-    total = [None if any(part[index] is None for part in parts) else sum(part[index] for part in parts)
-             for index in range(len(DELTAS))]
-    whole = deltas(results[f"tt+{corner}_all"], base)
+def added(first: list, second: list) -> list:
+    return [None if a is None or b is None else a + b for a, b in zip(first, second)]
+
+
+def separation(corner: str, results: dict[str, Result]) -> list[tuple[str, list, list | None]]:
+    """Rows of (part, change when added to the common shift, change when taken from the whole corner)."""
+    tt = results["tt"]
+
+    def get(name: str) -> Result:
+        return results[f"{corner}_{name}"]
+
+    rows = [("common NMOS", change(get("common"), tt, tt), None)]
+    total = rows[0][1]
+    for group in EXCESS:
+        alone = change(get(f"common+{group}"), get("common"), tt)
+        rows.append((f"{group} excess" if group != "pmos" else "pmos", alone,
+                     change(get("all"), get(f"all-{group}"), tt)))
+        total = added(total, alone)
+    whole = change(get("all"), tt, tt)
     rest = [None if a is None or b is None else b - a for a, b in zip(total, whole)]
-    return rows + [("sum of groups", total), ("all groups", whole), ("interaction", rest),
-                   (f"{corner} corner", deltas(results[corner], base))]
+    return rows + [("sum of parts", total, None), ("all shifted", whole, None), ("interaction", rest, None),
+                   (f"{corner} corner", change(results[corner], tt, tt), None)]
 
 
-def cell(value: float | None, digits: int = 3) -> str:
+def cell(value: float | None, digits: int = 2) -> str:
     return "failed" if value is None else f"{value:+.{digits}f}"
 
 
 def separation_table(corner: str, results: dict[str, Result]) -> str:
-    lines = [f"{corner}: change from tt, each group shifted as at {corner}",
-             f"{'group':<16}" + "".join(f"{label:>12}" for _, label, _ in DELTAS)]
-    for name, values in separation(corner, results):
-        lines.append(f"{name:<16}" + "".join(f"{cell(value):>12}" for value in values))
+    lines = [f"{corner}: change from tt (output in % of tt's); added to the common shift | taken from the whole",
+             f"{'part':<18}" + "".join(f"{label:>10}" for label in HEADINGS * 2)]
+    for name, alone, removed in separation(corner, results):
+        line = f"{name:<18}" + "".join(f"{cell(value):>10}" for value in alone)
+        if removed is not None:
+            line += "".join(f"{cell(value):>10}" for value in removed)
+        lines.append(line)
     return "\n".join(lines)
 
 
