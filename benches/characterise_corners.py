@@ -294,6 +294,25 @@ def separation_table(corner: str, results: dict[str, Result]) -> str:
     return "\n".join(lines)
 
 
+def resistor_table(corners: list[str], results: dict[str, Result]) -> str:
+    """Each resistor corner against its own process at nominal resistance, and the output's
+    product check: the process's and the resistor's factors from tt multiplied."""
+    lines = ["resistor corners: change from the same process at nominal resistance",
+             f"{'run':<14}" + "".join(f"{label:>10}" for label in HEADINGS) + f"{'product %':>11}"]
+    tt = results["tt"]
+    for res in ("low", "high"):
+        for process in ["tt"] + corners:
+            result, base = results[f"{process}_{res}res"], results[process]
+            values = change(result, base, base)
+            alone = change(results[f"tt_{res}res"], tt, tt)[0]
+            whole = change(result, tt, tt)[0]
+            product = None if None in (alone, whole, values[0]) else \
+                100 * ((1 + change(base, tt, tt)[0] / 100) * (1 + alone / 100) - 1) - whole
+            lines.append(f"{result.run.name:<14}" + "".join(f"{cell(value):>10}" for value in values)
+                         + f"{cell(product):>11}")
+    return "\n".join(lines)
+
+
 def runs_table(results: list[Result]) -> str:
     shown = ("untrimmed_ua", "slope_ratio", "bow_pct", "minuend_slope_ppm", "subtrahend_slope_ppm",
              "tc_centre", "mag_unrounded", "tc_ppm")
@@ -312,6 +331,8 @@ def main(argv=None) -> int:
     parser.add_argument("--resistors", action="store_true", help="add the low and high resistor corners")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
     parser.add_argument("--out", type=Path, default=RUNS)
+    parser.add_argument("--tables-only", action="store_true",
+                        help="print the tables from the bench outputs already in --out, simulating nothing")
     args = parser.parse_args(argv)
     corners = args.corner or ["fs", "sf"]
 
@@ -338,6 +359,10 @@ def main(argv=None) -> int:
     os.environ["SPICE_USERINIT_DIR"] = str(init)
 
     def one(run: Run) -> Result:
+        if args.tables_only:
+            path = args.out / run.name / "trim.out"
+            figures = read_figures(path.read_text()) if path.is_file() else {}
+            return Result(run, figures, failure="" if "untrimmed_ua" in figures else f"no figures in {path}")
         result = simulate(run, netlist, Path(pdk), args.out / run.name)
         print(f"characterise_corners: {run.name} {'failed: ' + result.failure if result.failure else 'done'}",
               file=sys.stderr, flush=True)
@@ -351,6 +376,9 @@ def main(argv=None) -> int:
     for corner in corners:
         print()
         print(separation_table(corner, by_name))
+    if args.resistors:
+        print()
+        print(resistor_table(corners, by_name))
     return 1 if any(result.failure and "untrimmed_ua" not in result.figures for result in results) else 0
 
 

@@ -164,3 +164,13 @@ def test_failed_part_leaves_no_sum():
     assert rows["m2 excess"] == [None, None, None]
     assert rows["sum of parts"] == [None, None, None]
     assert "failed" in corners.separation_table("fs", results)
+
+
+def test_resistor_factor_multiplies():
+    outputs = {"tt": 10.0, "fs": 7.5, "tt_lowres": 12.0, "fs_lowres": 9.0, "tt_highres": 8.0, "fs_highres": 6.5}
+    results = {name: Result(Run(name, "tt"), {"untrimmed_ua": value, "slope_ratio": 2.0, "bow_pct": 1.0})
+               for name, value in outputs.items()}
+    lines = {line.split()[0]: line.split() for line in corners.resistor_table(["fs"], results).splitlines()[2:]}
+    assert [float(value) for value in lines["fs_lowres"][1:]] == pytest.approx([20.0, 0.0, 0.0, 0.0], abs=1e-9)
+    # 0.75 times 0.8 is 0.6, and the run gave 0.65
+    assert lines["fs_highres"][1] == "-13.33" and lines["fs_highres"][4] == "-5.00"
