@@ -6,8 +6,10 @@ schematics, 27 C, 3.3 V, no mismatch. Runs of 2026-12-25 at commit 6e55c22
 (circuit as at 2351009) with ``python3 benches/characterise_corners.py
 --resistors``, after ``python3 layout/iref_core.py build/gds/iref_core.gds``
 and ``signoff extract signoff/core.toml iref_core``. Every run is the trim
-bench on its own header and netlist. Figures are before trim except the drift
-after trim. Run folders (build/characterise_corners) not kept.*
+bench on its own header and netlist. The resistor comparison was printed from
+the same runs at commit b355d1f with ``--tables-only``. Figures are before trim
+except the drift after trim. Run folders (build/characterise_corners) not
+kept.*
 
 The kit's library treats a g5v0d10v5 corner as a threshold shift scaled by each
 device's W and L. The skewed corners fs and sf shift the NMOS by 45 mV and the
@@ -96,8 +98,9 @@ reproduces the fs and sf corners' own figures to the bench's last digit.
 Shifting one group alone by its full corner shift is no use here, because M1
 and M2 shift by nearly the same amount and the loop sees only their difference.
 In a first pass (commit 2512faf, not finished), M2 alone at fs sent the output
-to zero (subtrahend above minuend) and M1 alone doubled it (21.04 uA). So we first shift every NMOS by M1's share (54.6 mV at fs), then
-add each group's excess over that share on its own. The kit's scaling gives M2
+to zero (subtrahend above minuend) and M1 alone doubled it (21.04 uA). So we
+first shift every NMOS by M1's share (54.6 mV at fs), then add each group's
+excess over that share on its own. The kit's scaling gives M2
 3.0 mV more than M1 at fs, the subtrahend 8.8 mV less, and M7 12.2 mV more.
 Each excess is also taken out of the whole corner, which checks that the parts
 hardly depend on the order.
