@@ -52,6 +52,16 @@ SPLIT_CORNERS = {
     "tt_highres": ("tt", "high", "high"),
 }
 
+# the skewed MOS corners, alone and with the resistor corners
+SKEWED_CORNERS = {
+    "sf": ("sf", "nom", "typical"),
+    "fs": ("fs", "nom", "typical"),
+    "sf_lowres": ("sf", "low", "low"),
+    "sf_highres": ("sf", "high", "high"),
+    "fs_lowres": ("fs", "low", "low"),
+    "fs_highres": ("fs", "high", "high"),
+}
+
 
 class CharacteriseError(Exception):
     pass
@@ -66,7 +76,7 @@ def load_arrays():
 
 def kit_header(pdk_root: Path, corner: str, seed: int | None) -> str:
     """Kit files of one corner in signoff's order; mismatch on for a seed."""
-    process, res, cap = {**CORNERS, **SPLIT_CORNERS}[corner]
+    process, res, cap = {**CORNERS, **SPLIT_CORNERS, **SKEWED_CORNERS}[corner]
     return common.kit_header(pdk_root, process, res, cap,
                              title=f"* {corner} vdd={VDD:g}" + (f" sample {seed}" if seed else ""),
                              seed=seed, temp=ROOM_C, vdd=VDD, missing=CharacteriseError)
@@ -289,7 +299,7 @@ def main(argv=None) -> int:
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "characterise_loop")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
     parser.add_argument("--corners", default=",".join(CORNERS),
-                        help=f"comma-separated, from {', '.join([*CORNERS, *SPLIT_CORNERS])}")
+                        help=f"comma-separated, from {', '.join([*CORNERS, *SPLIT_CORNERS, *SKEWED_CORNERS])}")
     parser.add_argument("--samples", type=int, default=0, help="mismatch seeds at tt (at most 30)")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="loop constant of spice/arrays.py changed for this run only")
@@ -311,9 +321,10 @@ def main(argv=None) -> int:
         tap_l = args.tap_l or arrays.SUB_L
         deck = probe_deck(arrays, tap_w, tap_l)
         corners = [name for name in args.corners.split(",") if name]
-        unknown = [name for name in corners if name not in CORNERS and name not in SPLIT_CORNERS]
+        known = {**CORNERS, **SPLIT_CORNERS, **SKEWED_CORNERS}
+        unknown = [name for name in corners if name not in known]
         if unknown or "tt" not in corners:
-            raise CharacteriseError(f"corners must include tt and come from {list(CORNERS) + list(SPLIT_CORNERS)}")
+            raise CharacteriseError(f"corners must include tt and come from {list(known)}")
         if not 0 <= args.samples <= len(SEEDS):
             raise CharacteriseError(f"--samples must lie in 0 to {len(SEEDS)}")
         jobs = [(corner, None) for corner in corners] + [("tt", seed) for seed in SEEDS[:args.samples]]

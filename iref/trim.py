@@ -55,9 +55,9 @@ class TauFit:
         return self.tau0 + self.tau1 * (room_ua - self.i_ref_ua)
 
 
-# Design-time fit over the five process corners, made by iref/tau_fit.py from
-# the trim bench's schematic runs before trim of revision 2b (worst residual 0.0023)
-TAU_FIT = TauFit(tau0=0.01050, tau1=-0.00227, i_ref_ua=10.3)
+# Design-time fit over the five CI corners and the six skewed ones, made by iref/tau_fit.py
+# from the trim bench's schematic runs before trim of revision 4 (worst residual 0.0007)
+TAU_FIT = TauFit(tau0=-0.00739, tau1=-0.00071, i_ref_ua=10.3)
 
 
 class TrimError(ValueError):

@@ -47,17 +47,17 @@ INJECTOR_R_L = 108
 
 # Subtraction
 MINUEND_UNITS = 4
-SUB_W, SUB_L = 5, 8
-SUB_FIXED_UNITS = 116
-TC_LSB_UNITS = 1
-M7_UNITS = 14
+SUB_W, SUB_L = 1.2, 4
+SUB_FIXED_UNITS = 260
+TC_LSB_UNITS = 5
+M7_UNITS = 15
 NGD_FILTER_L = 270
 DAC_W, DAC_L = 0.5, 20
 
 # NMOS cascodes on NCAS, width per uA at the output cascodes' density at code 32
 SUB_CASCODE_W_PER_UA = 8
 SUB_CASCODE_L = 1
-SUB_UNIT_UA = 0.0117
+SUB_UNIT_UA = 0.0046
 SUB_M7_UA = 1.6
 SUB_NCAS_UA = 1.52
 SUB_NCAS_R_L = 727
@@ -154,11 +154,11 @@ def subtrahend_unit(prefix, drain):
 
 
 def gate_damping():
-    # The subtrahend gates are the largest load of the loop (about 16 pF on NGF). Fed directly, they left
-    # the loop ringing near 600 kHz with a Q near 20 and start-up took 24 us at ss, -40 C; behind this
-    # resistor their capacitance is lossy at that frequency. No DC current flows in it.
-    return ["* damping resistor, 129 squares, about 40 kohm: the subtrahend gates (about 16 pF on NGF",
-            "* in all) become a lossy load near the loop's 600 kHz ringing (design note 19); no DC current",
+    # The subtrahend gates are the largest load of the loop (16 pF on NGF with the W 5 L 8 units of
+    # revision 3, about 5 pF since). Fed directly, 16 pF left the loop ringing near 600 kHz with a Q
+    # near 20; behind this resistor their capacitance is lossy at that frequency. No DC current flows in it.
+    return ["* damping resistor, 129 squares, about 40 kohm: the subtrahend gates (about 5 pF on NGF",
+            "* in all) become a lossy load near the loop's ringing (design note 19); no DC current",
             res("rdamp", "NGF", "ngs", 0.35, 45)]
 
 
@@ -178,9 +178,11 @@ def subtract():
 
     fixed_ua = SUB_FIXED_UNITS * SUB_UNIT_UA
     out += ["", f"* fixed subtrahend, {SUB_FIXED_UNITS} units on NGF, one common cascode",
-            "* the count centres the corners and samples in TC codes 2 to 13, tt near code 7",
-            f"* {SUB_W} um x {SUB_L} um units across the whole resistor, which makes this current the steeper one;",
-            "* wider than M1, so the kit's width and threshold corners move it with the minuend"]
+            "* the count centres the eleven corners between TC codes 2.5 and 12.5, tt near code 7",
+            f"* {SUB_W:g} um x {SUB_L:g} um units across the whole resistor, which makes this current the steeper one;",
+            "* M1's width, so the width corner moves both alike, and half its length, so a threshold corner",
+            "* moves the unit as far as the loop pair's tap moves NGF; the skewed corners then leave the",
+            "* output and the slope ratio nearly alone (design note 24)"]
     out += gate_damping()
     for index in unit_ids(SUB_FIXED_UNITS):
         out += subtrahend_unit(f"ms_{index}", "ds")
@@ -189,7 +191,7 @@ def subtract():
     out.append(nmos("msc", "ND", "NCAS", "ds", cascode_width(fixed_ua), SUB_CASCODE_L))
 
     out += ["", f"* M7, cascoded diode of {M7_UNITS} DAC units; its bottom drain sits where the DAC legs' drains sit (DR-13)",
-            f"* {M7_UNITS} units set the untrimmed output near 10.3 uA at codes (8, 32) with the {DAC_BASE_UNITS}-unit base leg",
+            f"* {M7_UNITS} units set the untrimmed output near 10 uA at codes (8, 32) with the {DAC_BASE_UNITS}-unit base leg",
             f"* unit {DAC_W:g} um x {DAC_L:g} um, the one device of M7 and the DAC, so a code is a unit count;",
             "* about 0.1 uA a unit, which keeps it in strong inversion, 0.26 V over threshold at ss, -40 C,",
             "* so a threshold draw moves the ratio by 2 dVt / Vov; L = 20 um is the longest bin"]
@@ -226,7 +228,7 @@ def tcdac():
         units = TC_LSB_UNITS << bit
         out += ["", f"* TC{bit}, {units} subtrahend unit{'s' if units > 1 else ''}, cascoded, series switch into ND"]
         if bit == 0:
-            out.append("* one unit, 23 to 27 ppm/C of output slope a code over the 27 to 125 C chord")
+            out.append(f"* {TC_LSB_UNITS} units, about 55 ppm/C of output slope a code, so that eleven codes span the corners")
         for index in unit_ids(units):
             out += subtrahend_unit(f"mt{bit}_{index}", f"dt{bit}")
         out.append(f"* cascode at the fixed group's density, 0.42 um at least")
