@@ -2,6 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/iref.toml
+SKEWED = signoff/skewed.toml
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 3.3
@@ -52,6 +53,7 @@ test: setup tools
 	$(PYTHON) layout/iref_core.py $(GDS)
 	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(SKEWED)
 
 # the drawn core, its checks and its extraction; pex also simulates the core's own row on it
 layout: setup

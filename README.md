@@ -203,10 +203,10 @@ make layout && make drc lvs pex       # draw the core, check it, extract it and 
 make trim MEAS=part.csv               # trim codes from a tester's file
 make model CORNER=ss                  # fit the model at one corner and compare it with the macro
 make tc-sweep                         # the long sweep at five corners, into doc/tc_sweep.csv
-make test                             # unit tests, the drawn core, then both sign-off runs
+make test                             # unit tests, the drawn core, then the three sign-off runs
 ```
 
-`make test` is the project's test command. It runs these four lines, which .ci/run also runs, in
+`make test` is the project's test command. It runs these five lines, which .ci/run also runs, in
 this order:
 
 ```
@@ -214,12 +214,17 @@ python3 -m pytest -q tests
 python3 layout/iref_core.py build/gds/iref_core.gds
 signoff run signoff/core.toml
 signoff run signoff/iref.toml
+signoff run signoff/skewed.toml
 ```
 
 signoff/core.toml judges the drawn core alone: DRC in KLayout's and Magic's rules, LVS, extraction
 and one row of the project's own (start-up from a forced off state, with M7's diode as the load at
 ND). signoff/iref.toml holds the specification's rows and simulates the whole macro with the
-extracted core in place of its schematic. `make layout-png` redraws doc/layout.png from the GDS.
+extracted core in place of its schematic. signoff/skewed.toml runs the trim bench on the same
+circuit at the kit's skewed corners (sf and fs, each with typical, low and high resistance, all at
+27 C and 3.3 V). Its rows take the specification's magnitude, drift and trim-window limits and add
+a slope ratio of at least 2. These rows are the project's own, and what they miss stands on the
+pending list. `make layout-png` redraws doc/layout.png from the GDS.
 
 `make sim` exits 0 once the macro was simulated and its loop settled, whatever the rows say, and
 prints the untrimmed output. `make mc` runs the untrimmed output over 30 fixed mismatch seeds at
