@@ -6,7 +6,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 3.3
 
-.PHONY: setup tools sim mc trim test netlists layout layout-png drc lvs pex model tc-sweep plots
+.PHONY: setup tools sim mc trim test netlists layout layout-png drc lvs pex model tc-sweep trim-tolerance plots
 
 # the tools every simulating target needs, each named on one line when missing
 TOOLS = ngspice openvaf signoff magic netgen
@@ -81,6 +81,17 @@ tc-sweep: setup tools layout
 	$(SIGNOFF) extract $(CORE) iref_core
 	@$(PYTHON) benches/tc_sweep.py; status=$$?; \
 	if [ $$status -eq 0 ] || [ $$status -eq 3 ]; then $(PYTHON) doc/plots.py || exit 1; fi; exit $$status
+
+# the trim with the hot insertion at 123 and 127 C read as 125 C, and the reading error each code
+# stands, one corner after another, outside CI; each corner's figures go to build/trim_tolerance
+TOLERANCE_CORNERS ?= tt ss
+trim-tolerance: setup tools layout
+	$(SIGNOFF) extract $(CORE) iref_core
+	@mkdir -p build/trim_tolerance
+	@for corner in $(TOLERANCE_CORNERS); do \
+	  $(PYTHON) benches/trim_tolerance.py --corner $$corner > build/trim_tolerance/$$corner.txt; \
+	  status=$$?; cat build/trim_tolerance/$$corner.txt; test $$status -eq 0 || exit 1; \
+	done
 
 # the blocks alone at one corner, the model's fit from them, and the model against the macro;
 # the fitted card is left in build/model/spec/model/$(CORNER)/iref_fit.model

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import argparse
+import functools
 import itertools
 import math
 import os
@@ -35,8 +36,8 @@ HALF_CODE = 0.5
 
 # reading-error search
 DIFFERENCE_STEP = 1e-7
-SCAN_POINTS = 40
-BISECTIONS = 50
+SCAN_POINTS = 20
+BISECTIONS = 36
 LARGEST_ERROR = 0.2
 
 
@@ -68,6 +69,24 @@ def hot_case(exact: Sequence[trim.Measurement], hot_ua: dict[int, float]) -> lis
     if missing:
         raise ToleranceError(f"the rows lack the hot row(s) {missing}")
     return rows
+
+
+def tc_code_per_c(hot_c: Sequence[float], tc_unrounded: Sequence[float]) -> float:
+    """Least-squares slope of the unrounded TC code against the real hot temperature."""
+    try:
+        temps = [float(value) for value in hot_c]
+        codes = [float(value) for value in tc_unrounded]
+    except (TypeError, ValueError):
+        raise ToleranceError("hot temperatures and codes must be numbers") from None
+    if len(temps) != len(codes) or len(temps) < 2:
+        raise ToleranceError(f"{len(temps)} temperatures against {len(codes)} codes, at least 2 of each needed")
+    if not all(math.isfinite(value) for value in temps + codes):
+        raise ToleranceError("a hot temperature or a code is not finite")
+    mean_t, mean_code = sum(temps) / len(temps), sum(codes) / len(codes)
+    spread = sum((value - mean_t) ** 2 for value in temps)
+    if spread == 0.0:
+        raise ToleranceError("every hot reading is at the same temperature")
+    return sum((t - mean_t) * (c - mean_code) for t, c in zip(temps, codes)) / spread
 
 
 # Reading error
@@ -108,7 +127,7 @@ def held_tc(exact: Sequence[trim.Measurement], rows: Sequence[trim.Measurement],
     moved rows. Only the TC root reads the hot rows, so the magnitude code is then judged at the
     exact part's TC code rather than jumping with a TC code that the error has already moved.
     """
-    exact_result = trim.solve(exact, tau=tau)
+    exact_tau = _exact_tau(tuple(exact), _hashable(tau))
     moved_result = trim.solve(rows, tau=tau)
     exact_ua = {(row.temp_c, row.tc_code, row.mag_code): row.iout_ua for row in exact}
     moved_ua = {(row.temp_c, row.tc_code, row.mag_code): row.iout_ua for row in rows}
@@ -117,10 +136,25 @@ def held_tc(exact: Sequence[trim.Measurement], rows: Sequence[trim.Measurement],
         key = (row.temp_c, row.tc_code, row.mag_code)
         if key in HOT_ROWS:
             room = (trim.ROOM_C, row.tc_code, row.mag_code)
-            gap = exact_ua[key] - (1 + exact_result.tau) * exact_ua[room]
+            gap = exact_ua[key] - (1 + exact_tau) * exact_ua[room]
             row = row._replace(iout_ua=gap + (1 + moved_result.tau) * moved_ua[room])
         held.append(row)
     return held
+
+
+# The search solves the exact rows thousands of times, so their answers are kept.
+@functools.lru_cache(maxsize=16)
+def _exact_tau(exact: tuple, tau) -> float:
+    return trim.solve(exact, tau=tau).tau
+
+
+@functools.lru_cache(maxsize=16)
+def _exact_code(exact: tuple, code: str, tau) -> float:
+    return unrounded(exact, code, tau)
+
+
+def _hashable(tau):
+    return tuple(tau) if isinstance(tau, list) else tau
 
 
 def perturbed(rows: Sequence[trim.Measurement], errors: Sequence[float]) -> list[trim.Measurement]:
@@ -135,7 +169,7 @@ def code_change(exact, errors: Sequence[float], code: str, tau=None) -> float:
     An error that makes the procedure refuse the part counts as an infinite move.
     """
     exact = _rows(exact)
-    start = unrounded(exact, code, tau)
+    start = _exact_code(tuple(exact), code, _hashable(tau))
     try:
         return abs(unrounded_at(exact, errors, code, tau) - start)
     except trim.TrimError:
@@ -304,13 +338,18 @@ def run_corner(corner: tc_sweep.Corner, folder: Path, pdk_root: Path, netlist: s
             lines += [f"{tag}_tc_shift = {result.tc_unrounded - exact_result.tc_unrounded:+.4f}",
                       f"{tag}_mag_shift = {result.mag_unrounded - exact_result.mag_unrounded:+.4f}",
                       f"{tag}_tc_ppm_change = {tc - exact_tc:+.2f}"]
+    per_c = tc_code_per_c([trim.HOT_C + offset for offset in HOT_OFFSETS_C],
+                          [cases[offset][0].tc_unrounded for offset in HOT_OFFSETS_C])
+    lines += [f"hot_tc_code_per_c = {per_c:+.4f}",
+              f"hot_c_per_half_tc_code = {HALF_CODE / abs(per_c):.3g}", "",
+              "row (temp_c tc_code mag_code)  tc per % error  mag per % error"]
 
-    lines.append("")
+    slopes = {code: sensitivities(exact, code) for code in CODES}
+    for row, tc_slope, mag_slope in zip(exact, slopes["tc"], slopes["mag"]):
+        lines.append(f"{row.temp_c:g} {row.tc_code} {row.mag_code}".ljust(30)
+                     + f"{tc_slope / 100:+14.3f}  {mag_slope / 100:+15.3f}")
     for code in CODES:
-        tolerance = reading_tolerance(exact, code)
-        lines.append(f"{code}_reading_tolerance_pct = {100 * tolerance:.4f}")
-        slopes = sensitivities(exact, code)
-        lines.append(f"{code}_per_pct_error = " + " ".join(f"{value / 100:+.3f}" for value in slopes))
+        lines.append(f"{code}_reading_tolerance_pct = {100 * reading_tolerance(exact, code):.4f}")
     return lines
 
 
