@@ -33,7 +33,8 @@ GROUPS = ("m1", "shutoff", "m2", "subtrahend", "m7", "nmos_other", "pmos")
 NAMED = {
     ("nin", 1.2, 8.0): "nin",
     ("ngt", 10.0, 2.0): "m2",
-    ("ngs", 5.0, 8.0): "subtrahend",
+    ("ngs", 5.0, 8.0): "subtrahend",      # up to revision 3
+    ("ngs", 1.2, 4.0): "subtrahend",
     ("nd", 0.5, 20.0): "m7",
     ("ngd", 0.5, 20.0): "m7",
 }

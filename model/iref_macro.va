@@ -41,19 +41,19 @@ module iref_macro(VDD, VSS, IOUT, EN, TC3, TC2, TC1, TC0, MAG5, MAG4, MAG3, MAG2
     parameter real vdd_ref = 3.3;
 
     // subtrahend, fixed group and TC legs
-    parameter real sub_units = 116 from [0:inf);
-    parameter real sub_w = 5 from (0:inf);
-    parameter real sub_l = 8 from (0:inf);
+    parameter real sub_units = 260 from [0:inf);
+    parameter real sub_w = 1.2 from (0:inf);
+    parameter real sub_l = 4 from (0:inf);
     parameter real dv1s = 0;
     parameter real dv1s_t1 = 0;
     parameter real dv1s_t2 = 0;
-    parameter real tc_w0 = 1;
-    parameter real tc_w1 = 2;
-    parameter real tc_w2 = 4;
-    parameter real tc_w3 = 8;
+    parameter real tc_w0 = 5;
+    parameter real tc_w1 = 10;
+    parameter real tc_w2 = 20;
+    parameter real tc_w3 = 40;
 
     // M7 and the magnitude DAC, in units
-    parameter real m7_units = 14 from (0:inf);
+    parameter real m7_units = 15 from (0:inf);
     parameter real dac_base = 58 from [0:inf);
     parameter real mag_w0 = 1;
     parameter real mag_w1 = 2;

@@ -306,7 +306,8 @@ def test_windows(tc_root, mag_root, tc_window, mag_window):
 
 def test_default_tau_is_the_design_fit():
     assert TAU_FIT.i_ref_ua == 10.3
-    assert 0.0 < TAU_FIT.tau0 < 0.05
+    # a chord ratio of a few per mille, of either sign
+    assert 0.0 < abs(TAU_FIT.tau0) < 0.05
     part = make_part(7.4, 31.0, tau=TAU_FIT)
     assert solve(part.rows()) == solve(part.rows(), tau=TAU_FIT)
     check_result(solve(part.rows()), 7.4, 31.0)
