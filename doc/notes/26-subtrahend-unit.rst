@@ -29,16 +29,16 @@ width corner (wint +22.5 nm a side at ss) as well.
 
 **Loop probes.** The subtrahend unit was swept with the loop unchanged.
 
-==========  =======  ==========  ===========  ============
-Unit        Ratio    Bow (%)     Out, fs/tt   Out, sf/tt
-==========  =======  ==========  ===========  ============
-W 5 L 8     1.80-2.65  0.73-2.00  0.744       1.222
-W 1.2 L 8   1.95-2.29  1.40-2.32  0.895       1.105
-W 0.9 L 8   1.83-2.10  1.70-3.61  0.961       1.040
-W 5 L 4     1.86-2.47  0.37-0.78  0.830       1.159
-W 2 L 4     1.96-2.30  0.45-0.61  0.904       1.095
-W 1.2 L 4   2.18-2.25  0.48-0.90  0.982       1.016
-==========  =======  ==========  ===========  ============
+==========  ==========  ==========  ===========  ===========
+Unit        Ratio       Bow (%)     Out, fs/tt   Out, sf/tt
+==========  ==========  ==========  ===========  ===========
+W 5 L 8     1.80-2.65   0.73-2.00   0.744        1.222
+W 1.2 L 8   1.95-2.29   1.40-2.32   0.895        1.105
+W 0.9 L 8   1.83-2.10   1.70-3.61   0.961        1.040
+W 5 L 4     1.86-2.47   0.37-0.78   0.830        1.159
+W 2 L 4     1.96-2.30   0.45-0.61   0.904        1.095
+W 1.2 L 4   2.18-2.25   0.48-0.90   0.982        1.016
+==========  ==========  ==========  ===========  ===========
 
 Ratio and bow are over tt, ss, fs and sf, with ff for W 5 L 8, W 2 L 4 and
 W 1.2 L 4, and the resistor corners for W 1.2 L 4. The probe's box fit did not
