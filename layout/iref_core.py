@@ -6,32 +6,53 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from parts import Canvas, Row, tap_strip, SD_LENGTH, snap  # noqa: E402
+sys.path.insert(1, str(Path(__file__).resolve().parents[1] / "spice"))
+import arrays  # noqa: E402
+from parts import DUMMY_GAP, SD_LENGTH, Canvas, Row, snap, tap_strip  # noqa: E402
 
-UNIT_L = 8.0        # M1, the subtrahend and the shut-off
-M1_W = 1.2          # M1 and the shut-off
-SUB_W = 5.0         # fixed subtrahend
-M2_W, M2_L = 10.0, 2.0
-M2_UNITS = 5
+M1_W, UNIT_L = arrays.M1_W, arrays.M1_L    # M1 and the shut-off
+SUB_W, SUB_L = arrays.SUB_W, arrays.SUB_L  # fixed subtrahend
+M2_W, M2_L = arrays.M2_W, arrays.M2_L
+M2_UNITS = arrays.M2_UNITS
 TAP_H = 0.29
 TAP_BELOW = 0.45    # tap top to the diffusion of the row above it
 TAP_ABOVE = 0.75    # diffusion top to the tap above, past the gate contacts
-DUMMY_GAP = 0.36    # a dummy on a diffusion of its own, its implants merged with the row's
+
+M1_ROWS_PER_SIDE = 4
+SUB_ROWS_PER_SIDE = 4
+SHUTOFF_ROWS_PER_SIDE = 3
+
+
+def spread(units, rows):
+    """units over rows as evenly as possible, the larger rows at both ends."""
+    counts = [units // rows] * rows
+    for k in range(units % rows):
+        counts[k // 2 if k % 2 == 0 else -(k // 2) - 1] += 1
+    return counts
+
+
+def half_array():
+    """Rows from the bottom edge to the row below M2."""
+    sides = 2
+    assert arrays.M1_UNITS % (sides * M1_ROWS_PER_SIDE) == 0
+    assert arrays.SHUTOFF_UNITS % (sides * SHUTOFF_ROWS_PER_SIDE) == 0
+    assert arrays.SUB_FIXED_UNITS % sides == 0
+    m1 = arrays.M1_UNITS // (sides * M1_ROWS_PER_SIDE)
+    shutoff = arrays.SHUTOFF_UNITS // (sides * SHUTOFF_ROWS_PER_SIDE)
+    rows = [("shutoff", shutoff)] * SHUTOFF_ROWS_PER_SIDE
+    for units in spread(arrays.SUB_FIXED_UNITS // sides, SUB_ROWS_PER_SIDE):
+        rows += [("sub", units), ("m1", m1)]
+    return rows
+
 
 # rows from the bottom as (kind, units): M2 in the middle with an M1 row on either side, M1 and
 # the subtrahend interleaved around it, the shut-off at both edges. The sequence reads the same
 # from either end and every row is centred on one x, so M1, M2, the subtrahend and the shut-off
 # share one centre.
-ARRAY_ROWS = [
-    ("shutoff", 20), ("shutoff", 20), ("shutoff", 20),
-    ("sub", 14), ("m1", 20), ("sub", 16), ("m1", 20), ("sub", 14), ("m1", 20), ("sub", 14), ("m1", 20),
-    ("m2", M2_UNITS),
-    ("m1", 20), ("sub", 14), ("m1", 20), ("sub", 14), ("m1", 20), ("sub", 16), ("m1", 20), ("sub", 14),
-    ("shutoff", 20), ("shutoff", 20), ("shutoff", 20),
-]
+ARRAY_ROWS = half_array() + [("m2", M2_UNITS)] + half_array()[::-1]
 ROW_NETS = {          # width, length, drain, gate
     "m1": (M1_W, UNIT_L, "NGF", "NIN"),
-    "sub": (SUB_W, UNIT_L, "ds", "ngs"),
+    "sub": (SUB_W, SUB_L, "ds", "ngs"),
     "shutoff": (M1_W, UNIT_L, "SU", "NIN"),
     "m2": (M2_W, M2_L, "d2", "NGT"),
 }
@@ -53,12 +74,25 @@ def row_nets(units, drain):
     return ["VSS"] + ["x"] * units + ["VSS"], sd + ["VSS"]
 
 
+def row_span(kind, units):
+    """Distances from the array's centre to the left and right ends of a row's diffusion.
+
+    The active gates centre on the array's centre, whatever dummies stand beside them.
+    """
+    length = ROW_NETS[kind][1]
+    pitch = length + SD_LENGTH
+    gates, _ = row_nets(units, "x")
+    left = SD_LENGTH + (1 + (units - 1) / 2) * pitch + length / 2
+    right = len(gates) * pitch + SD_LENGTH - left
+    if units % 2:
+        right += DUMMY_GAP + pitch + SD_LENGTH
+    return left, right
+
+
 def draw_array(layout):
     """M1, M2, the fixed subtrahend and the shut-off in one array; pins on the top edge."""
     c = Canvas(layout, "iref_core_array")
-    pitch = UNIT_L + SD_LENGTH
-    widest = max(n for _, n in ARRAY_ROWS) + 2
-    width = widest * pitch + SD_LENGTH
+    width = 2 * max(max(row_span(kind, units)) for kind, units in ARRAY_ROWS)
     margin = 1.5
     x_mid = margin + 1.0 + width / 2
     trunk_x = {net: snap(x_mid + (i - (len(TRUNKS) - 1) / 2) * TRUNK_PITCH) for i, net in enumerate(TRUNKS)}
@@ -77,10 +111,7 @@ def draw_array(layout):
         gates = [gate if net == "x" else net for net in gates]
         lone_dummy = units % 2 == 1
         row_width = len(gates) * (length + SD_LENGTH) + SD_LENGTH
-        # the active gates centre on x_mid, whatever dummies stand beside them
-        active_index = [k for k, net in enumerate(gates) if net == gate]
-        mean_index = sum(active_index) / len(active_index)
-        x0 = snap(x_mid - (SD_LENGTH + mean_index * (length + SD_LENGTH) + length / 2))
+        x0 = snap(x_mid - row_span(kind, units)[0])
         y0 = y + TAP_H + TAP_BELOW
         rows = [Row(c, "n", x0, y0, w, length, gates, sd)]
         if lone_dummy:

@@ -5,15 +5,20 @@ power-down switches, the subtraction cascodes and the start-up pair stand in one
 external net comes out on metal 2 at the top edge. M2 itself sits in the middle of the
 common-centroid array.
 
-M7 is drawn as seven rows of two units, each row between two dummies: one row of fourteen L=20
-units would run 325 um, four times the width of everything else.
+M7 is drawn as rows of at most two units, each row between two dummies: one row of fifteen L=20
+units would run 345 um, four times the width of everything else.
 """
 
 import math
+import sys
+from pathlib import Path
 
 import klayout.db as db
 
-from parts import HVI_ENCLOSURE, SD_LENGTH, Canvas, Row, snap, tap_strip
+from parts import DUMMY_GAP, HVI_ENCLOSURE, SD_LENGTH, Canvas, Row, snap, tap_strip
+
+sys.path.insert(1, str(Path(__file__).resolve().parents[1] / "spice"))
+import arrays  # noqa: E402
 
 CELL = "iref_core_nmos"
 
@@ -26,15 +31,29 @@ PIN_HEIGHT = 1.2          # reaches below the keep-out to meet its riser
 TRACK = 0.3
 TRACK_PITCH = 0.8
 
-M7_UNITS_PER_ROW = 2
-M7_ROWS = 7
+M7_W, M7_L = arrays.DAC_W, arrays.DAC_L
 M7_ROW_PITCH = 2.0
 M7_TAP_TO_DIFF = 0.69     # tap height and the 0.40 tap gap
 
+
+def m7_row_units(units=arrays.M7_UNITS):
+    """Units of each M7 row from the bottom: rows of two with the single units in the middle.
+
+    An odd count of two-unit rows gets two more single rows, so the stack reads the same from
+    either end.
+    """
+    pairs, singles = divmod(units, 2)
+    if singles and pairs % 2:
+        pairs, singles = pairs - 1, singles + 2
+    return [2] * (pairs // 2) + [1] * singles + [2] * (pairs - pairs // 2)
+
+
+M7_ROWS = m7_row_units()
+
 STACK_X = 2.3             # leaves room on the left for the VSS bar joining the taps
 STACK_TAP_Y = 1.5
-BAND_TAP_Y = 16.5
-BAND_Y = 17.8             # lowest diffusion of the band, leaving room for the buses
+BAND_TAP_Y = STACK_TAP_Y + len(M7_ROWS) * M7_ROW_PITCH + 1.0
+BAND_Y = BAND_TAP_Y + 1.3  # lowest diffusion of the band, leaving room for the buses
 
 
 def _drop_to(canvas, row, index, y):
@@ -97,21 +116,47 @@ def _track(canvas, y, xa, xb):
 
 
 def _m7_stack(canvas):
-    """Rows of two M7 units between two dummies, each row over its own VSS tap."""
-    gates = ["VSS"] + ["ND"] * M7_UNITS_PER_ROW + ["VSS"]
-    sd = ["VSS", "VSS"] + ["n7", "VSS"] * (M7_UNITS_PER_ROW // 2) + ["VSS"]
+    """M7 rows between two dummies, each over its own VSS tap.
+
+    Returns the unit rows, the x of the n7 riser and the stack's right edge.
+
+    A single unit is centred under the two-unit rows' middle drain, so every row's unit centre
+    lies on one x. Its drain reaches the n7 riser on a metal 1 jog across its gate, and its right
+    dummy stands on a diffusion of its own.
+    """
+    pair_gates = ["VSS", "ND", "ND", "VSS"]
+    pair_sd = ["VSS", "VSS", "n7", "VSS", "VSS"]
+    pitch = M7_L + SD_LENGTH
+    n7_x = STACK_X + SD_LENGTH / 2 + 2 * pitch
+    stack_right = STACK_X + len(pair_gates) * pitch + SD_LENGTH
     rows = []
-    for k in range(M7_ROWS):
+    for k, units in enumerate(M7_ROWS):
         tap_y = STACK_TAP_Y + k * M7_ROW_PITCH
-        row = Row(canvas, "n", STACK_X, tap_y + M7_TAP_TO_DIFF, 0.5, 20, gates, sd)
-        tap_strip(canvas, "p", STACK_X - 0.9, tap_y, row.x0 + row.width)
-        for i, net in enumerate(sd):
-            if net == "VSS":
-                _drop_to(canvas, row, i, tap_y)
-        _strip_to_gate(canvas, row, 0, 0)
-        _strip_to_gate(canvas, row, len(sd) - 1, len(gates) - 1)
+        y0 = tap_y + M7_TAP_TO_DIFF
+        tap_strip(canvas, "p", STACK_X - 0.9, tap_y, stack_right)
+        if units == 2:
+            row = Row(canvas, "n", STACK_X, y0, M7_W, M7_L, pair_gates, pair_sd)
+            parts = [row]
+            canvas.via1(n7_x, y0 + 0.25)
+        else:
+            x0 = snap(n7_x - M7_L / 2 - SD_LENGTH - pitch)
+            row = Row(canvas, "n", x0, y0, M7_W, M7_L, ["VSS", "ND"], ["VSS", "VSS", "n7"])
+            x_dummy = x0 + row.width + DUMMY_GAP
+            dummy = Row(canvas, "n", x_dummy, y0, M7_W, M7_L, ["VSS"], ["VSS", "VSS"])
+            canvas.box("nsdm", x0 + row.width, y0 - 0.125, x_dummy, y0 + M7_W + 0.125)
+            parts = [row, dummy]
+            drain_x = row.sd_x[2]
+            canvas.box("met1", n7_x - 0.13, y0 + 0.135, drain_x + 0.115, y0 + 0.365)
+            canvas.via1(n7_x, y0 + 0.25)
+        for part in parts:
+            for i, net in enumerate(part.sd):
+                if net == "VSS":
+                    _drop_to(canvas, part, i, tap_y)
+            _strip_to_gate(canvas, part, 0, 0)
+        if units == 2:
+            _strip_to_gate(canvas, row, len(pair_sd) - 1, len(pair_gates) - 1)
         rows.append(row)
-    return rows
+    return rows, n7_x, stack_right
 
 
 def draw(layout):
@@ -120,9 +165,7 @@ def draw(layout):
     pin_x = {}
 
     # M7 stack
-    stack = _m7_stack(c)
-    n7_x = stack[0].sd_x[2]
-    stack_right = stack[0].x0 + stack[0].width
+    stack, n7_x, stack_right = _m7_stack(c)
     # VSS bar from the stack's taps to the band tap
     c.box("met1", STACK_X - 0.9, STACK_TAP_Y, STACK_X - 0.6, BAND_TAP_Y + 0.29)
 
@@ -138,7 +181,8 @@ def draw(layout):
     m7c_x = n7_x - (SD_LENGTH / 2 + 1 + SD_LENGTH)
     msc_x = m7c_x - ROW_GAP - (1 + 2 * SD_LENGTH)
     assert msc_x - (nb3.x0 + nb3.width) >= ROW_GAP - 1e-6
-    msc = Row(c, "n", msc_x, cascode_top - 10.86, 10.86, 1, ["NCAS"], ["ds", "ND"])
+    msc_w = arrays.cascode_width(arrays.SUB_FIXED_UNITS * arrays.SUB_UNIT_UA)
+    msc = Row(c, "n", msc_x, cascode_top - msc_w, msc_w, 1, ["NCAS"], ["ds", "ND"])
     m7c = Row(c, "n", m7c_x, cascode_top - 12.8, 12.8, 1, ["NCAS"], ["ND", "n7"])
     nn = Row(c, "n", m7c.x0 + m7c.width + ROW_GAP, cascode_top - 12.16, 12.16, 1, ["NCAS"], ["NCAS", "rn"])
 
@@ -196,14 +240,14 @@ def draw(layout):
     risers["NCAS"] = [_gate_pad(c, msc, (m7c.x0 + m7c.width + nn.x0) / 2)]
 
     # n7: stack drains up to the cascode source
-    for row in stack:
-        _strip_via(c, row, 2, row.y0 + 0.25)
     n7_top = m7c.y0 + 1.2
     _strip_via(c, m7c, 1, n7_top)
     _met2_run(c, n7_x, stack[0].y0 + 0.25, n7_x, n7_top)
 
     # M7's gates up the gap beside nn to ND, M7 being a diode at its cascode's drain
     for row in stack:
+        nd_left, nd_right = row.gate_span("ND")
+        assert nd_left + 0.35 <= m7_gate_x <= nd_right - 0.35
         _gate_pad(c, row, m7_gate_x)
     risers["ND"].append((m7_gate_x, stack[0].gate_li_y[0]))
 

@@ -27,6 +27,7 @@ NWELL_ENCLOSURE = 0.34
 M1_WIDTH = 0.23
 RES_END = 2.08            # poly beyond the resistor body at each end
 RES_PITCH_GAP = 1.2       # poly to poly between neighbouring strips
+DUMMY_GAP = 0.36          # a dummy on a diffusion of its own, its implants merged with the row's
 
 
 def snap(value):

@@ -57,6 +57,60 @@ def test_m1_m2_subtrahend_and_shutoff_share_one_centre_as_drawn(array_rows):
         assert centre[kind][1] == pytest.approx(centre["m1"][1], abs=0.01), kind
 
 
+def schematic_units(block, prefix):
+    """(drain, gate, w, l) of each unit device whose instance name starts with prefix."""
+    units = []
+    for line in (ROOT / "spice" / f"{block}.spice").read_text().splitlines():
+        if line.startswith(f"x{prefix}"):
+            fields = line.split()
+            size = dict(field.split("=") for field in fields[6:])
+            units.append((fields[1], fields[2], float(size["w"]), float(size["l"])))
+    return units
+
+
+ARRAY_UNITS = {"m1": ("iref_loop", "m1_"), "m2": ("iref_loop", "m2_"), "sub": ("iref_subtract", "ms_"),
+               "shutoff": ("iref_startup", "ms3_")}
+
+
+@pytest.mark.parametrize("kind", sorted(ARRAY_UNITS))
+def test_array_draws_every_schematic_unit(array_rows, kind):
+    units = schematic_units(*ARRAY_UNITS[kind])
+    assert len(set(units)) == 1, kind
+    drain, gate, w, length = units[0]
+    assert iref_core.ROW_NETS[kind] == (pytest.approx(w), pytest.approx(length), drain, gate)
+    drawn = sum(row.gates.count(gate) for row_kind, row in array_rows if row_kind == kind)
+    assert drawn == len(units)
+
+
+def test_subtrahend_rows_are_spread_evenly():
+    counts = [units for kind, units in iref_core.ARRAY_ROWS if kind == "sub"]
+    assert max(counts) - min(counts) <= 1
+    assert iref_core.spread(130, 4) == [33, 32, 32, 33]
+    assert iref_core.spread(9, 4) == [3, 2, 2, 2]
+    assert iref_core.spread(10, 4) == [3, 2, 2, 3]
+
+
+def test_m7_stack_draws_every_schematic_unit_and_reads_the_same_from_either_end():
+    units = schematic_units("iref_subtract", "m7_")
+    assert set(units) == {("n7", "ND", nmos_small.M7_W, nmos_small.M7_L)}
+    assert sum(nmos_small.M7_ROWS) == len(units)
+    assert nmos_small.M7_ROWS == nmos_small.M7_ROWS[::-1]
+    for count in (13, 14, 15, 16, 17):
+        rows = nmos_small.m7_row_units(count)
+        assert sum(rows) == count and rows == rows[::-1] and set(rows) <= {1, 2}, count
+
+
+def test_m7_units_centre_on_one_x():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    canvas = nmos_small.Canvas(layout, "m7_only")
+    rows, n7_x, _ = nmos_small._m7_stack(canvas)
+    assert sum(row.gates.count("ND") for row in rows) == len(schematic_units("iref_subtract", "m7_"))
+    for row in rows:
+        left, right = row.gate_span("ND")
+        assert (left + right) / 2 == pytest.approx(n7_x, abs=0.01)
+
+
 def test_m2_row_lies_between_two_m1_rows():
     kinds = [kind for kind, _ in iref_core.ARRAY_ROWS]
     middle = kinds.index("m2")
