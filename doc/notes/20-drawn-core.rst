@@ -13,11 +13,12 @@ middle row, an M1 row on either side of it, M1 and the subtrahend
 interleaved around them and three shut-off rows at each edge. The sequence
 of rows reads the same from either end, so the four groups share one centre
 (the layout tests measure it on the drawn rows). Each row ends in a dummy on
-VSS; M2's odd unit count leaves a drain at one end, so its right dummy
-stands on a diffusion of its own. The small NMOS block beside the array
-holds M2's cascodes, the bias pair, the subtraction cascodes, the start-up
-diode and injector, and M7 in seven rows of two units (one row of fourteen
-L = 20 um units would run 325 um). The resistor block holds the peaking
+VSS. A row with an odd unit count (M2's, and since revision 4 the outer and
+inner subtrahend rows) leaves a drain at one end, so its right dummy stands
+on a diffusion of its own. The small NMOS block beside the array holds M2's
+cascodes, the bias pair, the subtraction cascodes, the start-up diode and
+injector, and M7 in nine rows of at most two units (one row of fifteen
+L = 20 um units would run 345 um). The resistor block holds the peaking
 resistor as eight equal strips with a dummy at each end and the long bias
 resistors as series strips. The PMOS block above the channel holds the
 thirteen mirror units in one row in a symmetric order, each above its own
@@ -253,3 +254,39 @@ forced off  125 C        10.8 us   1.12
 
 Every settling time is within the 20 us limit. The other benches and
 corners were not run on this layout.
+
+Revision 4 subtraction block
+----------------------------
+
+Revision 4 made the fixed subtrahend 260 units of W 1.2 um, L 4 um (116
+units of W 5 um, L 8 um before) and M7 15 units (14 before). Each side of M2
+now holds subtrahend rows of 33, 32, 32 and 33 units from the edge inwards,
+interleaved with the four M1 rows as before. The layout script reads the
+unit counts and sizes from spice/arrays.py and spreads the subtrahend over
+its rows, so a change of the count needs no edit of the layout. The new
+rows are as tall as M1's, which took 30.4 um off the array's height. The
+array is now 75.5 um tall against the resistor block's 74.1 um, and the
+core shrank from 51,236 to 40,462 um2.
+
+An odd M7 count does not fill rows of two. The stack holds three rows of
+two units, three single units and three rows of two again, so it reads the
+same from either end. Each single unit is centred under the middle drain of
+the two-unit rows, so every M7 unit's centre lies on one x. Its drain meets
+the n7 riser over a metal 1 jog across its own gate, and its right dummy
+stands on a diffusion of its own. The two extra rows made the NMOS block
+4 um taller, which the array still covers.
+
+The first LVS run on the new drawing failed on the subtrahend cascode msc.
+The netlist sizes it for the smaller fixed current at W 9.57 um, and the
+layout still drew 10.86 um. Its width is now computed from the same
+constants of spice/arrays.py. After that DRC and LVS were clean, with 59
+devices and 33 nets on each side.
+
+``signoff run -j 2 signoff/core.toml`` on the layout of commit c38c492
+ended SIGNOFF PASS. DRC in KLayout's and Magic's rules and LVS were clean,
+the extraction holds 2,803 fF of wiring (2,825 fF before), and the layout
+fault was caught. Summed over every extracted capacitor on the net, NIN
+carries 1.09 pF and the subtrahend's gate line ngs 0.57 pF. From the forced
+off state the extracted core settled within 3.2 to 7.5 us at the five
+corners at -40 and 125 C, before trim, with NGF at 0.48 to 0.81 V at the
+end. The benches of the whole macro were not run on this layout.
