@@ -56,8 +56,8 @@ class TauFit:
 
 
 # Design-time fit over the five CI corners and the six skewed ones, made by iref/tau_fit.py
-# from the trim bench's schematic runs before trim of revision 4 (worst residual 0.0008)
-TAU_FIT = TauFit(tau0=-0.00789, tau1=-0.00076, i_ref_ua=10.3)
+# from the trim bench's runs on the extracted core before trim of revision 4 (worst residual 0.0008)
+TAU_FIT = TauFit(tau0=-0.00746, tau1=-0.00083, i_ref_ua=10.3)
 
 
 class TrimError(ValueError):
