@@ -21,6 +21,7 @@ TAP_ABOVE = 0.75    # diffusion top to the tap above, past the gate contacts
 M1_ROWS_PER_SIDE = 4
 SUB_ROWS_PER_SIDE = 4
 SHUTOFF_ROWS_PER_SIDE = 3
+LOAD_ROWS_PER_SIDE = 2
 
 
 def spread(units, rows):
@@ -39,14 +40,16 @@ def half_array():
     assert arrays.SUB_FIXED_UNITS % sides == 0
     m1 = arrays.M1_UNITS // (sides * M1_ROWS_PER_SIDE)
     shutoff = arrays.SHUTOFF_UNITS // (sides * SHUTOFF_ROWS_PER_SIDE)
-    rows = [("shutoff", shutoff)] * SHUTOFF_ROWS_PER_SIDE
+    assert arrays.SUB_LOAD_UNITS % (sides * LOAD_ROWS_PER_SIDE) == 0
+    load = arrays.SUB_LOAD_UNITS // (sides * LOAD_ROWS_PER_SIDE)
+    rows = [("load", load)] * LOAD_ROWS_PER_SIDE + [("shutoff", shutoff)] * SHUTOFF_ROWS_PER_SIDE
     for units in spread(arrays.SUB_FIXED_UNITS // sides, SUB_ROWS_PER_SIDE):
         rows += [("sub", units), ("m1", m1)]
     return rows
 
 
 # rows from the bottom as (kind, units): M2 in the middle with an M1 row on either side, M1 and
-# the subtrahend interleaved around it, the shut-off at both edges. The sequence reads the same
+# the subtrahend interleaved around it, the shut-off and then the damping load at both edges. The sequence reads the same
 # from either end and every row is centred on one x, so M1, M2, the subtrahend and the shut-off
 # share one centre.
 ARRAY_ROWS = half_array() + [("m2", M2_UNITS)] + half_array()[::-1]
@@ -55,6 +58,7 @@ ROW_NETS = {          # width, length, drain, gate
     "sub": (SUB_W, SUB_L, "ds", "ngs"),
     "shutoff": (M1_W, UNIT_L, "SU", "NIN"),
     "m2": (M2_W, M2_L, "d2", "NGT"),
+    "load": (arrays.SUB_LOAD_W, arrays.SUB_LOAD_L, "VSS", "ngs"),
 }
 TRUNKS = ["NIN", "NGF", "NGT", "d2", "SU", "ngs", "ds", "VSS"]
 TRUNK_PITCH = 2.0

@@ -50,6 +50,8 @@ MINUEND_UNITS = 4
 SUB_W, SUB_L = 1.2, 4
 SUB_FIXED_UNITS = 260
 TC_LSB_UNITS = 5
+SUB_LOAD_UNITS = 64
+SUB_LOAD_W, SUB_LOAD_L = 5, 8
 M7_UNITS = 15
 NGD_FILTER_L = 270
 DAC_W, DAC_L = 0.5, 20
@@ -186,6 +188,11 @@ def subtract():
     out += gate_damping()
     for index in unit_ids(SUB_FIXED_UNITS):
         out += subtrahend_unit(f"ms_{index}", "ds")
+    out += [f"* gate load behind the damping resistor, {SUB_LOAD_UNITS} units of {SUB_LOAD_W:g} um x {SUB_LOAD_L:g} um with",
+            "* drain and source on VSS: the smaller subtrahend left too little capacitance there to damp",
+            "* the loop near 1 MHz (gain margin 6.4 dB at ss); no current flows in them"]
+    for index in unit_ids(SUB_LOAD_UNITS):
+        out.append(nmos(f"msl_{index}", "VSS", "ngs", "VSS", SUB_LOAD_W, SUB_LOAD_L))
     out += [f"* every cascode on NCAS runs at the output cascodes' density, {SUB_CASCODE_W_PER_UA:g} um per uA,",
             "* so the subtrahend drains, M7's bottom drain and NSUM sit together"]
     out.append(nmos("msc", "ND", "NCAS", "ds", cascode_width(fixed_ua), SUB_CASCODE_L))

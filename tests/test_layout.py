@@ -51,8 +51,8 @@ def test_rows_read_the_same_from_either_end():
 
 def test_m1_m2_subtrahend_and_shutoff_share_one_centre_as_drawn(array_rows):
     centre = centroids(array_rows)
-    assert set(centre) == {"m1", "m2", "sub", "shutoff"}
-    for kind in ("m2", "sub", "shutoff"):
+    assert set(centre) == {"m1", "m2", "sub", "shutoff", "load"}
+    for kind in ("m2", "sub", "shutoff", "load"):
         assert centre[kind][0] == pytest.approx(centre["m1"][0], abs=0.01), kind
         assert centre[kind][1] == pytest.approx(centre["m1"][1], abs=0.01), kind
 
@@ -69,7 +69,7 @@ def schematic_units(block, prefix):
 
 
 ARRAY_UNITS = {"m1": ("iref_loop", "m1_"), "m2": ("iref_loop", "m2_"), "sub": ("iref_subtract", "ms_"),
-               "shutoff": ("iref_startup", "ms3_")}
+               "shutoff": ("iref_startup", "ms3_"), "load": ("iref_subtract", "msl_")}
 
 
 @pytest.mark.parametrize("kind", sorted(ARRAY_UNITS))
