@@ -3,23 +3,23 @@ Trim against an off-temperature hot insertion and reading error
 
 *Extracted core (Magic, capacitance only) with the trim arrays and the output
 from their schematics, 3.3 V, IOUT at 1.5 V, no mismatch. Tester rows before
-trim, box TC of the trimmed part from -40 to 125 C. Runs of 2026-12-25 at
-commit 51d2dd3 with ``python3 benches/trim_tolerance.py --corner tt`` and
-``--corner ss``, about 40 s each. ``make trim-tolerance`` runs both. Run
-folders not kept.*
+trim, box TC of the trimmed part from -40 to 125 C. Runs of 2026-12-26 on
+revision 4 at commit 531c412 with ``python3 benches/trim_tolerance.py --corner
+tt`` and ``--corner ss``, about 40 s each. ``make trim-tolerance`` runs both.
+Run folders not kept.*
 
 A tester's hot insertion is seldom at exactly 125 C. We simulated the two hot
 rows (TC codes 4 and 12, magnitude code 32) at 123 and 127 C, handed them to
 the trim procedure labelled 125 C with the other nine rows unchanged, and
-measured the trimmed part over temperature. Each degree of error moves the
-unrounded TC code by 0.22 code at tt and 0.27 at ss, so the TC code stays
-within half a code of its exact value for a hot insertion within 2.3 C of
-125 C at tt and 1.8 C at ss. At 123 C neither corner changes code. At 127 C
-both take the next TC code up, and the magnitude code follows by one code
-because it is chosen at the new TC code. The box TC at tt is then 87.7 against
-88.1 ppm/C, since the exact root (6.23) sits near the middle of codes 6 and 7.
-At ss it rises from 126.0 to 149.2 ppm/C, still inside 250 ppm/C. The
-output at 27 C stays within 9.978 to 10.028 uA at every trim.
+measured the trimmed part over temperature. On revision 4 a degree of error
+moves the unrounded TC code by only 0.003 code at tt and 0.001 at ss, so
+neither corner changes either code between 123 and 127 C, and the box TC
+after trim stays at 46.9 ppm/C at tt and 46.0 ppm/C at ss. Half a TC code
+would take an error of about 160 C at tt. The reason is the small bow: the
+trimmed output is nearly flat at the hot end, so a hot row read a little off
+temperature reads nearly the same current. On revision 3 (commit 51d2dd3, bow
+1.4 % at tt and 2 % at ss) the same runs moved the code by 0.22 and 0.27 code
+a degree, and 127 C took both corners one TC code up.
 
 The second figure is the reading error each code stands. Every row may read
 off by up to a relative error e of its own value, with any sign on any row,
@@ -28,10 +28,9 @@ unrounded code by less than half a code. The bench tries every sign pattern of
 the rows a code reads and bisects on e. The magnitude code is judged at the
 exact part's TC code, because otherwise it would jump with a TC code that the
 same error has already moved. The TC root is the crossing of two nearly
-parallel lines, so its four rows must be read to about 0.06 % of one another.
-At tt the two rows at TC code 4 weigh about three times as much as those at
-code 12, and at ss the rows at code 12 weigh about 1.8 times as much as those
-at code 4.
+parallel lines, so its four rows must be read to about 0.13 % of one another
+(0.06 % on revision 3, whose TC code was half as coarse). The magnitude rows
+must be read to about 0.07 % at tt and 0.11 % at ss.
 
 .. list-table::
    :header-rows: 1
@@ -44,19 +43,22 @@ at code 4.
      - Reading error for half a TC code (%)
      - Reading error for half a magnitude code (%)
    * - tt
-     - 6, 28 / 6, 28 / 7, 29
-     - 5.794 / 6.234 / 6.676
-     - 88.1 / 88.1 / 87.7
-     - 2.27
-     - 0.058
-     - 0.088
+     - 7, 31 / 7, 31 / 7, 31
+     - 7.133 / 7.125 / 7.120
+     - 46.9 / 46.9 / 46.9
+     - 161
+     - 0.131
+     - 0.073
    * - ss
-     - 9, 51 / 9, 51 / 10, 52
-     - 8.742 / 9.288 / 9.833
-     - 126.0 / 126.0 / 149.2
-     - 1.83
-     - 0.065
-     - 0.104
+     - 11, 44 / 11, 44 / 11, 44
+     - 10.937 / 10.938 / 10.941
+     - 46.0 / 46.0 / 46.0
+     - 516
+     - 0.129
+     - 0.108
 
 The hot error for half a TC code comes from a straight line through the three
-unrounded TC codes. Neither the other corners nor mismatch samples were run.
+unrounded TC codes, so at these slopes it says only that the hot insertion's
+error is not what limits the trim. Neither the other corners nor mismatch
+samples were run. The output at 27 C after trim is 9.986 uA at tt and 10.034
+uA at ss in every case.
