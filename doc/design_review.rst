@@ -906,3 +906,138 @@ up. Figures are on the schematic core from ``signoff sim`` runs of
        182 % at ss_lowres; the unfaulted ff_highres gives 0.30 %.
      - agreement row and the tap fault in CI; tests of the continuity
        check with the jump at either end of the sweep.
+
+Revision 4: the compensation over the kit's whole corner space
+--------------------------------------------------------------
+
+Revision 4 changes the subtrahend unit from W 5 um, L 8 um to M1's width and
+half its length (W 1.2 um, L 4 um), so that a threshold corner moves the
+subtrahend's exponent as far as it moves the loop pair's drop (design note
+26). The TC legs became 5, 10, 20 and 40 of the new units, the fixed group 260
+units, M7 15 units, and the chord function was refitted. We took a device
+size inside an existing block for no change of architecture, but the plan as
+built at commit d1e63bf still had a fresh review, which worked cases through
+it with single-corner runs of the schematic (trim at tt, ss, ss_lowres and
+ff_highres, four mismatch samples at ff_highres, stability and start-up at ss
+and ff_highres against the commit before revision 4, line at ss, and LVS).
+It did not run the enable, small-signal, op, compliance or model benches, nor
+any extraction. Its findings and our own are below. Figures are from
+``signoff sim`` runs of 2026-12-26 unless a row names the CI run of the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - RV4-1
+     - The drawn core was still revision 3 at d1e63bf: LVS found the old
+       subtrahend (W 580 um in all against 312 um) and 14 M7 units.
+     - blocking
+     - The subtrahend rows redrawn as 33, 32, 32 and 33 units on each side
+       of M2, their counts read from spice/arrays.py, and M7 as nine rows
+       of 15 units on one centre (design note 20). signoff/core.toml ends
+       SIGNOFF PASS.
+     - LVS in signoff/core.toml; layout tests that every schematic unit is
+       drawn with its nets and size.
+   * - RV4-2
+     - The unit test of the default chord fit still asked for tau0 > 0, and
+       the refitted tau0 is negative, so pytest failed.
+     - blocking
+     - The test bounds the fit's size, not its sign.
+     - tests/test_trim.py.
+   * - RV4-3
+     - The model's fit and the Verilog-A card still counted 116 subtrahend
+       units of W 5 um, L 8 um, TC legs of 1 to 8 and 14 M7 units.
+     - medium
+     - Both take the revision-4 counts. Agreement 0.24 % at tt on the
+       schematic before the CI run.
+     - agreement row at every corner.
+   * - RV4-4
+     - With about 5 pF of subtrahend gates behind the 40 kohm damping
+       resistor instead of 16 pF, its loss near the loop's 1 MHz phase
+       crossing fell and the gain margin at ss dropped from 10.3 to 7.3 dB
+       on the schematic, and to 6.4 dB on the extracted core.
+     - medium
+     - 64 gates of W 5 um, L 8 um with drain and source on VSS behind the
+       damping resistor, drawn as two rows at each edge of the array. Gain
+       margin 10.0 dB at ss and 10.0 dB at ff_highres on the extracted core.
+       32 gates gave 9.9 dB on the schematic, 64 gave 11.0 dB, and the
+       start-up peak at ss rose from 1.00 to 1.14 with 64.
+     - stability_gain_margin row; the peak rows.
+   * - RV4-5
+     - The TC window at the CI corners' edges fell from 4.3 to about 2.5
+       codes (ff_highres and ss_lowres). A part 3 sigma off at such a corner
+       would keep about 1.5 codes, which no row sees because the samples run
+       at tt only.
+     - medium
+     - Not fixed. The ss and ff corners move the centring code by about 4
+       codes each way (R4-1), and the code range was spent on spanning them.
+       A finer TC code would need a fifth bit. The part stays trimmable, as
+       the window counts codes to the end of the range.
+     - tc_window rows at the eleven corners; recorded here.
+   * - RV4-6
+     - The chord function was fitted with 14 M7 units, so the tester's room
+       currents sat 6.7 % off the fit's, and the chord missed the best code
+       by 0.19 code at ss_lowres.
+     - low
+     - Refitted with 15 units, then on the extracted core over the eleven
+       corners (tau0 = -0.00746, tau1 = -0.00083 per uA, worst residual
+       0.0008).
+     - drift rows at the eleven corners.
+   * - RV4-7
+     - The README, the array comments and the size comments still spoke of
+       the old unit, and no note recorded the M7 change.
+     - low
+     - Design note 26, the comments typed out by spice/arrays.py, the
+       README and the datasheet.
+     - none in CI.
+   * - R4-1
+     - The kit's ss and ff corners change more than the threshold: the
+       active and poly CD (wint 22.5 nm a side, lint 5.5 nm) and the gate
+       oxide (0.5 nm), which sf and fs leave alone. A split by threshold
+       shifts alone (design note 24) reproduces fs and sf but not ss: with
+       the new unit the run tt plus ss's two threshold shifts gave TC centre
+       8.3 where ss itself gives 12.9.
+     - minor
+     - No fix needed in the circuit. The design notes now say which corners
+       carry which changes, and the eleven-corner trim runs, not the split,
+       sized the TC legs.
+     - trim bench rows at the eleven corners.
+   * - R4-2
+     - The bow at ss was 2.07 % in the CI run of dca29c6 and 2.01 % in that
+       of 6d28c3b, over the 2 % gate of revision 2, while the drift rows
+       passed.
+     - minor
+     - Mended by the new unit: 0.77 % at ss on the extracted core before
+       the CI run, 0.48 to 1.02 % at the eleven corners.
+     - the trim bench's bow_pct, printed at every corner.
+   * - R4-3
+     - The start-up sense fault's patch no longer applied after the layout
+       script's row table moved, so its CI run would have been a crash, not
+       a catch.
+     - minor
+     - The patch was remade on the new script. On a patched copy the
+       function row misses at four of the five corners (up to 47.7 uA).
+     - the fault in signoff/iref.toml.
+   * - R4-4
+     - The smaller subtrahend moved the worst supply rejection from 3.5 to
+       3.1 dB (ss, 1 MHz, extracted).
+     - minor
+     - None; the row was already out of reach (design note 22) and stays
+       on the pending list with the new figure.
+     - supply_rejection row, pending.
+   * - R4-5
+     - The circuit tap fault ran the model bench at every corner and at
+       ss_lowres needed the shunted repeat, the longest job of CI.
+     - minor
+     - The tap fault is aimed at the typical output row (5.75 uA with the
+       fault on revision 4), and a fault of its own on the model's tap
+       keeps the agreement row covered. The shunted repeat of the model
+       bench is now reached by no CI job, so R3-6's cover is its unit
+       tests alone.
+     - function_typical and agreement rows with their faults.
