@@ -246,6 +246,20 @@ fault, and a non-zero exit, for: a repeated, missing or non-numeric row; a curre
 missing column; an empty file; a file that is not UTF-8 text. A part whose codes fall outside the
 pins' range is refused with its unrounded codes.
 
+The procedure tolerates the tester's own errors as follows (design note 25, extracted core, no
+mismatch, `python3 benches/trim_tolerance.py` at commit 531c412):
+
+| Error | tt | ss |
+|---|---|---|
+| Hot insertion at 123 or 127 C, read as 125 C | no code changes; box TC 46.9 ppm/C in all three cases | no code changes; 46.0 ppm/C in all three cases |
+| Relative reading error of the four TC rows, worst signs, for half a TC code | 0.13 % | 0.13 % |
+| Relative reading error of the magnitude rows, worst signs, for half a magnitude code | 0.07 % | 0.11 % |
+
+The trimmed output is nearly flat at the hot end, so a hot row read a degree or two off reads
+nearly the same current: the unrounded TC code moves by 0.003 code per degree at tt and 0.001 at
+ss. The rows must instead be read to about 0.1 % of one another, which a tester's current range
+of 10 uA full scale meets with 10 nA of resolution.
+
 ## Model
 
 model/iref_macro.va is a DC model of the macro in Verilog-A with the macro's pins in the same
