@@ -257,8 +257,8 @@ mismatch, `python3 benches/trim_tolerance.py` at commit 531c412):
 
 The trimmed output is nearly flat at the hot end, so a hot row read a degree or two off reads
 nearly the same current: the unrounded TC code moves by 0.003 code per degree at tt and 0.001 at
-ss. The rows must instead be read to about 0.1 % of one another, which a tester's current range
-of 10 uA full scale meets with 10 nA of resolution.
+ss. The rows must instead be read to about 0.1 % of one another, and the magnitude rows at tt to
+0.07 %. Only tt and ss were run.
 
 ## Model
 
