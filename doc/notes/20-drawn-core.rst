@@ -290,3 +290,11 @@ carries 1.09 pF and the subtrahend's gate line ngs 0.57 pF. From the forced
 off state the extracted core settled within 3.2 to 7.5 us at the five
 corners at -40 and 125 C, before trim, with NGF at 0.48 to 0.81 V at the
 end. The benches of the whole macro were not run on this layout.
+
+The smaller subtrahend left about 5 pF of gates behind the damping resistor
+where 16 pF had been, and the loop's gain margin at ss fell to 6.4 dB on the
+extraction. Two rows of 16 gates of W 5 um, L 8 um at each edge of the array,
+drain and source on VSS (64 in all, the kind "load"), restore the damping.
+They draw no current and need no matching, so they sit outside the shut-off
+rows. signoff/core.toml ended SIGNOFF PASS on that layout (commit ccf5855),
+with a core area of 49,662 um2.

@@ -204,3 +204,15 @@ fs with high resistance cannot be trimmed because the two factors multiply
 0.744 comes from those two share differences. By the kit's scaling alone
 (not simulated), a subtrahend unit of M1's W and L would take exactly M1's
 share, and M1 would match M2's share at a width of about 0.95 um.
+
+The ss and ff corners
+---------------------
+
+This split holds for sf and fs because those corners shift only the
+threshold. The kit's ss and ff corners also move the active and poly CD (wint
+by 22.5 nm a side, lint by 5.5 nm) and the gate oxide (by 0.5 nm), which no
+``swx_vth`` override reproduces. On revision 4 (schematic, commit d1e63bf) the
+run tt with every NMOS shifted as at ss and every PMOS shifted as at ss gave
+10.65 uA and a centring TC code of 8.3, where ss itself at nominal resistance
+gives 11.48 uA and 12.9, and the PMOS shift alone moved nothing. Design note 26
+sizes the revision-4 subtrahend from the eleven whole corners for that reason.
