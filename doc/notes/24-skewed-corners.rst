@@ -211,7 +211,7 @@ The ss and ff corners
 This split holds for sf and fs because those corners shift only the
 threshold. The kit's ss and ff corners also move the active and poly CD (wint
 by 22.5 nm a side, lint by 5.5 nm) and the gate oxide (by 0.5 nm), which no
-``swx_vth`` override reproduces. On revision 4 (schematic, commit d1e63bf) the
+``swx_vth`` override reproduces. On attempt 1 of design note 26 (schematic, not committed) the
 run tt with every NMOS shifted as at ss and every PMOS shifted as at ss gave
 10.65 uA and a centring TC code of 8.3, where ss itself at nominal resistance
 gives 11.48 uA and 12.9, and the PMOS shift alone moved nothing. Design note 26
