@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Minuend and tap currents of the real loop over temperature, at the five corners and over mismatch seeds."""
+"""Minuend and tap currents of the schematic loop over temperature (no extraction, no wire loads), at the
+CI corners, the skewed ones and over mismatch seeds. The extracted core is separated by benches/characterise_corners.py."""
 
 from __future__ import annotations
 
