@@ -122,3 +122,21 @@ converged sweep points, and the one-deck sweep from 17 C sat 3.3e-5 below the
 27 C row at 27 C, where the rerun meets it. That is far below any limit, but it
 shows that a DC sweep seeded from another temperature can settle on a slightly
 different point at this corner. The item is closed.
+
+Revision 4
+----------
+
+*Extracted core with the other blocks from their schematics, commit 531c412,
+runs of 2026-12-26 outside CI: ``signoff sim benches/crossings.toml
+core_startup --corner ff_hot_3v0,ss_cold_5v5,sf_3v0,fs_5v5`` and ``signoff sim
+benches/crossings_macro.toml BENCH --corner sf,fs`` for the op, line,
+startup, stability and enable benches. Before trim. The trim bench itself runs
+at the skewed corners in signoff/skewed.toml.*
+
+Every row these benches carry held at every crossing. The core alone started
+from its forced off state within 5.3 to 7.2 us with NGF at 0.46 V or more. At
+sf and fs the untrimmed output was 10.11 and 9.79 uA, the line 0.12 to
+0.17 %, start-up within 10.7 us with a peak of at most 1.24, the gain margin
+10.3 to 10.8 dB with the loop gain at -0.62 to -0.74, and the EN toggles
+settled within 11.4 us with at most 1.4 nA of supply current in standby. No
+failure was found, so no item was added.
