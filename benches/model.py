@@ -412,12 +412,17 @@ def fit(folder: Path, header: Path, netlist: Path, vdd: float) -> tuple[dict, li
     return params, record
 
 
-def cold_start(folder: Path, text: str, name: str, tc: int, mag: int, vdd: float) -> tuple[str, float]:
-    """Power the macro up at the sweep's cold end with its codes; the deck text seeded with that state."""
+def power_up(folder: Path, text: str, name: str, tc: int, mag: int, temp_c: float, vdd: float) -> tuple[str, float]:
+    """Power the macro up at one end of the sweep with its codes; the deck text seeded with that state."""
     try:
-        return trimbench.power_up(folder, text, name, tc, mag, SWEEP_C[0], vdd)
+        return trimbench.power_up(folder, text, name, tc, mag, temp_c, vdd)
     except trimbench.BenchError as error:
         raise BenchError(str(error)) from None
+
+
+def cold_start(folder: Path, text: str, name: str, tc: int, mag: int, vdd: float) -> tuple[str, float]:
+    """Power the macro up at the sweep's cold end with its codes; the deck text seeded with that state."""
+    return power_up(folder, text, name, tc, mag, SWEEP_C[0], vdd)
 
 
 def check_continuous(temps, iout_ua, codes) -> None:
@@ -432,37 +437,61 @@ def check_continuous(temps, iout_ua, codes) -> None:
                          f"{temps[index]:g} to {temps[index + 1]:g} C, so the sweep left its operating point")
 
 
+def ascending(data: dict) -> dict:
+    """A sweep's columns reordered by rising temperature."""
+    order = np.argsort(data[SCALE], kind="stable")
+    return {key: np.asarray(values)[order] for key, values in data.items()}
+
+
+def swept(folder: Path, text: str, name: str, tc: int, mag: int, vdd: float, start: float, stop: float,
+          step: float) -> dict:
+    """One code pair powered up at start and swept to stop, by rising temperature."""
+    seeded, started_ua = power_up(folder, text, name, tc, mag, start, vdd)
+    sweep = trimbench.Analysis(name, tc, mag, start, stop, step)
+    saved = [trimbench.IOUT, trimbench.NIN, trimbench.SUPPLY]
+    lines = trimbench.alter_lines(tc, mag, vdd)
+    lines += [f"dc temp {start:g} {stop:g} {step:g}", f"wrdata {name}.txt " + " ".join(sweep.columns)]
+    try:
+        trimbench.run_ngspice(folder, name, seeded + control(lines, saved, MACRO_OPTIONS))
+    except trimbench.TransientOperatingPoint as error:
+        print(f"model bench: {error}; run again with every node shunted", file=sys.stderr, flush=True)
+        run(folder, name, seeded + control(lines, saved, FALLBACK_OPTIONS))
+    except trimbench.BenchError as error:
+        raise BenchError(str(error)) from None
+    try:
+        data = trimbench.read_analysis(folder, sweep)
+    except trimbench.BenchError as error:
+        raise BenchError(f"transistors: {error}") from None
+    if np.any(np.abs(data[trimbench.SUPPLY] - vdd) > 1e-6):
+        raise BenchError(f"transistors: supply at {data[trimbench.SUPPLY][0]:g} V at codes ({tc}, {mag}), "
+                         f"not {vdd:g} V")
+    if not same_point(float(data["iout_ua"][0]), started_ua, trimbench.SEED_AGREES):
+        raise BenchError(f"transistors: at codes ({tc}, {mag}) and {start:g} C the operating point gives "
+                         f"{data['iout_ua'][0]:.6g} uA and the power-up {started_ua:.6g} uA")
+    return ascending(data)
+
+
 def transistors(folder: Path, header: Path, netlist: Path, vdd: float) -> dict:
-    """The macro at every code pair over the sweep, each pair powered up at -40 C and swept upward."""
+    """The macro at every code pair over the sweep, each pair powered up at -40 C and swept upward.
+
+    A sweep that leaves its operating point on the way up (at ff_highres, 5.5 V the DC sweep at
+    MAG 0 fell from 123 to 124 C onto a state with NIN at 4.6 V, though a power-up at 125 C finds
+    the right one) is run again from a power-up at 125 C, downward, and must then be continuous.
+    """
     low, high, step = SWEEP_C
     grid = np.arange(low, high + step / 2, step, dtype=float)
     text = trimbench.circuit_text(header, netlist)
-    saved = [trimbench.IOUT, trimbench.NIN, trimbench.SUPPLY]
     joined = {}
     for tc, mag in CODES:
         name = f"macro_tc{tc}_mag{mag}"
-        seeded, started_ua = cold_start(folder, text, name, tc, mag, vdd)
-        sweep = trimbench.Analysis(name, tc, mag, low, high, MACRO_STEP_C)
-        lines = trimbench.alter_lines(tc, mag, vdd)
-        lines += [f"dc temp {low} {high} {MACRO_STEP_C}", f"wrdata {name}.txt " + " ".join(sweep.columns)]
+        data = swept(folder, text, name, tc, mag, vdd, low, high, MACRO_STEP_C)
         try:
-            trimbench.run_ngspice(folder, name, seeded + control(lines, saved, MACRO_OPTIONS))
-        except trimbench.TransientOperatingPoint as error:
-            print(f"model bench: {error}; run again with every node shunted", file=sys.stderr, flush=True)
-            run(folder, name, seeded + control(lines, saved, FALLBACK_OPTIONS))
-        except trimbench.BenchError as error:
-            raise BenchError(str(error)) from None
-        try:
-            data = trimbench.read_analysis(folder, sweep)
-        except trimbench.BenchError as error:
-            raise BenchError(f"transistors: {error}") from None
-        check_continuous(data[SCALE], data["iout_ua"], (tc, mag))
-        if np.any(np.abs(data[trimbench.SUPPLY] - vdd) > 1e-6):
-            raise BenchError(f"transistors: supply at {data[trimbench.SUPPLY][0]:g} V at codes ({tc}, {mag}), "
-                             f"not {vdd:g} V")
-        if not same_point(float(data["iout_ua"][0]), started_ua, trimbench.SEED_AGREES):
-            raise BenchError(f"transistors: at codes ({tc}, {mag}) and {low} C the operating point gives "
-                             f"{data['iout_ua'][0]:.6g} uA and the power-up {started_ua:.6g} uA")
+            check_continuous(data[SCALE], data["iout_ua"], (tc, mag))
+        except BenchError as error:
+            print(f"model bench: {error}; powered up at {high} C and swept downward instead",
+                  file=sys.stderr, flush=True)
+            data = swept(folder, text, f"{name}_down", tc, mag, vdd, high, low, -MACRO_STEP_C)
+            check_continuous(data[SCALE], data["iout_ua"], (tc, mag))
         picked = [int(np.argmin(np.abs(data[SCALE] - temp))) for temp in grid]
         if np.any(np.abs(data[SCALE][picked] - grid) > 1e-6):
             raise BenchError(f"transistors: the sweep at codes ({tc}, {mag}) misses a point of the 5 C grid")

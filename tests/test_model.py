@@ -409,3 +409,14 @@ def test_a_sweep_that_jumps_is_refused_wherever_the_jump_is(jump_at):
     with pytest.raises(bench.BenchError, match="jumps by 6"):
         bench.check_continuous(temps, iout, (8, 0))
     bench.check_continuous(temps, np.where(np.arange(len(temps)) < jump_at, 10.0, 10.4), (8, 0))
+
+
+def test_downward_sweep_is_put_in_rising_order_with_its_columns():
+    data = {bench.SCALE: np.array([125.0, 120.0, 115.0]), "iout_ua": np.array([5.01, 5.02, 5.03]),
+            "v(nin)": np.array([0.63, 0.64, 0.65])}
+    rising = bench.ascending(data)
+    assert list(rising[bench.SCALE]) == [115.0, 120.0, 125.0]
+    assert list(rising["iout_ua"]) == [5.03, 5.02, 5.01]
+    assert list(rising["v(nin)"]) == [0.65, 0.64, 0.63]
+    again = bench.ascending(rising)
+    assert list(again["iout_ua"]) == [5.03, 5.02, 5.01]
