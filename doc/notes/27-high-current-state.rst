@@ -1,0 +1,63 @@
+The loop's high-current state
+=============================
+
+*Extracted core with the other blocks from their schematics, runs of
+2026-12-26. The state was found by the model bench in the CI run of commit
+43e694d. The perturbation runs are that bench's own deck at ff_highres, 5.5 V,
+codes (8, 0), restarted by hand as a transient from the DC solution with one
+node moved (run folders not kept). The clamp attempts are ``signoff sim
+signoff/iref.toml latch --corner ff_highres`` on scratch copies, the kept
+clamp on the drawn core at commit 89003ce. Before trim.*
+
+**Seen.** At ff_highres, 5.5 V, the model bench's DC sweep at TC code 8 left
+its operating point between 123 and 124 C and landed on a state with NIN at
+4.2 V and 261 uA out, 50 times the output. A power-up at 125 C finds the
+right state (NIN 0.64 V, 5.01 uA), so the sweep had only lost its way. The
+same state had shown up in revision 3 when every node was shunted (design
+review R3-6).
+
+**It is a second stable state.** A transient started from every node of that
+DC solution moved to NIN 4.63 V and 306 uA and stayed there for 100 us. The DC
+point itself is a saddle: moving NIN down by 50 mV or PG up by 20 mV sent the
+loop back to its normal state, while NIN up by 70 mV or PG down by 40 mV sent
+it to the high one. The specification's loop paragraph asks for one stable
+nonzero point, so this is a fault of the loop, and no row had seen it because
+every start-up and wake-up bench begins from zero current.
+
+**Cause.** Once NIN is pulled far enough up at 5.5 V, M1 falls into triode and
+NGF sits near 0 V, so the whole resistor drop appears on NIN. M2's tap then
+follows a quarter of NIN instead of falling as M1's current rises, M2 turns
+hard on, and the PMOS mirror (its cascode gate PC pulled to 0.25 V) feeds NIN
+until it runs out of headroom near VDD. The high state needs the supply, the
+fast NMOS and the hot end together, and it was not seen at 3.0 V.
+
+**Row.** The latch bench starts a copy of the macro near the high state
+(NIN at VDD - 0.87 V, PG at VDD - 2.1 V, PC at 0.25 V, the cascode and bias
+nets where the high state put them) beside a plain power-up, and the
+single_state row asks for the two outputs to agree within 1 % after 80 us, at
+3.0 and 5.5 V and at -40 and 125 C. Without a fix it read 59.2 at ff_highres,
+5.5 V, 125 C and 1.00 at that corner's three other points. The other corners
+were not run without the clamp.
+
+**Attempt 1.** Three diodes of W 1 um, L 2 um in series from NIN to VSS. The
+loop still held 437 uA out: at the currents of the high state the stack's drop
+reached the high state's own NIN.
+
+**Attempt 2.** Three diodes of W 10 um, L 0.5 um. The high state was gone
+(1.00 at every temperature and supply at ff_highres, schematic). Not kept,
+because L = 0.5 um is the kit's shortest, where the threshold and the leakage
+vary most, and three diodes need more room in the NMOS band.
+
+**Attempt 3, kept.** Two diodes of W 4 um, L 1 um (xmcl1, xmcl2 in
+iref_loop), drawn as one diffusion beside the power-down switches. The row
+reads 1.00 at the five corners at both supplies and both temperature ends on
+the drawn core. The clamp carries no current that a row sees: the normal NIN
+is 0.64 to 0.91 V, and the untrimmed output at ff_highres, 125 C moved by
+0.03 % on the schematic. The trim bench at the eleven corners gave codes
+within 0.1 of those before the clamp and 40 to 76 ppm/C after trim. A planted fault that ties the lower
+diode's gate to VSS in the schematic and the drawn core
+(tests/faults/nin_clamp.patch) brings the 59.2 back.
+
+**Left.** The forced state is one point of the high state's basin, taken from
+one corner. A disturbance that reaches the basin elsewhere, or a high state of
+another shape, is not covered by the row.
