@@ -1041,3 +1041,20 @@ README.
        bench is now reached by no CI job, so R3-6's cover is its unit
        tests alone.
      - function_typical and agreement rows with their faults.
+   * - R4-6
+     - The loop had a second stable state at ff_highres, 5.5 V and 125 C:
+       with NIN pulled past about 4.2 V, M1 falls into triode, M2's tap
+       follows NIN and the PMOS mirror holds the output at 306 uA. The
+       model bench's DC sweep fell into it from 123 to 124 C (CI run of
+       43e694d, agreement not measured there), and a transient from that
+       state stayed in it. It predates revision 4 (R3-6 saw it with every
+       node shunted), and no bench started anywhere but at zero current.
+     - major
+     - Two diodes of W 4 um, L 1 um from NIN to VSS (design note 27, three
+       attempts). The model bench now sweeps a code pair downward from a
+       power-up at 125 C where the upward sweep leaves its state, and the
+       downward sweep must be continuous too.
+     - single_state row (a forced high state against a plain power-up, at
+       3.0 and 5.5 V, -40 and 125 C, every corner) and the NIN clamp
+       fault, which brings the 59 times back; the model bench's continuity
+       check.

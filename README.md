@@ -12,17 +12,20 @@ eight-segment resistor, and M2 (5 units of W 10 um, L 2 um) sits on a tap two se
 drain. The cascoded PMOS mirror closes the loop at a density ratio of 5, on the falling side of
 the peaking curve. Because V_GS of the L = 2 um device rises about 0.1 mV/K faster than M1's (the
 loop sweep of the revision-2 plan, schematic), the tap current (the minuend, four PMOS copies into
-ND) rises by only 1767 to 1928 ppm/C at the five corners. Subtrahend units (W 5 um, L 8 um) across
-the whole resistor rise 2.01 to 2.46 times as fast, 2.23 times at tt. Those two figures are the
+ND) rises by only MINSLOPE ppm/C at the five corners. Subtrahend units (W 1.2 um, L 4 um) across
+the whole resistor rise RATIO times as fast, RATIOTT times at tt. Those two figures are the
 trim bench's, before trim, with the extracted core, from the run named under Results. Scaled so that the
 slopes cancel, the subtrahend is taken from the minuend, and the difference flows into the
-cascoded diode M7. A 4-bit leg array of subtrahend units trims the temperature coefficient and a
-6-bit mirror DAC on M7 trims the magnitude. Two stacked NMOS cascodes deliver the result to IOUT.
+cascoded diode M7. A 4-bit leg array of subtrahend units (5, 10, 20 and 40 units) trims the
+temperature coefficient and a 6-bit mirror DAC on M7 trims the magnitude. Two stacked NMOS cascodes deliver the result to IOUT.
 
-M1 is narrow on purpose. The kit's corner models shift an NMOS threshold by an amount that grows as
-1/L and 1/W, so a W 1.2 um, L 8 um unit moves nearly as far as M2. In the same run the untrimmed
-output's chord slope from -40 to 125 C at TC code 8 stays between -64 and +36 ppm/C over the five
-corners (taken from the trim bench's untrimmed sweeps). The design's reasons are in doc/revision2_plan.rst,
+M1 is narrow on purpose, and the subtrahend unit has its width at half its length. The kit's
+corner models shift an NMOS threshold by an amount that grows as 1/L and 1/W. The subtrahend's
+exponent holds M1's threshold less its own, less 4/3 of M1's less M2's, and with these sizes the
+two differences cancel to about 1 mV at the kit's skewed corners, where the old W 5 um, L 8 um unit
+left 13 mV (design notes 24 and 26, revision 4). The output, the slope ratio and the bow then
+hardly move between the skewed corners, and a short subtrahend unit bows less at every corner.
+The design's reasons are in doc/revision2_plan.rst and the design notes,
 its review in doc/design_review.rst, and each design failure in doc/notes.
 
 ```
@@ -51,7 +54,8 @@ alone, and doc/datasheet.md is the datasheet.
 
 The drawn core, from the left: the common-centroid array of M1, M2, the fixed subtrahend and the
 start-up shut-off (M2 in the middle row between two M1 rows, every row centred on one x, the rows
-reading the same from either end, a dummy at each row's ends), the small NMOS block with M2's
+reading the same from either end, a dummy at each row's ends) with two rows of damping-load gates
+at each edge, the small NMOS block with M2's
 cascodes, the bias and start-up devices and M7, and the resistor block with the peaking resistor
 as eight equal strips and a dummy at each end. The PMOS mirror and the minuend copies sit above
 the routing channel in one n-well inside an n-tap ring. Design note 20 tells how it was drawn and
@@ -224,13 +228,18 @@ extracted core in place of its schematic. signoff/skewed.toml runs the trim benc
 circuit at the kit's skewed corners (sf and fs, each with typical, low and high resistance, all at
 27 C and 3.3 V). Its rows take the specification's magnitude, drift and trim-window limits and add
 a slope ratio of at least 2. These rows are the project's own, and what they miss stands on the
-pending list. `make layout-png` redraws doc/layout.png from the GDS.
+pending list. The kit's process Monte Carlo is switched off for these devices, so the skewed
+corners, about 4 to 4.5 sigma of the sigmas written in the kit, stand in for it. `make
+layout-png` redraws doc/layout.png from the GDS.
 
 `make sim` exits 0 once the macro was simulated and its loop settled, whatever the rows say, and
 prints the untrimmed output. `make mc` runs the untrimmed output over 30 fixed mismatch seeds at
 tt, and `make trim MEAS=file.csv` prints the TC and magnitude codes for the eleven tester rows in a
-file. `python3 benches/characterise_loop.py` prints the loop pair's slopes over the five corners
-(design note 6).
+file. `python3 benches/characterise_loop.py` prints the loop pair's slopes over the corners on the
+schematic loop (design note 6), and `python3 benches/characterise_corners.py` splits the skewed
+corners into the threshold shifts of the core's device groups on the extracted core (design note
+24). `make trim-tolerance` runs the trim procedure with the hot rows taken at 123 and 127 C and
+finds the reading error each code stands, at tt and ss (design note 25).
 
 `make model CORNER=...` runs the model bench at one corner. It simulates the drawn core alone at
 the corner's supply and at the other end of the range, the TC legs alone with their gate swept,
@@ -249,7 +258,8 @@ on the supply. The datasheet's Small-signal section gives its figures at the fiv
 The tester measures the output at 27 C and 125 C with TC codes 4 and 12 (magnitude code 32), and
 at 27 C with TC code 8 at magnitude code 0 and with each magnitude bit on its own (codes 1, 2, 4,
 8, 16 and 32). The TC code is the root of I_hot(t) - (1 + tau) I_room(t) = 0, where tau is a
-straight line in the untrimmed room current, fitted once over the five corners by
+straight line in the untrimmed room current, fitted once over the five CI corners and the six
+skewed ones by
 `python3 -m iref.tau_fit` from the trim bench's runs. The magnitude code comes from the product
 form of the output, with the measured bit weights and the room current interpolated at the chosen
 TC code. The procedure (iref/trim.py) reads the tester's CSV with its columns in any order and
