@@ -1050,10 +1050,12 @@ README.
        state stayed in it. It predates revision 4 (R3-6 saw it with every
        node shunted), and no bench started anywhere but at zero current.
      - major
-     - Two diodes of W 4 um, L 1 um from NIN to VSS (design note 27, three
-       attempts). The model bench now sweeps a code pair downward from a
-       power-up at 125 C where the upward sweep leaves its state, and the
-       downward sweep must be continuous too.
+     - A diode of W 2 um, L 2 um from NIN onto NGF, across the peaking
+       resistor (design note 27, four attempts: a two-diode stack to VSS
+       left a floating node that failed the small-signal benches' operating
+       point check in the CI run of 89003ce). The model bench now sweeps a
+       code pair downward from a power-up at 125 C where the upward sweep
+       leaves its state, and the downward sweep must be continuous too.
      - single_state row (a forced high state against a plain power-up, at
        3.0 and 5.5 V, -40 and 125 C, every corner) and the NIN clamp
        fault, which brings the 59 times back; the model bench's continuity

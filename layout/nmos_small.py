@@ -200,15 +200,15 @@ def draw(layout):
     mssw = Row(c, "n", mvsw.x0 + mvsw.width + ROW_GAP, BAND_Y, 1, 1, ["RUN"], ["SU", "s4"])
     mpd = Row(c, "n", mssw.x0 + mssw.width + ROW_GAP, BAND_Y, 1, 2, ["PD", "PD"], ["SU", "VSS", "NIN"])
     mpdngd = Row(c, "n", mpd.x0 + mpd.width + ROW_GAP, BAND_Y, 1, 2, ["PD"], ["VSS", "NGD"])
-    # NIN clamp, two diodes in one diffusion right of the switches
+    # NIN clamp onto NGF, right of the switches
     mcl = Row(c, "n", mpdngd.x0 + mpdngd.width + ROW_GAP, BAND_Y, arrays.CLAMP_W, arrays.CLAMP_L,
-              ["NIN", "cl1"], ["NIN", "cl1", "VSS"])
+              ["NIN"], ["NIN", "NGF"])
     assert mcl.x0 + mcl.width <= msc.x0 - ROW_GAP
 
     tap_strip(c, "p", STACK_X - 0.9, BAND_TAP_Y, stack_right)
 
     # VSS: sources and dummies down to the band tap
-    for row in (nb1, nb2, ms1, ms2, mvsw, mpd, mpdngd, mcl):
+    for row in (nb1, nb2, ms1, ms2, mvsw, mpd, mpdngd):
         for i, net in enumerate(row.sd):
             if net == "VSS":
                 _drop_to(c, row, i, BAND_TAP_Y)
@@ -279,27 +279,22 @@ def draw(layout):
     risers["PD"] = [_gate_pad(c, mpd, mpd.gate_x[0] + mpd.l / 2)]
     risers["NIN"] = [_strip_via(c, mpd, 2, BAND_Y + 0.5)]
 
-    # clamp: the outer diode's gate from its NIN strip in local interconnect; the inner one's gate
-    # sits 0.06 um from the outer strap on that layer, so it is reached on metal 1. NIN runs over
-    # mpdngd to mpd's strip on metal 1, above the gate rows.
+    # clamp: a diode, its NIN strip joined to mpd's on metal 1 above the switches' gate rows, its
+    # NGF strip up to NGF's track
     _strip_to_gate(c, mcl, 0, 0)
-    ly0, ly1 = mcl.gate_li_y
-    gx = mcl.gate_x[1]
-    c.li_to_met1(gx + 0.1, ly0, gx + mcl.l - 0.1, ly1)
-    x1 = mcl.sd_x[1]
-    c.box("met1", x1 - 0.115, mcl.y0 + mcl.w - 0.2, x1 + 0.115, ly1 + 0.03)
-    c.box("met1", x1 - 0.115, ly0 - 0.03, gx + 0.2, ly1 + 0.03)
     y_link = BAND_Y + 2.2
     x_nin = mpd.sd_x[2]
     c.box("met1", x_nin - 0.115, mpd.y0 + mpd.w - 0.2, x_nin + 0.115, y_link + 0.115)
     c.box("met1", x_nin - 0.115, y_link - 0.115, mcl.sd_x[0] + 0.115, y_link + 0.115)
+    c.box("met1", mcl.sd_x[0] - 0.115, mcl.y0 + mcl.w - 0.2, mcl.sd_x[0] + 0.115, y_link + 0.115)
+    risers["NGF"].append(_strip_via(c, mcl, 1, BAND_Y + 0.5))
     risers["NGD"] = [_strip_via(c, mpdngd, 1, BAND_Y + 0.5)]
 
     # top channel: nets with two risers meet on a metal 1 track; one riser goes on to the pin
     band_top = max(r.top for r in (mc2, nb3, msc, m7c, nn))
     first_track = band_top + 0.75
-    pin_riser = {"VB1": 1, "VB2": 0, "PG": 1, "SU": 0, "ND": 0}
-    tracked = ("VB1", "VB2", "PG", "SU", "ND")
+    pin_riser = {"VB1": 1, "VB2": 0, "PG": 1, "SU": 0, "ND": 0, "NGF": 0}
+    tracked = ("VB1", "VB2", "PG", "SU", "ND", "NGF")
     track_y = {}
     for k, net in enumerate(tracked):
         track_y[net] = first_track + k * TRACK_PITCH

@@ -40,7 +40,7 @@ MIRROR_OUT_UNITS = 4
 R_SEGMENTS = 8
 R_SEGMENT_W, R_SEGMENT_L = 1, 15
 R_TAP_BELOW = 2
-CLAMP_W, CLAMP_L = 4, 1
+CLAMP_W, CLAMP_L = 2, 2
 
 # Start-up
 SHUTOFF_UNITS = 120
@@ -148,11 +148,11 @@ def loop():
             pmos("mpdpg", "PG", "RUN", "VDD", 0.42, 20),
             "* NIN carries about 3 pF of M1 and shut-off gates; L = 2 um for low leakage at 125 C",
             nmos("mpdnin", "NIN", "PD", "VSS", 1, 2)]
-    out += ["", "* NIN clamp, two diodes in series, off below about 1.2 V at 125 C",
-            "* With NIN pulled up past about 4 V at 5.5 V, M1 fell into triode, M2's tap followed NIN and the",
-            "* loop held a second state at 300 to 460 uA out (ff_highres, 125 C); the clamp keeps NIN under it",
-            nmos("mcl1", "NIN", "NIN", "cl1", CLAMP_W, CLAMP_L),
-            nmos("mcl2", "cl1", "cl1", "VSS", CLAMP_W, CLAMP_L)]
+    out += ["", "* NIN clamp across the peaking resistor, a diode from NIN onto NGF: off at the 0.13 V that the",
+            "* loop's own state leaves across the resistor. With NIN pulled past about 4 V at 5.5 V, M1 fell",
+            "* into triode, M2's tap followed NIN and the loop held a second state at 300 to 460 uA out",
+            "* (ff_highres, 125 C, design note 27); the clamp keeps the resistor's drop under that",
+            nmos("mcl", "NIN", "NIN", "NGF", CLAMP_W, CLAMP_L)]
     out.append(".ends iref_loop")
     return out
 

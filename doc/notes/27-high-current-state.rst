@@ -6,8 +6,8 @@ The loop's high-current state
 43e694d. The perturbation runs are that bench's own deck at ff_highres, 5.5 V,
 codes (8, 0), restarted by hand as a transient from the DC solution with one
 node moved (run folders not kept). The clamp attempts are ``signoff sim
-signoff/iref.toml latch --corner ff_highres`` on scratch copies, the kept
-clamp on the drawn core at commit 89003ce. Before trim.*
+signoff/iref.toml latch --corner ff_highres`` on scratch copies of the
+schematic, and the drawn core for the clamps that were drawn. Before trim.*
 
 **Seen.** At ff_highres, 5.5 V, the model bench's DC sweep at TC code 8 left
 its operating point between 123 and 124 C and landed on a state with NIN at
@@ -41,22 +41,32 @@ were not run without the clamp.
 
 **Attempt 1.** Three diodes of W 1 um, L 2 um in series from NIN to VSS. The
 loop still held 437 uA out: at the currents of the high state the stack's drop
-reached the high state's own NIN.
+reached the high state's own NIN. Three diodes of W 10 um, L 0.5 um did remove
+it, but at the kit's shortest channel.
 
-**Attempt 2.** Three diodes of W 10 um, L 0.5 um. The high state was gone
-(1.00 at every temperature and supply at ff_highres, schematic). Not kept,
-because L = 0.5 um is the kit's shortest, where the threshold and the leakage
-vary most, and three diodes need more room in the NMOS band.
+**Attempt 2.** Two diodes of W 4 um, L 1 um from NIN to VSS, drawn in the core
+(commit 89003ce). The row read 1.00 everywhere, but the node between the two
+diodes has no DC path but leakage. In the CI run of that commit the stability
+and small-signal benches found it 2.77 mV away from the settled transient at
+ss, -40 C, over their 2 mV check, and gave no figures there.
 
-**Attempt 3, kept.** Two diodes of W 4 um, L 1 um (xmcl1, xmcl2 in
-iref_loop), drawn as one diffusion beside the power-down switches. The row
-reads 1.00 at the five corners at both supplies and both temperature ends on
-the drawn core. The clamp carries no current that a row sees: the normal NIN
-is 0.64 to 0.91 V, and the untrimmed output at ff_highres, 125 C moved by
-0.03 % on the schematic. The trim bench at the eleven corners gave codes
-within 0.1 of those before the clamp and 40 to 76 ppm/C after trim. A planted fault that ties the lower
-diode's gate to VSS in the schematic and the drawn core
-(tests/faults/nin_clamp.patch) brings the 59.2 back.
+**Attempt 3.** One diode from NIN onto VB1, the lower M2 cascode's gate, which
+sits about 0.7 V above NIN in the loop's own state. The clamp's current raised
+VB1 and with it M2's cascode, and the loop latched at 5.5 V at both
+temperature ends (1179 uA at -40 C, schematic).
+
+**Attempt 4, kept.** One diode of W 2 um, L 2 um from NIN onto NGF, across the
+peaking resistor (xmcl in iref_loop), drawn beside the power-down switches with
+NGF brought over on its own track. In the loop's own state it sees only the
+resistor's 0.13 V and carries no current that a row sees: the untrimmed output
+at ff_highres, 125 C is unchanged to five digits on the schematic. In the high
+state it holds the resistor's drop to about a diode, so M2's tap cannot follow
+NIN up. The row reads 1.00 at the five corners at both supplies and both
+temperature ends on the drawn core, the stability bench's operating point at
+ss moved by 0.005 mV, and the trim bench at ff_highres and ss_lowres gave the
+same figures as before the clamp. A planted fault that ties the clamp's gate to
+NGF in the schematic and the drawn core (tests/faults/nin_clamp.patch) brings
+the 59.2 back.
 
 **Left.** The forced state is one point of the high state's basin, taken from
 one corner. A disturbance that reaches the basin elsewhere, or a high state of
