@@ -134,7 +134,7 @@ def core_probes(netlist_text: str, path: str = "xcore") -> CoreProbes:
     """Drain-current vectors of the loop's and the subtraction's devices in a core at path.
 
     Top-level nets are the core's ports. M1 holds NGF with its gate on NIN, the VB1 replica is
-    the diode standing on NGF, M2 has its gate on NGT, and the two NCAS cascodes on ND lead to
+    the diode standing on NGF (not the NIN clamp, whose gate is NIN), M2 has its gate on NGT, and the two NCAS cascodes on ND lead to
     the fixed subtrahend and to M7 (whose bottom units have their gates on ND, its diode).
     """
     blocks = subcircuits(netlist_text)
@@ -147,7 +147,7 @@ def core_probes(netlist_text: str, path: str = "xcore") -> CoreProbes:
     m7_nets = {net for device in devices if device.gate == "nd" for net in (device.drain, device.source)}
     groups = {
         "m1": [d for d in devices if d.gate == nin and d.touches("ngf") and d.other("ngf") == "vss"],
-        "replica": [d for d in devices if d.touches("ngf") and d.gate == d.other("ngf")],
+        "replica": [d for d in devices if d.touches("ngf") and d.gate == d.other("ngf") and d.gate != nin],
         "m2": [d for d in devices if d.gate == "ngt"],
         "fixed": [d for d in devices if d.gate == "ncas" and d.touches("nd") and d.other("nd") not in m7_nets],
         "m7": [d for d in devices if d.gate == "ncas" and d.touches("nd") and d.other("nd") in m7_nets],

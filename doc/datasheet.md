@@ -208,17 +208,17 @@ row each, in any order. This example holds the tester rows that run C simulated 
 
 ```
 temp_c,tc_code,mag_code,iout_ua
-27,4,32,10.590
-27,12,32,9.9891
-125,4,32,10.765
-125,12,32,9.9617
-27,8,0,6.6558
-27,8,1,6.7697
-27,8,2,6.8836
-27,8,4,7.1112
-27,8,8,7.5663
-27,8,16,8.4754
-27,8,32,10.290
+27,4,32,10.517
+27,12,32,9.4016
+125,4,32,10.606
+125,12,32,9.0771
+27,8,0,6.4406
+27,8,1,6.5508
+27,8,2,6.661
+27,8,4,6.8814
+27,8,8,7.322
+27,8,16,8.2022
+27,8,32,9.9593
 ```
 
 `make trim MEAS=part.csv` (or `python3 -m iref.trim part.csv`) prints the codes to program. For
@@ -226,15 +226,15 @@ the file above:
 
 ```
 tc_code = 7
-mag_code = 29
-tc_unrounded = 6.593023
-mag_unrounded = 28.760881
-tc_window_lsb = 6.593023
-mag_window_lsb = 28.760881
+mag_code = 31
+tc_unrounded = 7.121816
+mag_unrounded = 31.066520
+tc_window_lsb = 7.121816
+mag_window_lsb = 31.066520
 ```
 
 The unrounded codes show where the part sits between codes and how far it is from either end of
-the range. With the rows at full precision the TC code comes out at 6.572, the same code.
+the range. With the rows at full precision the TC code comes out at 7.125, the same code.
 
 The TC code is where the hot and room lines (each straight in the TC code between 4 and 12) meet
 after the room line is scaled by 1 + tau, a small correction fitted over the corners. The
