@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -48,6 +49,7 @@ MACRO_OPTIONS = trimbench.DC_OPTIONS + " itl2=500"
 # a state with NIN at 4.6 V and the output at 318 uA, so every sweep must also stay continuous.
 FALLBACK_OPTIONS = MACRO_OPTIONS + " rshunt=1e12"
 MACRO_STEP_MAX = 0.05
+MACRO_JOBS = 2
 MACRO_STEP_C = SWEEP_C[2]
 SCALE = "temp-sweep"
 
@@ -481,8 +483,9 @@ def transistors(folder: Path, header: Path, netlist: Path, vdd: float) -> dict:
     low, high, step = SWEEP_C
     grid = np.arange(low, high + step / 2, step, dtype=float)
     text = trimbench.circuit_text(header, netlist)
-    joined = {}
-    for tc, mag in CODES:
+
+    def pair(codes):
+        tc, mag = codes
         name = f"macro_tc{tc}_mag{mag}"
         data = swept(folder, text, name, tc, mag, vdd, low, high, MACRO_STEP_C)
         try:
@@ -495,7 +498,11 @@ def transistors(folder: Path, header: Path, netlist: Path, vdd: float) -> dict:
         picked = [int(np.argmin(np.abs(data[SCALE] - temp))) for temp in grid]
         if np.any(np.abs(data[SCALE][picked] - grid) > 1e-6):
             raise BenchError(f"transistors: the sweep at codes ({tc}, {mag}) misses a point of the 5 C grid")
-        joined[(tc, mag)] = {SCALE: data[SCALE][picked], "iout_ua": data["iout_ua"][picked]}
+        return {SCALE: data[SCALE][picked], "iout_ua": data["iout_ua"][picked]}
+
+    # each pair's files carry its codes in their names, so two pairs can run at once
+    with ThreadPoolExecutor(max_workers=MACRO_JOBS) as pool:
+        joined = dict(zip(CODES, pool.map(pair, CODES)))
     return joined
 
 
