@@ -965,7 +965,8 @@ README.
      - medium
      - 64 gates of W 5 um, L 8 um with drain and source on VSS behind the
        damping resistor, drawn as two rows at each edge of the array. Gain
-       margin 10.0 dB at ss and 10.0 dB at ff_highres on the extracted core.
+       margin 10.0 to 13.4 dB at the five corners on the extracted core
+       (CI run of 3355ec4).
        32 gates gave 9.9 dB on the schematic, 64 gave 11.0 dB, and the
        start-up peak at ss rose from 1.00 to 1.14 with 64.
      - stability_gain_margin row; the peak rows.
@@ -1013,8 +1014,8 @@ README.
        of 6d28c3b, over the 2 % gate of revision 2, while the drift rows
        passed.
      - minor
-     - Mended by the new unit: 0.77 % at ss on the extracted core before
-       the CI run, 0.48 to 1.02 % at the eleven corners.
+     - Mended by the new unit: 0.77 % at ss and 0.48 to 1.02 % at the
+       eleven corners on the extracted core (CI run of 3355ec4).
      - the trim bench's bow_pct, printed at every corner.
    * - R4-3
      - The start-up sense fault's patch no longer applied after the layout
@@ -1057,6 +1058,6 @@ README.
        code pair downward from a power-up at 125 C where the upward sweep
        leaves its state, and the downward sweep must be continuous too.
      - single_state row (a forced high state against a plain power-up, at
-       3.0 and 5.5 V, -40 and 125 C, every corner) and the NIN clamp
+       5.5 V, -40 and 125 C, every corner) and the NIN clamp
        fault, which brings the 59 times back; the model bench's continuity
        check.

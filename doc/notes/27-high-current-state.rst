@@ -35,7 +35,8 @@ fast NMOS and the hot end together, and it was not seen at 3.0 V.
 (NIN at VDD - 0.87 V, PG at VDD - 2.1 V, PC at 0.25 V, the cascode and bias
 nets where the high state put them) beside a plain power-up, and the
 single_state row asks for the two outputs to agree within 1 % after 80 us, at
-3.0 and 5.5 V and at -40 and 125 C. Without a fix it read 59.2 at ff_highres,
+5.5 V and at -40 and 125 C; without the clamp no high state was found at
+3.0 V. Without a fix it read 59.2 at ff_highres,
 5.5 V, 125 C and 1.00 at that corner's three other points. The other corners
 were not run without the clamp.
 

@@ -10,10 +10,12 @@ Reference Current Source with Two Nagata Current Mirrors Insensitive to Temperat
 Voltage*, sections 2 and 3). M1 (160 units of W 1.2 um, L 8 um) is diode-connected through an
 eight-segment resistor, and M2 (5 units of W 10 um, L 2 um) sits on a tap two segments above M1's
 drain. The cascoded PMOS mirror closes the loop at a density ratio of 5, on the falling side of
-the peaking curve. Because V_GS of the L = 2 um device rises about 0.1 mV/K faster than M1's (the
+the peaking curve. A diode across the peaking resistor, off at the resistor's 0.13 V, keeps the
+loop out of a second, high-current state that it could otherwise hold at 5.5 V (design note 27).
+Because V_GS of the L = 2 um device rises about 0.1 mV/K faster than M1's (the
 loop sweep of the revision-2 plan, schematic), the tap current (the minuend, four PMOS copies into
-ND) rises by only MINSLOPE ppm/C at the five corners. Subtrahend units (W 1.2 um, L 4 um) across
-the whole resistor rise RATIO times as fast, RATIOTT times at tt. Those two figures are the
+ND) rises by only 1767 to 1928 ppm/C at the five corners. Subtrahend units (W 1.2 um, L 4 um) across
+the whole resistor rise 2.20 to 2.28 times as fast, 2.24 times at tt. Those two figures are the
 trim bench's, before trim, with the extracted core, from the run named under Results. Scaled so that the
 slopes cancel, the subtrahend is taken from the minuend, and the difference flows into the
 cascoded diode M7. A 4-bit leg array of subtrahend units (5, 10, 20 and 40 units) trims the
@@ -76,108 +78,125 @@ Untrimmed means TC code 8 and magnitude code 32.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 6d28c3b on
-2026-12-25 with an empty HOME, which ended with exit status 0 after 27.6 minutes on 8 cores (738
+The figures below come from one run of `.ci/run` on a clean clone of commit 3355ec4 on
+2026-12-26 with an empty HOME, which ended with exit status 0 after 32.1 minutes on 8 cores (801
 tests passed; its reports stayed in that clone's build/signoff and are not committed). Later
-commits changed only documents. Every bench of that run simulated
-the extracted core (C only) with the enable block, the trim arrays and the output from their
-schematics. signoff's own table calls such a mixed run "schematic", and its netlists folder shows
-the core as Magic's extraction. signoff/core.toml ended SIGNOFF PASS (DRC and LVS clean, the
-core's own rows met, the layout fault caught). signoff/iref.toml ended SIGNOFF OPEN, with every
-row met but the supply rejection, which stands on the pending list, and its three planted faults
-caught. The model's row compares the model with that same mixed circuit, and no other figure
-comes from the model.
+commits changed only documents. Every bench of that run simulated the extracted core (C only)
+with the enable block, the trim arrays and the output from their schematics. signoff's own table
+calls such a mixed run "schematic", and its netlists folder shows the core as Magic's extraction.
+signoff/core.toml ended SIGNOFF PASS (DRC and LVS clean, the core's own rows met, the layout fault
+caught). signoff/iref.toml ended SIGNOFF OPEN, with every row met but the supply rejection, which
+stands on the pending list, and its five planted faults caught. signoff/skewed.toml ended SIGNOFF
+PASS. The model's row compares the model with that same mixed circuit, and no other figure comes
+from the model.
 
 | Row | Limit | Figure | Trim | Status |
 |---|---|---|---|---|
-| Output, typical | 9.5 to 10.5 uA | 10.29 uA | before | met |
-| Output, each corner | 5 to 20 uA | 8.48 to 12.90 uA | before | met |
-| Output, 27 C, 3.3 V | 9.9 to 10.1 uA | 9.97 to 10.03 uA | after | met |
-| Output, 30 samples | 9.9 to 10.1 uA | 9.940 to 10.055 uA | after | met |
-| Box TC, -40 to 125 C | 250 ppm/C (stretch 100) | 51 to 126 ppm/C | after | met, stretch missed at ss |
-| Box TC, 30 samples | 250 ppm/C | 72 to 98 ppm/C | after | met |
-| TC code spare | 2 LSB | 4.3 | before | met |
-| TC code spare, 30 samples | 2 LSB | 4.7 | before | met |
-| Magnitude code spare | 2 LSB | 10.2 | before | met |
-| Magnitude code spare, 30 samples | 2 LSB | 22.9 | before | met |
-| Line, 3.0 to 5.5 V | 2 % (stretch 0.5 %) | 0.10 to 0.19 % | before | met, stretch met |
-| Start-up settling after ramps, -40 and 125 C | 20 us | 0 to 14.0 us | before | met |
-| Start-up settling from a forced off state, -40 and 125 C | 20 us | 7.9 to 14.8 us | before | met |
-| Current after start-up | 5 uA | 8.48 uA | before | met |
+| Output, typical | 9.5 to 10.5 uA | 9.96 uA | before | met |
+| Output, each corner | 5 to 20 uA | 8.19 to 12.94 uA | before | met |
+| Output, 27 C, 3.3 V | 9.9 to 10.1 uA | 9.983 to 10.034 uA | after | met |
+| Output, 30 samples | 9.9 to 10.1 uA | 9.951 to 10.053 uA | after | met |
+| Box TC, -40 to 125 C | 250 ppm/C (stretch 100) | 46 to 77 ppm/C | after | met, stretch met |
+| Box TC, 30 samples | 250 ppm/C | 42 to 68 ppm/C | after | met |
+| TC code spare | 2 LSB | 2.49 | before | met |
+| TC code spare, 30 samples | 2 LSB | 6.3 | before | met |
+| Magnitude code spare | 2 LSB | 16.8 | before | met |
+| Magnitude code spare, 30 samples | 2 LSB | 25.6 | before | met |
+| Line, 3.0 to 5.5 V | 2 % (stretch 0.5 %) | 0.07 to 0.25 % | before | met, stretch met |
+| Start-up settling after ramps, -40 and 125 C | 20 us | 0 to 11.4 us | before | met |
+| Start-up settling from a forced off state, -40 and 125 C | 20 us | 7.2 to 12.2 us | before | met |
+| Current after start-up | 5 uA | 7.75 uA | before | met |
+| One nonzero state: output from a forced high-current state over a plain power-up, 5.5 V, -40 and 125 C (project row) | 0.99 to 1.01 | 1.00 | before | met |
 | Loop gain at DC | below 0 | -0.54 to -0.83 | | met |
 | Phase margin | 45 degrees | 180 degrees (the loop gain stays under 1) | | met |
-| Gain margin (project row) | 6 dB | 9.3 to 13.3 dB | | met |
+| Gain margin (project row) | 6 dB | 10.0 to 13.4 dB | | met |
 | Output compliance, IOUT 1.0 V to VDD (project row) | 1 % | 0.01 to 0.09 % | before | met |
 | Supply current, tt | 120 uA | 14.7 uA | before | met |
-| Model agreement, -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63 | 1 % of the output | 0.22 to 0.32 % | before | met |
+| Model agreement, -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63 | 1 % of the output | 0.21 to 0.31 % | before | met |
 | Supply current, EN low, 3.0 and 5.5 V, -40 and 125 C (project row) | 100 nA | 0.23 to 1.03 nA | | met |
-| Output current, EN low, same runs (project row) | 10 nA | 0.12 to 3.0 nA | | met |
-| Settling after each EN rise, same runs (project row) | 20 us | 6.1 to 14.6 us | before | met |
-| Current after each EN rise (project row) | 5 uA | 8.48 uA | before | met |
+| Output current, EN low, same runs (project row) | 10 nA | 0.10 to 3.0 nA | | met |
+| Settling after each EN rise, same runs (project row) | 20 us | 6.1 to 12.2 us | before | met |
+| Current after each EN rise (project row) | 5 uA | 7.74 uA | before | met |
 | Settling after a 100 us ramp, EN raised before it and halfway up it (project row) | 20 us | 0 us | before | met |
 | Output with EN at VDD - 0.5 V against EN at VDD (project row) | 0.1 % | 0 % to the bench's digits | before | met |
-| Peak output over final, after a ramp, from the forced off state, after an EN rise, EN during a ramp (project rows) | 2 | 1.49, 1.47, 1.64, 1.49 | before | met |
-| Relative supply rejection, worst from 10 Hz to 1 MHz (project row) | 40 dB | 3.5 to 14.2 dB | before | missed, pending |
+| Peak output over final, after a ramp, from the forced off state, after an EN rise, EN during a ramp (project rows) | 2 | 1.27, 1.22, 1.30, 1.23 | before | met |
+| Relative supply rejection, worst from 10 Hz to 1 MHz (project row) | 40 dB | 3.1 to 13.2 dB | before | missed, pending |
 | EN threshold, inverters alone, 3.0 and 5.5 V (reported) | | 1.26 to 2.24 V | | measured |
 | Largest inverter current as EN sweeps the rails (reported) | | 0.17 to 4.1 uA | | measured |
-| Drawn core area | none | 51,236 um2 | | measured |
+| Drawn core area | none | 49,662 um2 | | measured |
 
 The core alone (signoff/core.toml, extracted, same run) starts from a forced off state within
-4.85 to 9.39 us at the five corners at -40 and 125 C, with M1's drain NGF at 0.48 to 0.81 V at
-the end. Its extraction adds 2,825 fF of wiring capacitance.
+3.98 to 8.75 us at the five corners at -40 and 125 C, with M1's drain NGF at 0.48 to 0.81 V at
+the end. Its extraction adds 3,101 fF of wiring capacitance.
 
 The trim bench also prints the figures that decide whether the architecture holds, before trim,
 at 27 C and 3.3 V (same run).
 
 | Corner | Slope ratio | Bow (%) | Untrimmed output (uA) | Untrimmed TC code | Codes after trim (TC, MAG) |
 |---|---|---|---|---|---|
-| tt | 2.23 | 1.40 | 10.29 | 6.2 | 6, 28 |
-| ss | 2.01 | 2.01 | 8.36 | 9.3 | 9, 51 |
-| ff | 2.46 | 0.85 | 12.92 | 4.9 | 5, 10 |
-| ss_lowres | 2.02 | 1.21 | 11.65 | 9.5 | 9, 20 |
-| ff_highres | 2.44 | 1.50 | 9.37 | 4.3 | 4, 36 |
+| tt | 2.24 | 0.73 | 9.96 | 7.1 | 7, 31 |
+| ss | 2.21 | 0.77 | 9.22 | 10.9 | 11, 44 |
+| ff | 2.28 | 0.70 | 11.13 | 3.8 | 4, 18 |
+| ss_lowres | 2.20 | 1.02 | 12.79 | 12.5 | 13, 17 |
+| ff_highres | 2.28 | 0.48 | 8.03 | 2.7 | 3, 46 |
+
+The same bench at the kit's skewed corners (signoff/skewed.toml, same run) gave:
+
+| Corner | Untrimmed (uA) | Slope ratio | Bow (%) | TC code | Magnitude code | After trim (uA) | Drift after trim (ppm/C) |
+|---|---|---|---|---|---|---|---|
+| sf | 10.11 | 2.27 | 0.67 | 5.31 | 27.2 | 9.970 | 47.9 |
+| fs | 9.79 | 2.22 | 0.82 | 8.81 | 35.2 | 9.977 | 49.9 |
+| fs, low R | 11.73 | 2.22 | 0.96 | 9.64 | 20.7 | 10.039 | 67.5 |
+| fs, high R | 8.47 | 2.22 | 0.70 | 8.36 | 48.4 | 9.960 | 52.4 |
+| sf, low R | 12.13 | 2.26 | 0.81 | 6.18 | 14.0 | 9.997 | 49.9 |
+| sf, high R | 8.74 | 2.27 | 0.56 | 4.82 | 40.6 | 10.032 | 42.8 |
+
+The skewed corners shift the thresholds by about 4 to 4.5 sigma of the sigmas written in the kit.
+The kit's process Monte Carlo is switched off for these devices, so they stand in for it. On
+revision 3 the same corners gave 6.59 to 15.02 uA untrimmed, a slope ratio down to 1.81 and a bow
+up to 3.2 %, and fs with high resistance could not be trimmed (design note 24). Revision 4's
+subtrahend unit is the subject of design note 26.
 
 The model bench (same run, each corner, before trim) fits the model and then compares it with the
 macro at the nine code pairs over -40 to 125 C in 5 C steps:
 
 | Corner | Worst error (%) | Where (TC, MAG, temperature) | R (kohm, 27 C) | n (27 C) | M7 in DAC units |
 |---|---|---|---|---|---|
-| tt | 0.248 | 0, 63, -40 C | 42.02 | 2.196 | 13.94 |
-| ss | 0.223 | 0, 63, -40 C | 47.29 | 2.198 | 13.95 |
-| ff | 0.319 | 0, 63, 125 C | 36.26 | 2.193 | 13.93 |
-| ss_lowres | 0.307 | 0, 63, -40 C | 35.48 | 2.182 | 13.93 |
-| ff_highres | 0.303 | 0, 63, 125 C | 48.33 | 2.208 | 13.95 |
+| tt | 0.215 | 0, 63, -20 C | 42.02 | 2.225 | 14.93 |
+| ss | 0.214 | 0, 63, -15 C | 47.29 | 2.237 | 14.93 |
+| ff | 0.310 | 0, 63, 125 C | 36.26 | 2.212 | 14.92 |
+| ss_lowres | 0.310 | 0, 63, 75 C | 35.48 | 2.217 | 14.89 |
+| ff_highres | 0.300 | 0, 63, 125 C | 48.33 | 2.232 | 14.95 |
 
 The worst error is at the largest output, from the DAC's legs, rather than at the small outputs
 where the two branch currents nearly cancel. No macro sweep of that run needed the shunted repeat
-(design review R3-6).
+(design review R3-6) or the downward repeat (design note 27).
 
-The tap fault (tests/faults/tap_segment.patch, M2's gate one segment lower) moves the model's
-worst error to 102.9 to 184.9 % at the five corners (same run; at ss_lowres the faulted macro's
-sweeps at TC 15 needed the shunted repeat). The standby divider fault
-(tests/faults/standby_divider.patch, the VBO divider's foot switch gated from VDD) leaves the
-divider drawing 0.53 to 1.53 uA with EN low, and standby_supply catches it at every corner. The
-start-up fault still fails the function row.
+The planted faults, each caught in the same run: the tap fault (tests/faults/tap_segment.patch,
+M2's gate one segment lower) fails the typical output row, and its model-side twin
+(tests/faults/model_tap.patch) the agreement row; the start-up fault fails the function row; the
+NIN clamp fault (tests/faults/nin_clamp.patch) brings back the loop's high-current state, which
+the single-state row reads as 59 times the output at ff_highres, 5.5 V and 125 C; the standby
+divider fault leaves the divider drawing current with EN low, which standby_supply catches.
 
-The output's peak at start-up and wake-up is the subject of design note 23, and the supply
-rejection of design note 22. The supply rejection row is out of reach inside the present blocks: three recorded attempts (design note 22) moved the
-worst corner from -3.0 to 3.5 dB and tt from 3.0 to 9.5 dB, both at 1 MHz, and the rest enters
-through the trim pins' switches, the output cascode and the PMOS cascodes at 5.5 V. A
-pre-regulated internal rail would reach it and is a change of architecture, not built.
+The output's peak at start-up and wake-up is the subject of design note 23, the supply rejection of
+design note 22, and the loop's high-current state and its clamp of design note 27. The supply
+rejection row is out of reach inside the present blocks: three recorded attempts (design note 22)
+moved the worst corner from -3.0 to 3.5 dB, revision 4's smaller subtrahend took it to 3.1 dB, and
+the rest enters through the trim pins' switches, the output cascode and the PMOS cascodes at
+5.5 V. A pre-regulated internal rail would reach it and is a change of architecture, not built.
 
-The long sweep (`make tc-sweep`, doc/tc_sweep.csv) was recorded at commit 12d107e, on revision 2b
-before the power-down switches, the DAC gate filter and the smaller M2 cascodes, and was not run
-again on revision 3. On that circuit it trimmed each corner at 3.3 V and then held 55 to
-150 ppm/C from -40 to 125 C at every supply of 3.0, 3.3, 4.5 and 5.5 V, with a line of 0.21 to
-0.47 % over 3.0 to 5.5 V. Over the 30 samples at tt the untrimmed output has a sigma of 3.5 %
-(revision 2b, `make mc`, not run again).
+The long sweep (`make tc-sweep`, doc/tc_sweep.csv) was recorded at commit 9950556, on revision 4
+before the NIN clamp of design note 27, which moved no trim figure. It trimmed each corner at
+3.3 V and then held 45.9 to 76.9 ppm/C from -40 to 125 C at every supply of 3.0, 3.3, 4.5 and
+5.5 V, with a line after trim of 0.087 to 0.197 % over 3.0 to 5.5 V. `make mc` was not run on
+revision 4. The trim bench's 30 samples at tt in the run above give the untrimmed output's sigma.
 
-Outside CI, on the schematic core at commit f2700c8 (design note 23), the skewed corners sf and
-fs wake after an EN rise within 12.7 us and start within 12.1 us, with a peak of at most 1.80.
-On revision 2b (design note 18) the sf and fs corners and the crossings of slow MOS with low
-resistance and fast MOS with high resistance trimmed to within 1 % and 250 ppm/C, fs the weakest
-at 185 ppm/C. The trim bench now runs its tester rows at ss with low resistance and 3.0 V too:
-9.946 uA and 98 ppm/C after trim (schematic core, design note 18).
+Outside CI, on the extracted core at commit 531c412 (design note 18), the crossings of the
+corners held every row of the op, line, start-up, stability and enable benches at sf and fs,
+and the core alone started within 7.2 us at the four crossings of benches/crossings.toml (fast
+and hot at 3.0 V, slow and cold at 5.5 V, sf at 3.0 V and fs at 5.5 V). The skewed corners' trim rows run in CI
+(signoff/skewed.toml).
 
 ## Using it
 
@@ -252,6 +271,9 @@ doc/tc_sweep.csv. `make plots` redraws the datasheet's plots.
 `signoff sim signoff/iref.toml smallsignal --corner CORNER` prints the untrimmed part's relative
 supply rejection, output impedance and output noise, and checks its AC against a transient sine
 on the supply. The datasheet's Small-signal section gives its figures at the five corners.
+`signoff sim signoff/iref.toml latch --corner CORNER` starts a copy of the part from a forced
+high-current state beside a plain power-up (design note 27). Its deck names the extracted core's
+inner nets, so it runs on the drawn core only.
 
 ## Trim
 

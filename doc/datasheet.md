@@ -51,55 +51,72 @@ block, the trim arrays and the output from their schematics. "Corners" are the f
 specification: tt at 3.3 V and 27 C; ss with high resistance at 3.0 V and -40 C; ff with low
 resistance at 5.5 V and 125 C; ss with low resistance at 3.0 V and 125 C; ff with high resistance
 at 5.5 V and -40 C. Rows at 27 C and 3.3 V are taken at each corner's process at that
-temperature and supply. The runs are named under the table; figures of run C come from revision
-2b, before the power-down switches, the DAC gate filter and the smaller M2 cascodes.
+temperature and supply. The runs are named under the table.
 
 | Parameter | Conditions | Limit | Figure | Trim | Run |
 |---|---|---|---|---|---|
-| Output, typical | tt, 27 C, 3.3 V | 9.5 to 10.5 uA | 10.29 uA | before | A |
-| Output, each corner | corner's own supply and temperature | 5 to 20 uA | 8.48 to 12.90 uA | before | A |
-| Output | 27 C, 3.3 V, corners | 9.9 to 10.1 uA | 9.971 to 10.034 uA | after | A |
-| Output | 27 C, 3.3 V, 30 mismatch samples at tt | 9.9 to 10.1 uA | 9.940 to 10.055 uA | after | A |
-| Box TC | -40 to 125 C, 3.3 V, corners | 250 ppm/C (stretch 100) | 51 to 126 ppm/C | after | A |
-| Box TC | -40 to 125 C, 3.3 V, 30 samples | 250 ppm/C | 72 to 98 ppm/C | after | A |
-| Box TC | -40 to 125 C, 3.0 to 5.5 V, corners, revision 2b | | 55 to 150 ppm/C | after | C |
-| Line | 3.0 to 5.5 V, at -40, 27 and 125 C, corners | 2 % (stretch 0.5 %) | 0.10 to 0.19 % | before | A |
-| Line | 3.0 to 5.5 V, at -40, 27 and 125 C, corners, revision 2b | | 0.21 to 0.47 % | after | C |
-| Spare TC codes | untrimmed part, nearer end of 0 to 15 | 2 LSB | 4.34 (4.68 over 30 samples) | before | A |
-| Spare magnitude codes | untrimmed part, nearer end of 0 to 63 | 2 LSB | 10.2 (22.9 over 30 samples) | before | A |
-| TC step | 27 C, 3.3 V, one TC code, revision 2b | | 0.59 to 0.93 % of IOUT | after | C |
-| Magnitude step | 27 C, 3.3 V, one magnitude code, revision 2b | | 0.82 to 1.71 % of IOUT | after | C |
-| Start-up settling | 1 us and 100 us ramps, -40 and 125 C, to 1 % | 20 us after the ramp | 14.0 us at most | before | A |
-| Start-up from a forced off state | -40 and 125 C, to 1 % | 20 us | 7.9 to 14.8 us | before | A |
-| Output after start-up | same runs | 5 uA at least | 8.48 uA at least | before | A |
-| Peak output during start-up | same runs | 2 (project's own) | 1.49 times the final output (1.47 from the forced state) | before | A |
+| Output, typical | tt, 27 C, 3.3 V | 9.5 to 10.5 uA | 9.96 uA | before | A |
+| Output, each corner | corner's own supply and temperature | 5 to 20 uA | 8.19 to 12.94 uA | before | A |
+| Output | 27 C, 3.3 V, corners | 9.9 to 10.1 uA | 9.983 to 10.034 uA | after | A |
+| Output | 27 C, 3.3 V, 30 mismatch samples at tt | 9.9 to 10.1 uA | 9.951 to 10.053 uA | after | A |
+| Box TC | -40 to 125 C, 3.3 V, corners | 250 ppm/C (stretch 100) | 46 to 77 ppm/C | after | A |
+| Box TC | -40 to 125 C, 3.3 V, 30 samples | 250 ppm/C | 42 to 68 ppm/C | after | A |
+| Box TC | -40 to 125 C, 3.0 to 5.5 V, corners | | 45.9 to 76.9 ppm/C | after | C |
+| Line | 3.0 to 5.5 V, at -40, 27 and 125 C, corners | 2 % (stretch 0.5 %) | 0.07 to 0.25 % | before | A |
+| Line | 3.0 to 5.5 V, at -40, 27 and 125 C, corners | | 0.087 to 0.197 % | after | C |
+| Spare TC codes | untrimmed part, nearer end of 0 to 15 | 2 LSB | 2.49 (6.3 over 30 samples) | before | A |
+| Spare magnitude codes | untrimmed part, nearer end of 0 to 63 | 2 LSB | 16.8 (25.6 over 30 samples) | before | A |
+| Magnitude step | 27 C, 3.3 V, magnitude code 0 to 1, against the output at code 32 | | 1.105 to 1.108 % | before | A |
+| Start-up settling | 1 us and 100 us ramps, -40 and 125 C, to 1 % | 20 us after the ramp | 11.4 us at most | before | A |
+| Start-up from a forced off state | -40 and 125 C, to 1 % | 20 us | 7.2 to 12.2 us | before | A |
+| Output after start-up | same runs | 5 uA at least | 7.75 uA at least | before | A |
+| Peak output during start-up | same runs | 2 (project's own) | 1.27 times the final output (1.22 from the forced state) | before | A |
+| Output from a forced high-current state | against a plain power-up, 5.5 V, -40 and 125 C, corners | 0.99 to 1.01 (project's own) | 1.00 | before | A |
 | Supply current, EN low | 3.0 and 5.5 V, -40 and 125 C, corners | 100 nA (project's own) | 0.23 to 1.03 nA | | A |
-| Output current, EN low | same runs | 10 nA (project's own) | 0.12 to 3.0 nA | | A |
-| Wake-up settling | each of two EN rises, same runs, to 1 % | 20 us (project's own) | 6.1 to 14.6 us | before | A |
-| Output after wake-up | same runs | 5 uA at least | 8.48 uA at least | before | A |
-| Peak output after an EN rise | same runs | 2 (project's own) | 1.64 times the final output | before | A |
-| EN raised before and halfway up a 100 us ramp | settling after the ramp, -40 and 125 C | 20 us (project's own) | 0 us, peak 1.49 | before | A |
+| Output current, EN low | same runs | 10 nA (project's own) | 0.10 to 3.0 nA | | A |
+| Wake-up settling | each of two EN rises, same runs, to 1 % | 20 us (project's own) | 6.1 to 12.2 us | before | A |
+| Output after wake-up | same runs | 5 uA at least | 7.74 uA at least | before | A |
+| Peak output after an EN rise | same runs | 2 (project's own) | 1.30 times the final output | before | A |
+| EN raised before and halfway up a 100 us ramp | settling after the ramp, -40 and 125 C | 20 us (project's own) | 0 us, peak 1.23 | before | A |
 | Output with EN at VDD - 0.5 V | against EN at VDD, corners | 0.1 % (project's own) | 0 % to the bench's digits | before | A |
 | EN threshold | inverters alone, 3.0 and 5.5 V, -40 and 125 C | | 1.26 to 1.30 V at 3.0 V, 2.15 to 2.24 V at 5.5 V | | A |
 | EN input current | largest, EN swept from VSS to VDD, same runs | | 0.17 to 4.1 uA | | A |
 | Loop gain at DC | operating point, corners | below 0 | -0.54 to -0.83 | | A |
-| Gain margin of the loop | operating point, corners | 6 dB (project's own) | 9.3 to 13.3 dB | | A |
+| Gain margin of the loop | operating point, corners | 6 dB (project's own) | 10.0 to 13.4 dB | | A |
 | Output compliance | IOUT from 1.0 V to VDD against 1.5 V, 3.0 and 5.5 V | 1 % (project's own) | 0.09 % at most | before | A |
 | Supply current | tt, 27 C, 3.3 V | 120 uA | 14.7 uA | before | A |
-| Model against transistors | -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63, corners | 1 % of the output | 0.22 to 0.32 % | before | A |
-| Core area | drawn core | | 51,236 um2 | | A |
+| Model against transistors | -40 to 125 C, TC 0, 8, 15 by MAG 0, 32, 63, corners | 1 % of the output | 0.21 to 0.31 % | before | A |
+| Core area | drawn core | | 49,662 um2 | | A |
 
 Runs:
 
-- A: `.ci/run` on a clean clone of commit 6d28c3b, 2026-12-25, with an empty HOME. Later commits
+- A: `.ci/run` on a clean clone of commit 3355ec4, 2026-12-26, with an empty HOME. Later commits
   changed only documents and plots.
-- C: `make tc-sweep` at commit 12d107e, 2026-12-25, recorded in doc/tc_sweep.csv, on revision 2b.
-  The part is trimmed at 27 and 125 C, 3.3 V, at each corner and then swept. All 1,100 points
-  ran. It was not run again on revision 3.
+- C: `make tc-sweep` at commit 9950556, 2026-12-26, recorded in doc/tc_sweep.csv, on revision 4
+  before the NIN clamp (design note 27). The part is trimmed at 27 and 125 C, 3.3 V, at each
+  corner and then swept. All 1,100 points ran.
 
-The ss corner sets the worst drift, because its slope ratio sits at 2.01 and the bow left by the
-subtraction is largest there (2.0 %). No row above is missed. At 3.3 V the stretch TC of
-100 ppm/C is met at every corner but ss (126 ppm/C).
+ss with low resistance sets the worst drift after trim, because the bow left by the subtraction
+is largest there (1.02 %). No row above is missed, and the stretch TC of 100 ppm/C is met at
+every corner and sample.
+
+### Skewed corners
+
+The kit's skewed corners sf and fs shift the NMOS and PMOS thresholds by 45 and 80 mV in
+opposite directions, about 4 to 4.5 sigma of the sigmas written in the kit. The kit's process Monte
+Carlo is switched off for these devices, so these corners stand in for it. signoff/skewed.toml
+runs the trim bench at both, each with typical, low and high resistance, at 27 C and 3.3 V (run A,
+extracted core, before trim unless marked). Its limits are the project's own, the
+specification's trim rows taken over, with a slope ratio of at least 2.
+
+| Corner | Untrimmed (uA) | Slope ratio | Bow (%) | TC code | Magnitude code | After trim (uA) | Drift after trim (ppm/C) |
+|---|---|---|---|---|---|---|---|
+| sf | 10.11 | 2.27 | 0.67 | 5.31 | 27.2 | 9.970 | 47.9 |
+| fs | 9.79 | 2.22 | 0.82 | 8.81 | 35.2 | 9.977 | 49.9 |
+| fs, low R | 11.73 | 2.22 | 0.96 | 9.64 | 20.7 | 10.039 | 67.5 |
+| fs, high R | 8.47 | 2.22 | 0.70 | 8.36 | 48.4 | 9.960 | 52.4 |
+| sf, low R | 12.13 | 2.26 | 0.81 | 6.18 | 14.0 | 9.997 | 49.9 |
+| sf, high R | 8.74 | 2.27 | 0.56 | 4.82 | 40.6 | 10.032 | 42.8 |
 
 ## Power-down
 
@@ -108,8 +125,8 @@ over the corners, at 3.0 and 5.5 V and at -40 and 125 C (run A, after the part h
 then sinks leakage only, so whatever drives the node on IOUT must hold it.
 
 EN high restarts the loop through its own start-up. The output is within 1 % of its final value
-within 14.6 us of the EN edge at the slowest corner (ss, -40 C, 3.0 V) and never passes through a
-zero-current state. Its peak on the way is at most 1.64 times its final value (ss, -40 C, 5.5 V).
+within 12.2 us of the EN edge at the slowest corner (ss, -40 C, 3.0 V) and never passes through a
+zero-current state. Its peak on the way is at most 1.30 times its final value (ss, -40 C, 5.5 V).
 EN may also be high before the supply ramps, or rise during the ramp: either way the output has
 settled when a 100 us ramp ends.
 
@@ -122,10 +139,9 @@ EN held at a rail nothing but leakage.
 
 These figures are taken on the untrimmed part (TC 8, MAG 32) with IOUT held at 1.5 V, at each
 corner's own supply and temperature, on the extracted core with the enable block, the trim arrays
-and the output from their schematics. They come from run D: `signoff sim signoff/iref.toml
-smallsignal --corner CORNER` for each corner at commit 5b9fcbe, 2026-12-25, made through
-doc/plot_smallsignal.py, which also drew the plots below. Run A gave the same rejection,
-impedance and noise figures at the five corners. A corner takes about 20 s of CPU time.
+and the output from their schematics. They come from run A, whose smallsignal bench ran each
+corner once. doc/plot_smallsignal.py drew the plots below from fresh runs of the same bench at
+commit e92ca95, before the NIN clamp (design note 27). A corner takes about 20 s of CPU time.
 
 The bench powers the part up, lets it settle and solves the operating point from the settled
 state, because a plain operating point from zero can land in the loop's zero-current state. The
@@ -137,45 +153,46 @@ output current into a held IOUT.
 
 | Figure | tt | ss | ff | ss_lowres | ff_highres |
 |---|---|---|---|---|---|
-| Output (uA) | 10.29 | 8.48 | 12.90 | 11.78 | 9.52 |
-| Rejection, worst from 10 Hz to 1 MHz (dB) | 9.5 | 3.5 | 7.8 | 14.2 | 4.0 |
+| Output (uA) | 9.96 | 9.05 | 10.78 | 12.94 | 8.19 |
+| Rejection, worst from 10 Hz to 1 MHz (dB) | 9.7 | 3.1 | 5.1 | 13.2 | 4.3 |
 | Where the worst lies (kHz) | 1000 | 1000 | 1000 | 1000 | 1000 |
-| Rejection at 10 Hz (dB) | 56.9 | 46.4 | 38.0 | 53.4 | 34.3 |
-| Rejection at 1 kHz (dB) | 53.7 | 45.7 | 37.9 | 51.6 | 34.3 |
-| Rejection at 100 kHz (dB) | 19.3 | 17.0 | 16.9 | 18.4 | 37.0 |
-| Rejection at 1 MHz (dB) | 9.5 | 3.5 | 7.8 | 14.2 | 4.0 |
-| Rejection at 10 MHz (dB) | -4.0 | -4.3 | -7.5 | -1.6 | -9.5 |
-| Rejection at 10 kHz, transient and AC (dB) | 36.63, 36.63 | 33.59, 33.61 | 33.23, 33.24 | 36.09, 36.09 | 34.29, 34.27 |
-| Rejection at 1 MHz, transient and AC (dB) | 9.53, 9.55 | 3.47, 3.48 | 7.84, 7.84 | 14.14, 14.15 | 3.98, 3.99 |
-| Output impedance at 10 Hz (Mohm) | 631 | 53,940 | 159 | 4,434 | 202 |
-| Output impedance at 1 kHz (Mohm) | 446 | 2,261 | 147 | 1,112 | 178 |
-| Output impedance at 100 kHz (Mohm) | 6.24 | 22.7 | 3.80 | 11.5 | 3.58 |
-| Output impedance at 1 MHz (Mohm) | 0.639 | 2.11 | 0.439 | 1.14 | 0.410 |
-| Output impedance at 10 MHz (Mohm) | 0.081 | 0.184 | 0.069 | 0.109 | 0.068 |
-| Noise density at 10 Hz (pA/rtHz) | 283 | 234 | 346 | 378 | 212 |
-| Noise density at 1 kHz (pA/rtHz) | 39.6 | 32.8 | 48.6 | 52.8 | 29.8 |
-| Noise density at 100 kHz (pA/rtHz) | 12.1 | 9.6 | 15.5 | 16.5 | 9.4 |
-| Noise, 0.1 to 10 Hz (pA rms) | 1,696 | 1,405 | 2,076 | 2,267 | 1,269 |
-| Noise, 10 Hz to 100 kHz (pA rms) | 5,658 | 4,624 | 7,041 | 7,549 | 4,341 |
+| Rejection at 10 Hz (dB) | 57.4 | 47.5 | 35.2 | 53.5 | 31.9 |
+| Rejection at 1 kHz (dB) | 54.4 | 46.9 | 35.2 | 52.2 | 31.9 |
+| Rejection at 100 kHz (dB) | 19.9 | 18.6 | 15.6 | 20.4 | 31.1 |
+| Rejection at 1 MHz (dB) | 9.7 | 3.1 | 5.1 | 13.2 | 4.3 |
+| Rejection at 10 MHz (dB) | -4.3 | -3.8 | -9.3 | -0.7 | -10.9 |
+| Rejection at 10 kHz, transient and AC (dB) | 37.38, 37.39 | 35.53, 35.56 | 31.50, 31.51 | 38.17, 38.17 | 31.84, 31.82 |
+| Rejection at 1 MHz, transient and AC (dB) | 9.66, 9.67 | 3.09, 3.10 | 5.12, 5.12 | 13.18, 13.18 | 4.30, 4.31 |
+| Output impedance at 10 Hz (Mohm) | 679 | 46,270 | 270 | 3,339 | 286 |
+| Output impedance at 1 kHz (Mohm) | 462 | 2,264 | 222 | 1,096 | 229 |
+| Output impedance at 100 kHz (Mohm) | 6.19 | 22.70 | 3.87 | 11.60 | 3.61 |
+| Output impedance at 1 MHz (Mohm) | 0.638 | 2.090 | 0.458 | 1.137 | 0.424 |
+| Output impedance at 10 MHz (Mohm) | 0.081 | 0.184 | 0.070 | 0.109 | 0.068 |
+| Noise density at 10 Hz (pA/rtHz) | 260 | 204 | 330 | 332 | 206 |
+| Noise density at 1 kHz (pA/rtHz) | 36.3 | 28.6 | 46.3 | 46.4 | 29.0 |
+| Noise density at 100 kHz (pA/rtHz) | 11.3 | 8.8 | 14.8 | 14.7 | 9.1 |
+| Noise, 0.1 to 10 Hz (pA rms) | 1,558 | 1,224 | 1,984 | 1,995 | 1,237 |
+| Noise, 10 Hz to 100 kHz (pA rms) | 5,208 | 4,102 | 6,686 | 6,646 | 4,198 |
 
-The rejection holds 46 to 57 dB at low frequency at the 3.0 and 3.3 V corners and 34 to 38 dB at
-the 5.5 V corners, then falls by about 20 dB a decade from a few kHz on, and near 1 MHz only 3.5
-to 14 dB are left. The project's own row, 40 dB from 10 Hz to 1 MHz, is therefore missed at every
+The rejection holds 47 to 57 dB at low frequency at the 3.0 and 3.3 V corners and 32 to 35 dB at
+the 5.5 V corners, then falls by about 20 dB a decade from a few kHz on, and near 1 MHz only 3.1
+to 13 dB are left. The project's own row, 40 dB from 10 Hz to 1 MHz, is therefore missed at every
 corner and stands on the pending list. Before revision 3 the worst figures were -3.0 to 6.7 dB
-(the same bench on the extracted core at commit ff4bfea). Design note 22 traces the ripple to M2's
-cascode nodes, whose diffusions were made smaller, and to paths that remain through the trim
-pins' switches, the output cascode and the PMOS cascodes at 5.5 V. The DAC gate filter of design
-note 23 also takes a few dB off at 1 MHz.
+(the same bench on the extracted core at commit ff4bfea), and revision 3 ended at 3.5 to 14.2 dB.
+Design note 22 traces the ripple to M2's cascode nodes, whose diffusions were made smaller, and to
+paths that remain through the trim pins' switches, the output cascode and the PMOS cascodes at
+5.5 V. The DAC gate filter of design note 23 also takes a few dB off at 1 MHz, and revision 4's
+smaller subtrahend about 0.4 dB at ss.
 
 The bench checks its AC against a transient. The supply carries a 30 mV sine at 10 kHz and at
 1 MHz from the operating point on, and the fundamental of the output and of the supply pin are
 fitted by least squares over whole periods once the start has died out. The bench fails when the
-two rejections differ by more than 1.5 dB. In run D they agree within 0.03 dB.
+two rejections differ by more than 1.5 dB. In run A they agree within 0.03 dB.
 
 Below about 10 kHz the output noise is flicker noise. Two properties of the kit were checked
 outside CI, by `python3 benches/noise_kit_check.py` (commit 420e072) on each corner's folder of
-the same bench's runs at commit ff4bfea, before revision 3, and were not run again on revision
-3. A lone res_high_po of 45 kohm gives 4kT/R in ngspice's noise analysis, to 3e-7, at each
+the same bench's runs at commit ff4bfea, before revision 3, and were not run again on revisions
+3 and 4. A lone res_high_po of 45 kohm gives 4kT/R in ngspice's noise analysis, to 3e-7, at each
 corner's temperature. The kit gives a fully-on nfet_g5v0d10v5 negative channel thermal noise,
 which ngspice lists as nan, and here that is the MAG5 switch at four corners and the TC3 switch as
 well at ff and ff_highres. With that term's sign turned, the output noise density moves by at
@@ -304,7 +321,8 @@ After trim, from run C (extracted core, schematic trim arrays and output):
 ![Output against magnitude code](plots/tc_sweep_mag_code.png)
 
 Start-up before trim at tt, 27 C, and at ff_highres, -40 C (the largest peak), after a 1 us
-ramp and from a forced off state: the start-up bench at commit 12d107e, through `signoff sim`.
+ramp and from a forced off state: the start-up bench at commit e92ca95, before the NIN clamp,
+through `signoff sim`.
 
 ![Start-up](plots/startup.png)
 
