@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
 from benches import common  # noqa: E402
 
 WINDOW_S = 20e-6
+DRIFT_LIMIT = 0.002
 COLUMNS = ("time", "iout_ramped", "iout_high")
 
 
@@ -43,8 +44,15 @@ def figures(data: dict) -> dict:
     """Output of the forced copy over the plain power-up's, both as the mean of the last window."""
     time = data["time"]
     stop = float(time[-1])
-    means = {name: common.window_mean(time, data[name], stop - WINDOW_S, stop, LatchError)
-             for name in ("iout_ramped", "iout_high")}
+    means = {}
+    for name in ("iout_ramped", "iout_high"):
+        last = common.window_mean(time, data[name], stop - WINDOW_S, stop, LatchError)
+        before = common.window_mean(time, data[name], stop - 2 * WINDOW_S, stop - WINDOW_S, LatchError)
+        # a copy still moving has no final value to compare
+        if last != 0 and abs(last - before) / abs(last) > DRIFT_LIMIT:
+            raise LatchError(f"{name} moves from {before:.6g} to {last:.6g} uA over the last two "
+                             f"{WINDOW_S * 1e6:g} us windows, so it has not settled")
+        means[name] = last
     if means["iout_ramped"] <= 0:
         raise LatchError(f"the plain power-up ends at {means['iout_ramped']:.4g} uA, so it gives no reference")
     return {"final_ua": means["iout_high"], "reference_ua": means["iout_ramped"],

@@ -190,7 +190,7 @@ def subtract():
             f"* {SUB_W:g} um x {SUB_L:g} um units across the whole resistor, which makes this current the steeper one;",
             "* M1's width, so the width corner moves both alike, and half its length, so a threshold corner",
             "* moves the unit as far as the loop pair's tap moves NGF; the skewed corners then leave the",
-            "* output and the slope ratio nearly alone (design note 24)"]
+            "* output and the slope ratio nearly alone (design notes 24 and 26)"]
     out += gate_damping()
     for index in unit_ids(SUB_FIXED_UNITS):
         out += subtrahend_unit(f"ms_{index}", "ds")

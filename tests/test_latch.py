@@ -41,3 +41,9 @@ def test_dead_reference_gives_no_ratio(tmp_path):
 def test_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert latch.main() == 2
+
+
+def test_copy_still_moving_is_refused():
+    # the forced copy creeps towards the reference and crosses it in the last window
+    with pytest.raises(latch.LatchError, match="not settled"):
+        latch.figures(latch.read(CASES / "drifting.txt"))
