@@ -81,7 +81,8 @@ Untrimmed means TC code 8 and magnitude code 32.
 The figures below come from one run of `.ci/run` on a clean clone of commit 3355ec4 on
 2026-12-26 with an empty HOME, which ended with exit status 0 after 32.1 minutes on 8 cores (801
 tests passed; its reports stayed in that clone's build/signoff and are not committed). Later
-commits changed only documents. Every bench of that run simulated the extracted core (C only)
+commits changed documents, and at 2472f59 the latch bench gained a settling check, which the
+latch runs of this run pass when read again. Every bench of that run simulated the extracted core (C only)
 with the enable block, the trim arrays and the output from their schematics. signoff's own table
 calls such a mixed run "schematic", and its netlists folder shows the core as Magic's extraction.
 signoff/core.toml ended SIGNOFF PASS (DRC and LVS clean, the core's own rows met, the layout fault

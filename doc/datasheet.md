@@ -91,7 +91,8 @@ temperature and supply. The runs are named under the table.
 Runs:
 
 - A: `.ci/run` on a clean clone of commit 3355ec4, 2026-12-26, with an empty HOME. Later commits
-  changed only documents and plots.
+  changed documents, and at 2472f59 the latch bench's settling check, which the stored runs of
+  this run pass.
 - C: `make tc-sweep` at commit 9950556, 2026-12-26, recorded in doc/tc_sweep.csv, on revision 4
   before the NIN clamp (design note 27). The part is trimmed at 27 and 125 C, 3.3 V, at each
   corner and then swept. All 1,100 points ran.
